@@ -1,0 +1,67 @@
+.subckt trim_dac da db code6 code5 code4 code3 code2 code1 code0 arm arm_side vbn pd pd_n vdd vss
+
+* UNIT REFERENCE
+* A PMOS turn-around feeds one reference finger's current to 38 unit fingers, so the unit is the tail / 380.
+* The unit fingers are long, so the diode sits near the tail's density (saturated) and the sinks'
+* higher drain voltage barely moves their current.
+xrefn refp vbn vss vss sg13_lv_nmos w=1u l=4u $ one tail finger, 1 uA
+xrefd refp refp vdd vdd sg13_lv_pmos w=2u l=4u $ same shape as the vbp diode
+xrefc vbu refp vdd vdd sg13_lv_pmos w=2u l=4u $ 1:1 copy
+xunitd vbu vbu vss vss sg13_lv_nmos w=11.4u l=20u ng=38 $ 38 unit fingers of 0.3/20 um: LSB near 0.45 mV at typical
+xpdp refp pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ off switch, no current to carry
+xpdn vbu pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ off switch, no current to carry
+
+* BINARY SINKS
+xu6 n6 vbu vss vss sg13_lv_nmos w=19.2u l=20u ng=64 $ 64 unit fingers
+xu5 n5 vbu vss vss sg13_lv_nmos w=9.6u l=20u ng=32 $ 32 unit fingers
+xu4 n4 vbu vss vss sg13_lv_nmos w=4.8u l=20u ng=16 $ 16 unit fingers
+xu3 n3 vbu vss vss sg13_lv_nmos w=2.4u l=20u ng=8 $ 8 unit fingers
+xu2 n2 vbu vss vss sg13_lv_nmos w=1.2u l=20u ng=4 $ 4 unit fingers
+xu1 n1 vbu vss vss sg13_lv_nmos w=0.6u l=20u ng=2 $ 2 unit fingers
+xu0 n0 vbu vss vss sg13_lv_nmos w=0.3u l=20u ng=1 $ one unit finger
+
+* BIT DRIVE
+xi6 c6n code6 vdd vss sg13g2_inv_1
+xj6 c6p c6n vdd vss sg13g2_inv_1
+xi5 c5n code5 vdd vss sg13g2_inv_1
+xj5 c5p c5n vdd vss sg13g2_inv_1
+xi4 c4n code4 vdd vss sg13g2_inv_1
+xj4 c4p c4n vdd vss sg13g2_inv_1
+xi3 c3n code3 vdd vss sg13g2_inv_1
+xj3 c3p c3n vdd vss sg13g2_inv_1
+xi2 c2n code2 vdd vss sg13g2_inv_1
+xj2 c2p c2n vdd vss sg13g2_inv_1
+xi1 c1n code1 vdd vss sg13g2_inv_1
+xj1 c1p c1n vdd vss sg13g2_inv_1
+xi0 c0n code0 vdd vss sg13g2_inv_1
+xj0 c0p c0n vdd vss sg13g2_inv_1
+
+* STEERING
+* Bit high sinks from db, low from da. Widths follow the bit's current, so every sink sees one drain voltage.
+xb6 db c6p n6 vss sg13_lv_nmos w=16u l=0.13u ng=8 $ 64 units at 0.25 um a unit
+xa6 da c6n n6 vss sg13_lv_nmos w=16u l=0.13u ng=8 $ as xb6
+xb5 db c5p n5 vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 32 units
+xa5 da c5n n5 vss sg13_lv_nmos w=8u l=0.13u ng=4 $ as xb5
+xb4 db c4p n4 vss sg13_lv_nmos w=4u l=0.13u ng=2 $ 16 units
+xa4 da c4n n4 vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as xb4
+xb3 db c3p n3 vss sg13_lv_nmos w=2u l=0.13u $ 8 units
+xa3 da c3n n3 vss sg13_lv_nmos w=2u l=0.13u $ as xb3
+xb2 db c2p n2 vss sg13_lv_nmos w=1u l=0.13u $ 4 units
+xa2 da c2n n2 vss sg13_lv_nmos w=1u l=0.13u $ as xb2
+xb1 db c1p n1 vss sg13_lv_nmos w=0.5u l=0.13u $ 2 units
+xa1 da c1n n1 vss sg13_lv_nmos w=0.5u l=0.13u $ as xb1
+xb0 db c0p n0 vss sg13_lv_nmos w=0.25u l=0.13u $ one unit
+xa0 da c0n n0 vss sg13_lv_nmos w=0.25u l=0.13u $ as xb0
+
+* ARMING CURRENT
+* Off, it flows to vdd, so the sink stays saturated and switching on makes no step on da or db.
+xside side_n arm_side vdd vss sg13g2_inv_1
+xarmn arm_n arm vdd vss sg13g2_inv_1
+xarma arm_a arm arm_side vdd vss sg13g2_and2_1
+xarmb arm_b arm side_n vdd vss sg13g2_and2_1
+xuarm narm vbu vss vss sg13_lv_nmos w=3u l=20u ng=10 $ 10 unit fingers, 2.5 mV at the pair's input
+xarmsa da arm_a narm vss sg13_lv_nmos w=2.5u l=0.13u $ ten units' worth of the bit switches' width
+xarmsb db arm_b narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
+xarmsv vdd arm_n narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
+
+.ends trim_dac

@@ -1,0 +1,129 @@
+Design notes
+============
+
+Each failure met while the channel was brought up is kept here with its cause and its fix.
+Figures name the bench and corner that showed them, all from the schematic.
+
+Benches ran every transient twice
+---------------------------------
+
+The first decks had both a ``.tran`` card and a ``run`` command in ``.control``. ngspice in
+batch mode executes the control block first and the cards afterwards, so every transient ran
+twice. That doubled the CPU time, and the second run started with the d_cosim shim's last
+outputs still cached, so outputs equal to the first run's final values were never sent again.
+The decks now keep the ``.tran`` card, and their control blocks hold only settings and saves.
+The shaper and start-up decks, which post-process vectors, run ``tran`` from the control
+block and have no card.
+
+d_cosim vectors arrive reversed
+-------------------------------
+
+The first wrapper took ``din[0]`` as the first node listed in the instance. ngspice's
+Verilator shim maps the first listed node to the top bit of the vector, for outputs as well
+as inputs, so phi2 entered as sel_long and trk was read from code6. The wrapper now orders
+both vectors from the top bit down, and a short deck driving each input alone confirmed the
+order.
+
+Sense amplifier kicked the delay line
+-------------------------------------
+
+The first sense amplifier latched directly on ma and mb and drove them from ground to vdd.
+The winning mirror copy went into triode, which moved da by about 44 mV, so each decision
+biased the next one, and the latch did not resolve before phi2 fell. The mirror copies now
+work into a diode load with a half-size cross-coupled pair (gain of about two, ma and mb held
+near 0.3 V), and a separate clocked PMOS-input latch with its own reset makes the decision.
+It resolves in about 1 ns at typical.
+
+Peak read on the sampling kicks
+-------------------------------
+
+The first tran run at typical reported held peaks 20% below the buffer's peak, although the
+waveforms showed the hold within about a millivolt of the pulse's top. buf takes a kick of
+about 10 mV, lasting less than half a nanosecond, at every phi1 edge of the delay-line switches,
+and a kick of about 6 mV that decays over several nanoseconds when the sample-and-hold switch
+opens, because buf is then no longer loaded by the storage capacitor. The bench's maximum
+caught those kicks. A 3 ns low-pass on buf removed the first but not the second, which comes
+exactly at the hold. The capture benches now read the pulse from a reference front end (a
+second shaper and buffer on the same step through their own 2 kOhm, following the channel's
+clamp and setting, loaded by the same capacitance with no switch), and the channel's own
+buf is no longer measured.
+
+Baselines read during the clamps' release
+-----------------------------------------
+
+Events 300 ns apart start 30 ns after the previous rst, while the shaper still settles from the
+clamps' release, so a baseline read in the 40 ns before each step sat up to 3 mV high and moved
+every held amplitude by as much (pileup bench, 1.9% FS at typical). The held output is what the
+readout sees, so every held level now counts from the baseline before the first event, which
+follows a quiet time. The same run then gives 0.71% FS.
+
+Arming current during the offset ramps
+--------------------------------------
+
+The logic re-armed under rst, so the trim bench's residual ramps, which run with rst held
+high, would have included the 2.5 mV arming current. Arming is now gated by the clamp, so it
+is off through calibration and while rst holds the clamps, and comes on at the edge that
+releases them.
+
+Offset ramp read late
+---------------------
+
+Each branch samples every other clock, so a decision sees a ramp's crossing 2 to 22 ns after
+it happens. Read at the flip itself, an 8 mV ramp over 600 ns put about 0.16 mV of bias on the
+residual. The offset is now read 12 ns before the flip. Ramps of 2 mV over 300 ns missed most
+residuals of the first core, so the trim bench runs 6 mV over 300 ns, and each reading is good
+to about 0.2 mV either way.
+
+Buffer start-up through vbp
+---------------------------
+
+With a 4 um long current source, the buffer's gate area loaded vbp so much that the bias took
+1.8 to 2.1 us to settle after a supply ramp, against the 500 ns row. The current source is now
+1 um long with the same ratio to the vbp diode, and the slowest start-up is 441 ns at
+slow_cold (startup bench).
+
+OpenSTA stopped on the clock gate
+---------------------------------
+
+report_power in OpenSTA 3.1.0 crashed after set_case_analysis on the search clock gate's
+cal_done pin. Without a case, OpenSTA clocks the stopped search flip-flops and reports about
+253 uW. The power script disables the gate's phi2 arc instead, which stops the clock at that
+gate as cal_done does in the bench.
+
+Half-unit current does not centre the residual
+----------------------------------------------
+
+The plan added a half-unit current that is always on so that the search would end within half
+an LSB. A constant current moves every threshold of the search by the same amount, so the
+residual stays one-sided (0 to 1 LSB). The steering DAC already puts the zero half-way between
+codes 63 and 64, which is what the half-unit was meant to do, and no extra current was added.
+Centring the residual needs a half-LSB current that turns on only after the search, which the
+core's ports do not provide yet. With the LSB at 0.40 to 0.55 mV (dac bench), the one-sided
+residual stays below the 0.75 mV row.
+
+Sampling switches dead at slow_cold
+-----------------------------------
+
+The first delay-line switches (NMOS 1u, PMOS 3u, PMOS bulk at vdd) were both near threshold at
+a 0.55 V input with a 1.08 V supply, and held samples came out wrong by up to 9 mV at
+slow_cold. Each sampling PMOS and its dummy now sit in an n-well tied to the input side, which
+the buffer drives, so the body effect is gone. With 2.5u NMOS and PMOS the on resistance stays
+below 8.9 kOhm from 0.40 to 0.92 V at slow_cold (under 1 ns on 100 fF), and the step left on a
+held sample at switch-off lies between -0.43 and +0.95 mV over the three corners.
+
+Latch stalled the transient
+---------------------------
+
+With reltol relaxed to 1e-3, the tran bench stopped with "timestep too small" at the moment the
+sense amplifier's latch resolved a near-zero input after the hold (typical). A 1 TOhm shunt on
+every node (rshunt) lets the latch leave its balance point, and the bench then runs through. The
+shunt moves a 100 fF sample by less than a microvolt over a microsecond.
+
+Whole-channel benches too slow
+------------------------------
+
+At reltol 1e-4 the tran bench took 12 CPU minutes at typical, against 3 minutes planned. Of the
+267 transistors, 184 are in kit gates, and each clock edge costs 30 to 40 time
+points. The options are now gear with reltol 1e-3, which halves the time points, and the trim
+bench's ramps were shortened. A whole-channel bench still takes about 100 CPU seconds for each
+microsecond simulated, so the plan's CPU budget is not met.

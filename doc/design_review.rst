@@ -1,0 +1,115 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases by hand and reported only faults they could show. The table keeps each failing case,
+the fix taken into the plan and the run that covers it. The rows marked as open are listed in
+``signoff/pending`` until their run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - In power-down with both clocks at 100 MHz, the kit's clock-gate cells draw about 1.3 uA a
+       phase through their clock pins, 2.7 uA against the 1 uA limit.
+     - high
+     - Each phase is blocked by a static kit NAND with pd on the input next to the output. Nothing
+       else sits on the raw clock pins.
+     - powerdown bench, clocks running, current averaged over 1 us (row powerdown_current)
+   * - R2
+     - Common-source transconductors change g_m by 2 to 4.5 times over an event, so a trim made at
+       the baseline leaves most of the offset at the peak.
+     - high
+     - The two transconductors are the halves of one differential pair on a fixed tail. The DAC unit
+       and the arming current are fixed fractions of that tail.
+     - trim bench, residual at the baseline, +40 mV and +200 mV, worst printed (row offset_trimmed)
+   * - R3
+     - Detection lag costs 0.4 to 0.6% FS of INL at fast_hot once the peak's curvature
+       (tau_c = 1.6 times the peaking time), the free event phase and the alternating residual are
+       counted, against 0.1% budgeted.
+     - high
+     - 0.6% FS budgeted for detection and 0.4% for the rest, hold within one clock of the decision,
+       residual within half an LSB.
+     - linearity bench with steps at two clock phases (row inl). The model run over every phase is
+       not built yet.
+   * - R4
+     - The rppd body capacitance (about 0.2 pF at each end of a 227 kOhm segment) moves peaking to
+       115 ns and makes the two settings differ by 1.6 to 2.8%.
+     - medium
+     - The shaper is sized with the kit's rppd model, the 2 kOhm source and the 5 ns edge.
+     - settings bench at every corner (row setting_change), shaper deck printing peaking and gain
+   * - R5
+     - An arming threshold of 8 LSB (4 to 5.2 mV) misses a 100 mV step at the long setting at
+       slow_cold, which rises only about 4.5 mV in 10 ns.
+     - high
+     - A separate arming current worth about 2.5 mV, steered to the old sample's side, and two
+       consecutive rising decisions.
+     - tran bench captures 100 mV events at the long setting (rows function_typical, function)
+   * - R6
+     - d_cosim draws no supply current, so the logic's 22 to 29 uA was missing from the power figure.
+     - medium
+     - 25 uA budgeted for the logic. The power bench adds the logic's Liberty power at the bench's
+       activity.
+     - power bench prints the transistor and logic parts and their sum (row power)
+   * - R7
+     - Opening the R2 segment switch outside reset leaves about -5 mV on out for microseconds, so
+       an event in that time is held 3 to 5% low.
+     - medium
+     - The logic applies sel_long to the shaper only while the clamps are on.
+     - settings bench raises sel_long outside rst before an event (row setting_change, and the
+       printed early_change_pct)
+   * - R8
+     - At slow_cold the flag comes near 171 ns, after a 170 ns readout strobe, and all five
+       pile-up events share one phase.
+     - medium
+     - Readout at 200 ns, rst from 210 to 270 ns, input back to baseline at 230 ns.
+     - pileup and tran benches at slow_cold with that timing (rows pileup, function)
+   * - R9
+     - pd falls asynchronously, so the first gated clock edge can fall inside the flip-flops'
+       recovery window.
+     - medium
+     - Asynchronous reset with pd, released through two flip-flops on the gated clock.
+     - logic testbench releases pd at offsets across a clock edge. The locked logic and reset rows
+       are not built yet.
+   * - R10
+     - A plain MSB-first search leaves a one-sided residual of 0 to 1 LSB, up to 0.65 mV.
+     - medium
+     - The planned half-unit current that is always on was found not to help, because a constant
+       current moves every threshold of the search alike (design notes). The steering DAC puts
+       the zero half-way between codes 63 and 64, and the residual stays within one LSB (0.40 to
+       0.55 mV at the three corners), below the 0.75 mV row. A half-LSB current switched on
+       after the search would centre it and needs a core port that does not exist yet.
+     - trim bench prints the signed residual beside its magnitude (row offset_trimmed)
+   * - R11
+     - A 500 mV step during the search moves buf by up to 3.6 mV through the clamps, and a binary
+       search cannot undo a wrong bit.
+     - low
+     - Out clamp below 500 ohm, and a bit whose three votes split is decided again.
+     - tran bench sends a 500 mV step during the search and checks the later captures
+   * - H1
+     - The pair's drains sit at vdd minus the mirror diode's V_SG (about 0.55 V at slow_cold) while
+       its gates reach 0.88 V, so the pair leaves saturation at full scale.
+     - medium
+     - Mirror diodes sized for a low V_SG.
+     - linearity and tran benches at slow_cold
+   * - S1
+     - Second review. The held peak depends on the event's phase to the clock and on the branch
+       parity. At fast_hot the hold can come 10 to 23 ns after the peak, 0.2 to 1.5% FS low,
+       while the function row allows 2% and benches with 300 and 600 ns periods repeat one phase.
+     - medium
+     - A row of our own holds the capture error to the specification's 1% FS over four event
+       phases and both parities.
+     - linearity bench, ten events 302.5 ns apart (row capture_phases)
+   * - S2
+     - Second review. A supply ramp with pd held low never resets the logic, so the search may
+       not run or may run on an unsettled bias.
+     - medium
+     - Port rule: pd stays high until vdd is within its range. The channel has no power-on reset.
+     - tran bench starts from a supply ramp with pd high and releases pd after the ramp
+       (rows function_typical, function)

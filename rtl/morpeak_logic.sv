@@ -1,0 +1,199 @@
+// Channel controller: power-up release, trim search, peak detection and readout reset.
+module morpeak_logic (
+  input  logic       phi2,
+  input  logic       pd,
+  input  logic       dec_n,
+  input  logic       rst,
+  input  logic       sel_long,
+  output logic       trk,
+  output logic       clamp,
+  output logic       sel_long_sh,
+  output logic       tog,
+  output logic       arm,
+  output logic       arm_side,
+  output logic       flag,
+  output logic       cal_done,
+  output logic [6:0] code
+);
+
+  localparam int SETTLE_CLOCKS = 50;
+  localparam int TRIM_BITS = 7;
+
+  logic dec;
+  logic reset;
+  logic cal_last;
+
+  assign dec = ~dec_n;
+
+  // CLOCK GATES
+  // Each gate holds its clock high while idle. An enable that changes while phi2 is low gives a rising
+  // edge when it stops the clock, which no flip-flop takes, and a falling edge when it starts the clock,
+  // which is harmless only where argued below.
+  logic sar_clock;      // search and power-down release, stopped from cal_done on
+  logic setting_clock;  // setting, running only while the clamp is on
+  logic event_clock;    // peak detection, stopped from flag until the clamp comes on
+
+  // cal_done rises just after a falling phi2 and falls only under reset, so the search sees no false edge.
+  assign sar_clock = phi2 | cal_done;
+
+  // The clamp is set by rst at any time, which can give one early edge inside a phi2 low phase. That edge
+  // only moves the setting synchroniser, which the next two edges refill before clamp_held lets
+  // sel_long_sh load.
+  assign setting_clock = phi2 | ~clamp;
+
+  // The same early edge reaches peak detection, where flag is set and rst_sync still low, so every
+  // flip-flop there keeps its state.
+  assign event_clock = phi2 | (flag & ~clamp);
+
+  // POWER-DOWN RELEASE
+  // cal_done is low whenever pd_meta or reset is high, so the search clock serves the release too and
+  // stops once calibration is over.
+  logic pd_meta;
+
+  always_ff @(negedge sar_clock or posedge pd)
+    if (pd) begin
+      pd_meta <= 1'b1;
+      reset   <= 1'b1;
+    end else begin
+      pd_meta <= 1'b0;
+      reset   <= pd_meta;
+    end
+
+  // BRANCH TOGGLE
+  always_ff @(negedge phi2 or posedge reset)
+    if (reset) tog <= 1'b0;
+    else       tog <= ~tog;
+
+  // The old sample sits on the branch that did not sample last; an inverter on the toggle saves a clocked flip-flop.
+  assign arm_side = ~tog;
+
+  // TRIM SEARCH
+  logic       searching;
+  logic [5:0] settle_count;
+  logic [2:0] bit_index;
+  logic [2:0] step;
+  logic [1:0] votes;
+  logic [1:0] vote_sum;
+  logic       keep;
+  logic       decided;
+
+  assign vote_sum  = votes + {1'b0, dec};
+  assign cal_last  = searching && step == 3'd7 && bit_index == 3'd0;
+
+  always_ff @(negedge sar_clock or posedge reset)
+    if (reset) begin
+      searching    <= 1'b0;
+      settle_count <= '0;
+      bit_index    <= 3'(TRIM_BITS - 1);
+      step         <= '0;
+      votes        <= '0;
+      keep         <= 1'b0;
+      decided      <= 1'b0;
+      code         <= 7'b1000000;
+      cal_done     <= 1'b0;
+    end else if (!searching) begin
+      settle_count <= settle_count + 6'd1;
+      if (settle_count == 6'(SETTLE_CLOCKS - 1)) searching <= 1'b1;
+    end else begin
+      step <= step + 3'd1;
+      case (step)
+        // The compare just after a code change saw an unsettled DAC, so step 0 ignores it.
+        3'd0: ;
+        3'd1: votes <= {1'b0, dec};
+        3'd2: votes <= vote_sum;
+        3'd3: begin
+          keep    <= vote_sum[1];
+          decided <= vote_sum == 2'd0 || vote_sum == 2'd3;
+        end
+        3'd4: if (!decided) votes <= {1'b0, dec};
+        3'd5: if (!decided) votes <= vote_sum;
+        3'd6: if (!decided) keep <= vote_sum[1];
+        3'd7: begin
+          code[bit_index] <= keep;
+          if (bit_index == 3'd0) begin
+            cal_done <= 1'b1;
+          end else begin
+            code[bit_index - 3'd1] <= 1'b1;
+            bit_index              <= bit_index - 3'd1;
+          end
+        end
+        default: ;
+      endcase
+    end
+
+  // READOUT RESET AND SETTING SYNCHRONISERS
+  logic rst_meta;
+  logic rst_sync;
+  logic sel_meta;
+  logic sel_sync;
+  logic clamp_set;
+  logic clamp_held;
+
+  always_ff @(negedge phi2 or posedge reset)
+    if (reset) begin
+      rst_meta <= 1'b0;
+      rst_sync <= 1'b0;
+    end else begin
+      rst_meta <= rst;
+      rst_sync <= rst_meta;
+    end
+
+  always_ff @(negedge setting_clock or posedge reset)
+    if (reset) begin
+      sel_meta <= 1'b0;
+      sel_sync <= 1'b0;
+    end else begin
+      sel_meta <= sel_long;
+      sel_sync <= sel_meta;
+    end
+
+  // CLAMP
+  // rst sets the clamp at once, so that the shaper is clamped before the input step returns.
+  // The set is released asynchronously, but by then D is 1 through rst_meta, so Q cannot change.
+  assign clamp_set = reset | rst;
+
+  always_ff @(negedge phi2 or posedge clamp_set)
+    if (clamp_set) clamp <= 1'b1;
+    else           clamp <= rst_meta | ~(cal_done | cal_last);
+
+  // SETTING
+  // The shaper takes a new setting only on an edge where the clamp was on before and stays on after.
+  assign clamp_held = (~cal_done & ~cal_last) | (rst_sync & rst_meta);
+
+  always_ff @(negedge setting_clock or posedge reset)
+    if (reset)           sel_long_sh <= 1'b0;
+    else if (clamp_held) sel_long_sh <= sel_sync;
+
+  // PEAK DETECTION
+  logic rising;
+  logic armed;
+  logic one_rising;  // one rising decision seen while idle
+
+  // tog still holds the branch that sampled for the compare being read
+  assign rising = tog ? dec : ~dec;
+
+  always_ff @(negedge event_clock or posedge reset)
+    if (reset) begin
+      armed      <= 1'b0;
+      trk        <= 1'b1;
+      flag       <= 1'b0;
+      one_rising <= 1'b0;
+    end else if (!cal_done || rst_sync) begin
+      armed      <= cal_done | cal_last;
+      trk        <= 1'b1;
+      flag       <= 1'b0;
+      one_rising <= 1'b0;
+    end else if (armed) begin
+      one_rising <= rising & ~one_rising;
+      armed      <= ~(rising & one_rising);
+    end else if (trk) begin
+      if (!rising) trk <= 1'b0;
+    end else begin
+      flag <= 1'b1;
+    end
+
+  // The arming current would spoil the offset measured under rst, so the clamp gates it off, at once
+  // when rst rises. armed and ~clamp only rise together at the clamp's release, so the gate cannot glitch.
+  assign arm = armed & ~clamp;
+
+endmodule

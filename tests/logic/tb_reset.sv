@@ -1,0 +1,92 @@
+// Reset test of morpeak_logic in four-state simulation: no output may stay unknown after pd.
+`timescale 1ns/1ps
+
+module tb_reset;
+
+  logic       phi2_raw = 1'b0;
+  logic       phi2;
+  logic       pd = 1'b0;
+  logic       dec_n = 1'b1;
+  logic       rst = 1'b0;
+  logic       sel_long = 1'b0;
+  logic       trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done;
+  logic [6:0] code;
+
+  morpeak_logic dut (
+    .phi2        (phi2),
+    .pd          (pd),
+    .dec_n       (dec_n),
+    .rst         (rst),
+    .sel_long    (sel_long),
+    .trk         (trk),
+    .clamp       (clamp),
+    .sel_long_sh (sel_long_sh),
+    .tog         (tog),
+    .arm         (arm),
+    .arm_side    (arm_side),
+    .flag        (flag),
+    .cal_done    (cal_done),
+    .code        (code)
+  );
+
+  // CLOCK
+  always begin
+    #5.5 phi2_raw = 1'b1;
+    #4.0 phi2_raw = 1'b0;
+    #0.5;
+  end
+
+  assign phi2 = phi2_raw & ~pd;
+
+  // COMPARATOR
+  // A decision that alternates is enough to walk the search and the event logic through their states.
+  always @(posedge phi2) #1.5 dec_n = ~dec_n;
+
+  // SAMPLING
+  int samples = 0;
+  int unknown = 0;
+
+  task automatic sample(input string when);
+    samples++;
+    if ($isunknown({trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done, code})) begin
+      unknown++;
+      if (unknown <= 10)
+        $display("unknown output at %0.1f ns (%s): trk=%b clamp=%b sel_long_sh=%b tog=%b arm=%b arm_side=%b flag=%b cal_done=%b code=%b",
+                 $realtime, when, trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done, code);
+    end
+  endtask
+
+  initial begin
+    // pd rises after time zero, so the asynchronous reset sees an edge
+    #1 pd = 1'b1;
+    #0.5 sample("pd high");
+    #37 sample("pd high, later");
+
+    #41.5 pd = 1'b0;
+    #0.1 sample("pd released");
+
+    repeat (130) begin
+      @(negedge phi2);
+      #0.3 sample("after a clock edge");
+    end
+    if (cal_done !== 1'b1) begin
+      unknown++;
+      $display("calibration did not finish");
+    end
+
+    #2 rst = 1'b1;
+    sel_long = 1'b1;
+    #0.1 sample("rst high");
+    #60 rst = 1'b0;
+    repeat (10) begin
+      @(negedge phi2);
+      #0.3 sample("after rst");
+    end
+
+    $display("%0d samples", samples);
+    $display("unknown_outputs = %0d", unknown);
+    if (unknown != 0) $fatal(1, "unknown outputs after reset");
+    $finish;
+  end
+
+endmodule
