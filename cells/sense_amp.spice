@@ -8,7 +8,12 @@ xxa ma mb vss vss sg13_lv_nmos w=1.5u l=0.75u $ half the diode, gain of two with
 xxb mb ma vss vss sg13_lv_nmos w=1.5u l=0.75u $ matched to xxa
 
 * LATCH
-xrstg rst clk pd_n vdd vss sg13g2_nand2_1
+* The latch fires about 1.5 ns after clk rises, so the mirrors have settled after the new sample's switch-off step.
+* Only the rising edge is delayed, and clk alone resets the latch.
+xfirea clk_d clk vdd vss sg13g2_dlygate4sd3_1
+xfireb clk_e clk_d vdd vss sg13g2_dlygate4sd3_1
+xfirec clk_late clk_e vdd vss sg13g2_dlygate4sd3_1
+xrstg rst clk_late clk pd_n vdd vss sg13g2_nand3_1
 xtail tp rst vdd vdd sg13_lv_pmos w=2u l=0.13u $ clocked tail, switch only
 xia pa ma tp vdd sg13_lv_pmos w=2u l=0.5u $ PMOS inputs suit the 0.3 V input level; 1 um2 for matching
 xib pb mb tp vdd sg13_lv_pmos w=2u l=0.5u $ matched to xia

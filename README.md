@@ -27,6 +27,16 @@ Results
 
 RESULTS_TABLE
 
+Status
+------
+
+This is the first cut of the whole channel in transistors. Every block is a hand-written
+subcircuit on the kit's devices, the logic runs in ngspice through d_cosim, and every transistor
+row of the specification has its bench. Nothing is drawn yet. The rows that are not met, and the
+parts not built yet (the real-number model, the logic's model bench and flow, the drawn and
+extracted core, the remaining planted faults), stand in `signoff/pending` with their reasons,
+and `make test` prints that list.
+
 Getting started
 ---------------
 
