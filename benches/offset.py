@@ -45,19 +45,32 @@ def search_clocks(values):
 
 
 def main(arguments):
+    """Each figure stands alone, so a missing residual flip leaves the search's clock count and the
+    untrimmed offset printed; the residual is then absent and its row is not met."""
     path = arguments[0] if arguments else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
         with open(path) as log:
             values = parse(log.read())
-        magnitude, signed = residual(values)
-        print(f"residual_mv = {magnitude:.4f}")
-        print(f"residual_signed_mv = {signed:.4f}")
-        print(f"untrimmed_mv = {offset_mv(values, 0):.4f}")
-        print(f"cal_clocks = {search_clocks(values)}")
-    except (OSError, BadInput) as error:
+    except OSError as error:
         print(f"offset.py: {error}", file=sys.stderr)
         return 1
-    return 0
+    figures = (("residual", residual), ("untrimmed", lambda found: offset_mv(found, 0)), ("clocks", search_clocks))
+    printed = 0
+    for name, measure in figures:
+        try:
+            result = measure(values)
+        except BadInput as error:
+            print(f"offset.py: {error}, so the {name} figure is not given", file=sys.stderr)
+            continue
+        if name == "residual":
+            print(f"residual_mv = {result[0]:.4f}")
+            print(f"residual_signed_mv = {result[1]:.4f}")
+        elif name == "untrimmed":
+            print(f"untrimmed_mv = {result:.4f}")
+        else:
+            print(f"cal_clocks = {result}")
+        printed += 1
+    return 0 if printed else 1
 
 
 if __name__ == "__main__":

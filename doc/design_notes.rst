@@ -127,3 +127,42 @@ At reltol 1e-4 the tran bench took 12 CPU minutes at typical, against 3 minutes 
 points. The options are now gear with reltol 1e-3, which halves the time points, and the trim
 bench's ramps were shortened. A whole-channel bench still takes about 100 CPU seconds for each
 microsecond simulated, so the plan's CPU budget is not met.
+
+New sample read high against the old one
+----------------------------------------
+
+At typical the tran bench lost its 100 mV event at the long setting, and at slow_cold every
+search ended on a wrong code (31). After the pulse's peak the buffer falls by only about 0.15 mV
+a clock, but the comparator kept reporting a rise on both branch parities. The new sample's
+switch-off step (-0.8 to +2.6 mV over level and corner) was still settling in the mirrors when the
+latch fired, 1 ns after the switch opened, which left a bias b between the new and the old sample
+of up to 1.4 mV (fast_hot). The trim cannot remove b, because it changes sign with the parity in
+A-minus-B terms, and the search's three votes take two of one parity, so a large b set the code to
+that parity's threshold. The mirrors are now 10u/0.25u (same W/L, twice as fast), and the latch
+fires about 1.5 ns after clk through three kit delay gates. A block run with both inputs at one
+level gives |b| below 0.17 mV at typical, 0.13 mV at slow_cold and 0.44 mV at fast_hot, and the
+tran bench then holds every event at all three corners.
+
+Sample-and-hold too slow at slow_cold
+-------------------------------------
+
+The first sample-and-hold's comment claimed 3.7 kOhm at slow_cold, but a block run found
+8.25 kOhm near 0.55 V, 4.3 ns with the storage capacitor against the 2 ns plan. A version with
+its PMOS in an n-well tied to hold (no body effect, 3.6 kOhm worst, 1.86 ns) was tried. Its held
+step is about 1.5 mV smaller, and that exposed the late hold of full-scale events at the long
+setting: the tran bench at typical then held its 500 mV long event 2.2% FS low, over the
+function row, where the first cell's larger step had made up part of the loss. The first cell is
+kept for now, and its slow tracking at slow_cold stays open (pending list). The late hold itself
+comes from the comparator's residual and bias, and the fix belongs there. A well tied to the
+input side was also tried and leaked hold through the drain junction once the input fell below
+it after the hold (1.07 mV in 95 ns at fast_hot).
+
+Latch delay gates over the power row
+------------------------------------
+
+The three kit delay gates that fire the latch 1.5 ns after clk (sg13g2_dlygate4sd3_1) draw about
+10.6 uA together at 100 MHz, measured in a short deck at typical. The power bench rose from
+141.1 uW (transistors 80.1 uW, logic 61.0 uW) to 155.5 uW (transistors 94.5 uW), over the
+150 uW row. The logic's part had already been brought down from 94.4 uW by stopping the clocks of
+the flip-flops that are idle between events. A delay with less switched capacitance is still to be
+found, and the row stands on the pending list.

@@ -75,3 +75,13 @@ def test_command_line(tmp_path, capsys):
     assert offset.main([str(tmp_path / "none.log")]) == 1
     path.write_text("flip1 = garbage\n")
     assert offset.main([str(path)]) == 1
+
+
+def test_missing_residual_flip_leaves_the_other_figures(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log({0: flip_at(0, -2.0), 1: flip_at(1, 0.2), 2: flip_at(2, 0.1)}, code5=600e-9, done=1090e-9))
+    assert offset.main([str(path)]) == 0
+    printed = offset.parse(capsys.readouterr().out)
+    assert "residual_mv" not in printed
+    assert printed["untrimmed_mv"] == pytest.approx(-2.0, abs=1e-4)
+    assert printed["cal_clocks"] == 57

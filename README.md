@@ -25,7 +25,29 @@ power-up under a SystemVerilog search, which runs in ngspice through d_cosim.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from `signoff sim` runs of the named bench on the schematic (no block
+is drawn yet), with the kit's typical, slow_cold and fast_hot corners as the sign-off
+configuration defines them, on 2026-12-23. `make test` repeats them all through `signoff run`.
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Whole channel, held against buffered peak | 2% FS | 1.35 | 1.08 | 1.08 | tran | met |
+| Held-peak INL, 100 to 500 mV | 1% FS | 0.18 | 0.32 | 0.31 | linearity | met |
+| Capture error over four phases, both parities | 1% FS | 1.14 | 0.84 | 1.15 | linearity | unmet |
+| Change between settings, 300 mV | 3% | 1.25 | 1.55 | 3.17 | settings | unmet |
+| Five events 300 ns apart | 1% FS | 0.25 | 0.15 | 0.58 | pileup | met |
+| Residual offset after trim, 20 seeds | 0.75 mV | 0.49 to 2.69 | not run | not run | trim | unmet |
+| Search length | 64 clocks | 56 | | | trim | met |
+| Trim DAC step at the input | 0.35 to 0.65 mV | 0.458 | 0.396 | 0.553 | dac | met |
+| Trim range, smaller side | 22 mV | 29.1 | 25.1 | 35.1 | dac | met |
+| Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 | 0.284 | 0.331 | noise | met, stretch 0.3 missed |
+| Bias start-up, slower case | 500 ns | 405 | 441 | 407 | startup | met |
+| Mean power at 3.3 Mevents/s (transistors 94.5, logic 61.0) | 150 uW | 155.5 | | | power | unmet |
+| Power-down current, clocks running | 1 uA | 0.019 | | | powerdown | met |
+| Logic outputs unknown after reset | 0 | 0 | | | reset | met |
+
+The residual offset was run with mismatch at typical only while designing; the other corners'
+twenty seeds run in `signoff run`. The trim bench reads each offset to about 0.2 mV.
 
 Status
 ------
