@@ -36,7 +36,7 @@ configuration defines them, on 2026-12-23. `make test` repeats them all through 
 | Capture error over four phases, both parities | 1% FS | 1.14 | 0.84 | 1.15 | linearity | unmet |
 | Change between settings, 300 mV | 3% | 1.25 | 1.55 | 3.17 | settings | unmet |
 | Five events 300 ns apart | 1% FS | 0.25 | 0.15 | 0.58 | pileup | met |
-| Residual offset after trim, 20 seeds | 0.75 mV | 0.49 to 2.69 | not run | not run | trim | unmet |
+| Residual offset after trim, 20 seeds | 0.75 mV | 0.31 to 2.89 | 0.27 to 0.66 | 0.70 to 2.70 | trim | unmet |
 | Search length | 64 clocks | 56 | | | trim | met |
 | Trim DAC step at the input | 0.35 to 0.65 mV | 0.458 | 0.396 | 0.553 | dac | met |
 | Trim range, smaller side | 22 mV | 29.1 | 25.1 | 35.1 | dac | met |
@@ -46,8 +46,11 @@ configuration defines them, on 2026-12-23. `make test` repeats them all through 
 | Power-down current, clocks running | 1 uA | 0.019 | | | powerdown | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
 
-The residual offset was run with mismatch at typical only while designing; the other corners'
-twenty seeds run in `signoff run`. The trim bench reads each offset to about 0.2 mV.
+The two offset rows come from the `signoff run` of CI on the same design, twenty seeds a corner.
+The trim bench reads each offset to about 0.2 mV, and its ramps reach 3 mV, so the residual
+ranges cover only the samples within that reach (12, 3 and 16 of 20). The rest lie beyond it or,
+in two fast_hot samples, stopped with "timestep too small", which also left the untrimmed
+offset's sigma (a reported row) without a figure.
 
 Status
 ------
