@@ -46,7 +46,7 @@ configuration defines them, on 2026-12-23. `make test` repeats them all through 
 | Power-down current, clocks running | 1 uA | 0.019 | | | powerdown | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
 
-The two offset rows come from the `signoff run` of CI on the same design, twenty seeds a corner.
+The offset row comes from the `signoff run` of CI on the same design, twenty seeds a corner.
 The trim bench reads each offset to about 0.2 mV, and its ramps reach 3 mV, so the residual
 ranges cover only the samples within that reach (12, 3 and 16 of 20). The rest lie beyond it or,
 in two fast_hot samples, stopped with "timestep too small", which also left the untrimmed
