@@ -7,7 +7,8 @@ import sys
 
 FIELDS = ("step", "group", "bufbase", "bufpk", "holdbase", "hold", "flag", "flagpre")
 MISSED = 100.0
-LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)")
 
 
 class BadInput(Exception):

@@ -54,21 +54,18 @@ def main(arguments):
     except OSError as error:
         print(f"offset.py: {error}", file=sys.stderr)
         return 1
-    figures = (("residual", residual), ("untrimmed", lambda found: offset_mv(found, 0)), ("clocks", search_clocks))
+    figures = (
+        ("residual", lambda: "residual_mv = {:.4f}\nresidual_signed_mv = {:.4f}".format(*residual(values))),
+        ("untrimmed", lambda: f"untrimmed_mv = {offset_mv(values, 0):.4f}"),
+        ("clocks", lambda: f"cal_clocks = {search_clocks(values)}"),
+    )
     printed = 0
-    for name, measure in figures:
+    for name, lines in figures:
         try:
-            result = measure(values)
+            print(lines())
         except BadInput as error:
             print(f"offset.py: {error}, so the {name} figure is not given", file=sys.stderr)
             continue
-        if name == "residual":
-            print(f"residual_mv = {result[0]:.4f}")
-            print(f"residual_signed_mv = {result[1]:.4f}")
-        elif name == "untrimmed":
-            print(f"untrimmed_mv = {result:.4f}")
-        else:
-            print(f"cal_clocks = {result}")
         printed += 1
     return 0 if printed else 1
 

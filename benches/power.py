@@ -5,9 +5,8 @@ import os
 import re
 import sys
 
-from events import BadInput, parse
+from events import NUMBER, BadInput, parse
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 STA_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$")
 
 
