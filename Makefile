@@ -35,13 +35,13 @@ $(LOGIC_SO): $(LOGIC_RTL) $(COSIM_RTL)
 
 test-logic: logic-reset
 	mkdir -p $(LOGIC_BUILD)/tests
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(LOGIC_BUILD)/tests/tb_logic.vvp $(LOGIC_TESTS)/tb_logic.sv $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(LOGIC_TESTS) -o $(LOGIC_BUILD)/tests/tb_logic.vvp $(LOGIC_TESTS)/tb_logic.sv $(LOGIC_RTL)
 	$(VVP) -n $(LOGIC_BUILD)/tests/tb_logic.vvp
 
 # The reset bench of the sign-off runs this target and reads its unknown_outputs line.
 logic-reset:
 	mkdir -p $(LOGIC_BUILD)/tests
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(LOGIC_BUILD)/tests/tb_reset.vvp $(LOGIC_TESTS)/tb_reset.sv $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(LOGIC_TESTS) -o $(LOGIC_BUILD)/tests/tb_reset.vvp $(LOGIC_TESTS)/tb_reset.sv $(LOGIC_RTL)
 	$(VVP) -n $(LOGIC_BUILD)/tests/tb_reset.vvp
 
 logic-synth: $(LOGIC_NET)

@@ -52,7 +52,7 @@ EOF
 
 # ACTIVITY
 # The synthesised netlist runs the power bench's events, so every net has its own toggle count.
-iverilog -g2012 -Wno-timescale -o "$build/power/activity.vvp" \
+iverilog -g2012 -Wno-timescale -I "$root/tests/logic" -o "$build/power/activity.vvp" \
   "$root/tests/logic/power_activity.sv" "$netlist" \
   "$build/power/sg13g2_stdcell_functional.v" "$stdcell/verilog/sg13g2_udp.v" \
   > "$build/power/iverilog.log" 2>&1 || fail "activity run does not compile (see $build/power/iverilog.log)"

@@ -11,34 +11,10 @@ module tb_logic;
   localparam int  SEARCH_EDGES = 56;
   localparam int  SEARCH_LIMIT = 64;
 
-  // DUT
-  logic       phi1_raw = 1'b0;
-  logic       phi2_raw = 1'b0;
-  logic       phi1;
-  logic       phi2;
-  logic       pd = 1'b0;
-  logic       dec_n = 1'b1;
-  logic       rst = 1'b0;
-  logic       sel_long = 1'b0;
-  logic       trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done;
-  logic [6:0] code;
+  `include "morpeak_dut.svh"
 
-  morpeak_logic dut (
-    .phi2        (phi2),
-    .pd          (pd),
-    .dec_n       (dec_n),
-    .rst         (rst),
-    .sel_long    (sel_long),
-    .trk         (trk),
-    .clamp       (clamp),
-    .sel_long_sh (sel_long_sh),
-    .tog         (tog),
-    .arm         (arm),
-    .arm_side    (arm_side),
-    .flag        (flag),
-    .cal_done    (cal_done),
-    .code        (code)
-  );
+  logic       phi1_raw = 1'b0;
+  logic       phi1;
 
   // CLOCKS
   // phi1 high 0.5 to 4.5 ns and phi2 high 5.5 to 9.5 ns of each 10 ns; pd blocks both.
