@@ -37,6 +37,7 @@ xbsb sb high vdd vss sg13g2_buf_1
 xbclk clk low vdd vss sg13g2_buf_1
 xbarm arm low vdd vss sg13g2_buf_1
 xbside side low vdd vss sg13g2_buf_1
+xbhalf low_h low vdd vss sg13g2_buf_1
 xbpd pd low vdd vss sg13g2_buf_1
 xb6 code6 c6_s vdd vss sg13g2_buf_1
 xb5 code5 c5_s vdd vss sg13g2_buf_1
@@ -51,7 +52,7 @@ xb0 code0 c0_s vdd vss sg13g2_buf_1
 xdelay ina inb ga gb da db ma_l mb_l sa sb vdd vss delay_line
 vpa ma_l ma 0
 vpb mb_l mb 0
-xcore ga gb da db ma mb clk code6 code5 code4 code3 code2 code1 code0 arm side vbn dec pd vdd vss core
+xcore ga gb da db ma mb clk code6 code5 code4 code3 code2 code1 code0 arm side low_h vbn dec pd vdd vss core
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ xbuffer sh buf vbp pd vdd vss buffer
 xsh buf hold trk_a vdd vss sample_hold
 xdelay ina inb ga gb da db ma mb sa sb vdd vss delay_line
 xcore ga gb da db ma mb clk code6_a code5_a code4_a code3_a code2_a code1_a code0_a
-+ arm_a side_a vbn dec pd vdd vss core
++ arm_a side_a cal_done vbn dec pd vdd vss core
 
 * WIRE LOADS
 xw_sh sh vss cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt trim_dac da db code6 code5 code4 code3 code2 code1 code0 arm arm_side vbn pd pd_n vdd vss
+.subckt trim_dac da db code6 code5 code4 code3 code2 code1 code0 arm arm_side half vbn pd pd_n vdd vss
 
 * UNIT REFERENCE
 * A PMOS turn-around feeds one reference finger's current to 38 unit fingers, so the unit is the tail / 380.
@@ -63,5 +63,13 @@ xuarm narm vbu vss vss sg13_lv_nmos w=3u l=20u ng=10 $ 10 unit fingers, 2.5 mV a
 xarmsa da arm_a narm vss sg13_lv_nmos w=2.5u l=0.13u $ ten units' worth of the bit switches' width
 xarmsb db arm_b narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
 xarmsv vdd arm_n narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
+
+* HALF UNIT
+* Turns on when the search ends, on the side of the next code up, so the residual lies within half an LSB.
+* Off, it flows to vdd like the arming current, so its sink stays saturated.
+xhalfn half_n half vdd vss sg13g2_inv_1
+xuhalf nhalf vbu vss vss sg13_lv_nmos w=0.3u l=40u $ half a unit finger: same width, twice the length
+xhalfb db half nhalf vss sg13_lv_nmos w=0.15u l=0.13u $ narrowest switch, half a unit's worth of width
+xhalfv vdd half_n nhalf vss sg13_lv_nmos w=0.15u l=0.13u $ as xhalfb
 
 .ends trim_dac
