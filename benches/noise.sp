@@ -22,7 +22,7 @@ xbias vss vbp vbn vdd vss bias
 xtail vdd vbn vss vss sg13_lv_nmos w=10u l=4u ng=10
 xdac vdd vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 xshaper in sh rst sel vdd vss shaper
-xbuffer sh buf vbp vss vdd vss buffer
+xbuffer sh buf vbp vdd vdd vss buffer
 xsh buf hold trk vdd vss sample_hold
 xmux vdd hold vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 xna buf vdd ga vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,5 +1,6 @@
-"""Comparator offsets of the trim bench, from the decision flips on its input ramps."""
+"""Comparator offsets of the trim bench, read on both branch parities from the decisions on its input ramps."""
 
+import bisect
 import math
 import os
 import sys
@@ -9,9 +10,15 @@ from events import BadInput, parse
 CLOCK = 10e-9
 BIT_CLOCKS = 8
 
-# Each branch samples every other clock, so the first decision that sees the ramp past the offset
-# comes 0 to 20 ns after the crossing, plus the 2 ns from the end of sampling to the decision.
-LAG = 12e-9
+# Decisions are read while phi2 is high and the latch has settled; each branch holds the input
+# it had when its sampling switch opened at phi1's fall.
+READ = 9.4e-9
+SAMPLE = 4.6e-9
+
+# The first clocks of a ramp still see the step to its start.
+SKIP_CLOCKS = 2
+
+COLUMNS = ("time", "decision", "toggle", "difference")
 
 
 def need(values, name):
@@ -20,19 +27,81 @@ def need(values, name):
     return values[name]
 
 
-def offset_mv(values, ramp):
-    """The decision turns to side A where the ramp cancels the offset, so the offset is minus the ramp there."""
-    start, stop, span = (need(values, f"ramp{ramp}_{part}") for part in ("start", "stop", "span"))
-    flip = need(values, f"flip{ramp}")
-    if not start < flip <= stop or stop <= start or span <= 0:
-        raise BadInput(f"flip{ramp} lies outside its ramp")
-    ramp_volts = -span + 2 * span * (flip - LAG - start) / (stop - start)
-    return -ramp_volts * 1e3
+# DECISION TABLE
+def read_table(text):
+    """wrdata with one time column and vector names: a header line, then one row a time point."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or [name.lower() for name in lines[0]] != list(COLUMNS):
+        raise BadInput(f"the decision table does not start with the columns {' '.join(COLUMNS)}")
+    table = {name: [] for name in COLUMNS}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(COLUMNS):
+            raise BadInput(f"line {number} of the decision table has {len(row)} fields")
+        try:
+            numbers = [float(field) for field in row]
+        except ValueError:
+            raise BadInput(f"line {number} of the decision table is not numeric") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise BadInput(f"line {number} of the decision table is not finite")
+        for name, value in zip(COLUMNS, numbers):
+            table[name].append(value)
+    times = table["time"]
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BadInput("the decision table's times do not rise")
+    return table
 
 
-def residual(values):
-    offsets = [offset_mv(values, ramp) for ramp in (1, 2, 3)]
-    worst = max(offsets, key=abs)
+def value_at(table, name, time):
+    times = table["time"]
+    if not times[0] <= time <= times[-1]:
+        raise BadInput(f"{name} is not recorded at {time:.4g} s")
+    index = bisect.bisect_left(times, time)
+    if times[index] == time:
+        return table[name][index]
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return table[name][index - 1] + share * (table[name][index] - table[name][index - 1])
+
+
+# THRESHOLDS
+def readings(table, level, start, stop):
+    """One reading a clock: whether branch A sampled last, the decision, and A's held input difference."""
+    found = {True: [], False: []}
+    clock = math.ceil(start / CLOCK) + SKIP_CLOCKS
+    while clock * CLOCK + READ <= stop:
+        read = clock * CLOCK + READ
+        a_new = value_at(table, "toggle", read) > level
+        sampled = clock * CLOCK + SAMPLE - (0 if a_new else CLOCK)
+        found[a_new].append((value_at(table, "decision", read) > level, value_at(table, "difference", sampled)))
+        clock += 1
+    return found
+
+
+def threshold(parity):
+    """The input difference half-way between the last low decision and the reading after it."""
+    lows = [index for index, (high, _) in enumerate(parity) if not high]
+    if not lows:
+        raise BadInput("every decision was already high, so the threshold lies below the ramp")
+    if lows[-1] == len(parity) - 1:
+        raise BadInput("the last decision was still low, so the threshold lies above the ramp")
+    return (parity[lows[-1]][1] + parity[lows[-1] + 1][1]) / 2
+
+
+def ramp_offsets(values, table, ramp):
+    """A high decision means A's input plus the offset is above B's, so each offset is minus its threshold."""
+    start, stop = need(values, f"ramp{ramp}_start"), need(values, f"ramp{ramp}_stop")
+    if stop <= start:
+        raise BadInput(f"ramp {ramp} ends before it starts")
+    level = need(values, "supply_v") / 2
+    found = readings(table, level, start, stop)
+    try:
+        return {side: -threshold(found[a_new]) * 1e3 for side, a_new in (("a", True), ("b", False))}
+    except BadInput as error:
+        raise BadInput(f"ramp {ramp}: {error}") from None
+
+
+def residual(offsets):
+    """What an event sees is the worse parity's threshold at the worst level."""
+    worst = max((value for ramp in offsets.values() for value in ramp.values()), key=abs)
     return abs(worst), worst
 
 
@@ -44,30 +113,55 @@ def search_clocks(values):
     return round((done - start) / CLOCK) + BIT_CLOCKS
 
 
-def main(arguments):
-    """Each figure stands alone, so a missing residual flip leaves the search's clock count and the
-    untrimmed offset printed; the residual is then absent and its row is not met."""
-    path = arguments[0] if arguments else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+# FIGURES
+def figures(values, table):
+    """Each figure stands alone, so a ramp out of reach leaves the others printed."""
+    lines, failures = [], []
+    offsets = {}
+    for ramp in (0, 1, 2, 3):
+        try:
+            offsets[ramp] = ramp_offsets(values, table, ramp)
+        except BadInput as error:
+            failures.append(str(error))
+            continue
+        sides = offsets[ramp]
+        lines += [
+            f"offset{ramp}_a_mv = {sides['a']:.4f}",
+            f"offset{ramp}_b_mv = {sides['b']:.4f}",
+            f"offset{ramp}_mv = {(sides['a'] + sides['b']) / 2:.4f}",
+            f"bias{ramp}_mv = {(sides['a'] - sides['b']) / 2:.4f}",
+        ]
+    trimmed = {ramp: offsets[ramp] for ramp in (1, 2, 3) if ramp in offsets}
+    if len(trimmed) == 3:
+        lines.append("residual_mv = {:.4f}\nresidual_signed_mv = {:.4f}".format(*residual(trimmed)))
+    else:
+        failures.append("the residual needs all three trimmed ramps")
+    if 0 in offsets:
+        lines.append(f"untrimmed_mv = {(offsets[0]['a'] + offsets[0]['b']) / 2:.4f}")
     try:
-        with open(path) as log:
-            values = parse(log.read())
-    except OSError as error:
+        lines.append(f"cal_clocks = {search_clocks(values)}")
+    except BadInput as error:
+        failures.append(str(error))
+    return lines, failures
+
+
+def main(arguments):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = arguments or [os.path.join(folder, "run.log"), os.path.join(folder, "decisions.txt")]
+    try:
+        if len(paths) != 2:
+            raise BadInput("usage: offset.py RUN_LOG DECISIONS")
+        with open(paths[0]) as log, open(paths[1]) as decisions:
+            values, table = parse(log.read()), read_table(decisions.read())
+    except (OSError, BadInput) as error:
         print(f"offset.py: {error}", file=sys.stderr)
         return 1
-    figures = (
-        ("residual", lambda: "residual_mv = {:.4f}\nresidual_signed_mv = {:.4f}".format(*residual(values))),
-        ("untrimmed", lambda: f"untrimmed_mv = {offset_mv(values, 0):.4f}"),
-        ("clocks", lambda: f"cal_clocks = {search_clocks(values)}"),
-    )
-    printed = 0
-    for name, lines in figures:
-        try:
-            print(lines())
-        except BadInput as error:
-            print(f"offset.py: {error}, so the {name} figure is not given", file=sys.stderr)
-            continue
-        printed += 1
-    return 0 if printed else 1
+    lines, failures = figures(values, table)
+    for line in lines:
+        print(line)
+    for failure in failures:
+        print(f"offset.py: {failure}", file=sys.stderr)
+    return 0 if lines else 1
 
 
 if __name__ == "__main__":

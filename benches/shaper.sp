@@ -27,7 +27,7 @@ xbias_short vss vbp_short vbn_short vdd vss bias
 xtail_short vdd vbn_short vss vss sg13_lv_nmos w=10u l=4u ng=10
 xdac_short vdd vbn_short vss vss sg13_lv_nmos w=1u l=4u ng=1
 xshaper_short in_short sh_short rst_off sel_lo vdd vss shaper
-xbuffer_short sh_short buf_short vbp_short vss vdd vss buffer
+xbuffer_short sh_short buf_short vbp_short vdd vdd vss buffer
 xsh_short buf_short hold_short trk vdd vss sample_hold
 xmux_short vdd hold_short vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 xna_short buf_short vdd ga_short vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -45,7 +45,7 @@ xbias_long vss vbp_long vbn_long vdd vss bias
 xtail_long vdd vbn_long vss vss sg13_lv_nmos w=10u l=4u ng=10
 xdac_long vdd vbn_long vss vss sg13_lv_nmos w=1u l=4u ng=1
 xshaper_long in_long sh_long rst_off sel_hi vdd vss shaper
-xbuffer_long sh_long buf_long vbp_long vss vdd vss buffer
+xbuffer_long sh_long buf_long vbp_long vdd vdd vss buffer
 xsh_long buf_long hold_long trk vdd vss sample_hold
 xmux_long vdd hold_long vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 xna_long buf_long vdd ga_long vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -15,7 +15,8 @@ vtail_pd vdd_pd tail_pd 0
 xtail_pd tail_pd vbn_pd vss vss sg13_lv_nmos w=10u l=4u ng=10
 xdac_pd vdd_pd vbn_pd vss vss sg13_lv_nmos w=1u l=4u ng=1
 vbuf_pd vdd_pd vdd_buf_pd 0
-xbuffer_pd vss buf_pd vbp_pd pd vdd_buf_pd vss buffer
+xpdn_pd pd_n_pd pd vdd_pd vss sg13g2_inv_1
+xbuffer_pd vss buf_pd vbp_pd pd_n_pd vdd_buf_pd vss buffer
 xw_buf_pd buf_pd vss cparasitic c=30f
 
 * SUPPLY RAMP
@@ -26,7 +27,7 @@ vtail_ramp vdd_ramp tail_ramp 0
 xtail_ramp tail_ramp vbn_ramp vss vss sg13_lv_nmos w=10u l=4u ng=10
 xdac_ramp vdd_ramp vbn_ramp vss vss sg13_lv_nmos w=1u l=4u ng=1
 vbuf_ramp vdd_ramp vdd_buf_ramp 0
-xbuffer_ramp vss buf_ramp vbp_ramp vss vdd_buf_ramp vss buffer
+xbuffer_ramp vss buf_ramp vbp_ramp vdd_ramp vdd_buf_ramp vss buffer
 xw_buf_ramp buf_ramp vss cparasitic c=30f
 
 .control

@@ -6,55 +6,61 @@ morpeak start-up trim and the residual comparator offset
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-rin in_s in 2k
-xch in hold flag cal_done phi1 phi2 rst sel_long pd buf ina cm vdd vss channel_split
+* CHANNEL WITHOUT SHAPER
+* The shaper is clamped through calibration, so the buffer's input is held at ground here. The
+* storage capacitor stands in for the tracking sample-and-hold on buf.
+xbias pd vbp vbn vdd vss bias
+xbuffer vss buf vbp pd_b vdd vss buffer
+xstore buf vss cap_cmim w=18.2u l=18.2u
+xw_buf buf vss cparasitic c=40f
+xdet ina cm vbn trk_l clamp_l sel_sh_l flag cal_done phi1 phi2 rst sel_long pd pd_b vdd vss detector
 
 * OFFSET STIMULUS
-* Series sources lift both delay-line inputs above the buffer's own baseline and drive
-* them apart. The first ramp runs while the trim code still sits at mid-scale, before
-* the search; the other three run after it, at the baseline and 40 and 200 mV above.
-* rst is raised before the search ends, so the clamps stay on and the arming current
-* stays off through the ramps.
-.param span0=20m span=3m
-.param r0a=60n r0b=460n
+* Series sources lift both delay-line inputs above the buffer's own baseline and drive them apart.
+* The first ramp runs on the settled bias while the code still sits at mid-scale and ends before
+* the search's first vote. The other three run after the search, at the baseline and 40 and 200 mV
+* above it. rst is raised before the search ends, so the arming current stays off through the ramps.
+.param span0=10m span=2m
+.param r0a=420n r0b=530n
 .param r1a=1150n r1b=1450n r2a=1480n r2b=1780n r3a=1810n r3b=2110n
 .param lift2=40m lift3=200m
 
 vcm cm buf pwl(0 0 {r2a-25n} 0 {r2a-20n} {lift2} {r3a-25n} {lift2} {r3a-20n} {lift3})
-vdiff ina cm pwl(0 0 {r0a-10n} 0 {r0a} {-span0} {r0b} {span0} {r0b+10n} 0
+vdiff ina cm pwl(0 0 {r0a-10n} 0 {r0a} {-span0} {r0b} {span0} {r0b+5n} 0
 + {r1a-20n} 0 {r1a} {-span} {r1b} {span} {r1b+5n} {-span}
 + {r2a} {-span} {r2b} {span} {r2b+5n} {-span}
 + {r3a} {-span} {r3b} {span})
 vpd pd_s 0 pwl(0 {vdd} 20n {vdd} 25n 0)
 vsel sel_s 0 0
 vrst rst_s 0 pwl(0 0 1000n 0 1005n {vdd})
-vin in_s 0 0.3
-vhalf half 0 {vdd/2}
-
-.tran 0.2n {r3b+5n}
 
 * MEASUREMENTS
-.meas tran flip0 when v(xch.dec)=v(half) rise=last from={r0a} to={r0b}
-.meas tran flip1 when v(xch.dec)=v(half) rise=last from={r1a} to={r1b}
-.meas tran flip2 when v(xch.dec)=v(half) rise=last from={r2a} to={r2b}
-.meas tran flip3 when v(xch.dec)=v(half) rise=last from={r3a} to={r3b}
-.meas tran search_code5 when v(xch.code5_a)=v(half) rise=1
-.meas tran search_done when v(cal_done)=v(half) rise=1
-.meas tran ramp0_start param='r0a'
-.meas tran ramp0_stop param='r0b'
-.meas tran ramp0_span param='span0'
-.meas tran ramp1_start param='r1a'
-.meas tran ramp1_stop param='r1b'
-.meas tran ramp1_span param='span'
-.meas tran ramp2_start param='r2a'
-.meas tran ramp2_stop param='r2b'
-.meas tran ramp2_span param='span'
-.meas tran ramp3_start param='r3a'
-.meas tran ramp3_stop param='r3b'
-.meas tran ramp3_span param='span'
+.csparam r0a={r0a} r0b={r0b} r1a={r1a} r1b={r1b} r2a={r2a} r2b={r2b} r3a={r3a} r3b={r3b}
 
+* Each decision is read by offset.py together with the branch toggle and the input difference,
+* on a 0.2 ns grid, so that both branch parities are read apart.
 .control
 set num_threads=1
-save v(xch.dec) v(half) v(xch.code5_a) v(cal_done)
+save v(vdd) v(xdet.dec) v(xdet.tog_l) v(ina) v(cm) v(xdet.code5_l) v(cal_done)
+tran 0.2n 2115n
+meas tran supply_v avg v(vdd) from=10n to=20n
+meas tran search_code5 when v(xdet.code5_l)=0.6 rise=1
+meas tran search_done when v(cal_done)=0.6 rise=1
+let ramp0_start = r0a
+let ramp0_stop = r0b
+let ramp1_start = r1a
+let ramp1_stop = r1b
+let ramp2_start = r2a
+let ramp2_stop = r2b
+let ramp3_start = r3a
+let ramp3_stop = r3b
+print ramp0_start ramp0_stop ramp1_start ramp1_stop ramp2_start ramp2_stop ramp3_start ramp3_stop
+linearize v(xdet.dec) v(xdet.tog_l) v(ina) v(cm)
+let decision = v(xdet.dec)
+let toggle = v(xdet.tog_l)
+let difference = v(ina) - v(cm)
+set wr_singlescale
+set wr_vecnames
+wrdata decisions.txt decision toggle difference
 .endc
 .end

@@ -6,82 +6,96 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import offset  # noqa: E402
 
-RAMPS = {0: (60e-9, 460e-9, 20e-3), 1: (1150e-9, 1450e-9, 3e-3), 2: (1480e-9, 1780e-9, 3e-3), 3: (1810e-9, 2110e-9, 3e-3)}
+SUPPLY = 1.2
+GRID = 0.2e-9
+RAMPS = {0: (420e-9, 530e-9, 10e-3), 1: (1150e-9, 1450e-9, 2e-3), 2: (1480e-9, 1780e-9, 2e-3), 3: (1810e-9, 2110e-9, 2e-3)}
+
+# A ramp's A-side samples lie 20 ns apart, so a threshold is read to half that step of the ramp.
+STEP = {ramp: 2 * span * 20e-9 / (stop - start) for ramp, (start, stop, span) in RAMPS.items()}
 
 
-def log(flips, code5=600e-9, done=1100e-9):
-    lines = [f"search_code5 = {code5:e}", f"search_done = {done:e}"]
-    for ramp, (start, stop, span) in RAMPS.items():
-        lines += [f"ramp{ramp}_start = {start:e}", f"ramp{ramp}_stop = {stop:e}", f"ramp{ramp}_span = {span:e}"]
-    lines += [f"flip{ramp} = {time:e} targ= {time:e}" for ramp, time in flips.items()]
+def log(code5=600e-9, done=1100e-9):
+    lines = [f"supply_v = {SUPPLY}", f"search_code5 = {code5:e}", f"search_done = {done:e}"]
+    for ramp, (start, stop, _) in RAMPS.items():
+        lines += [f"ramp{ramp}_start = {start:e}", f"ramp{ramp}_stop = {stop:e}"]
     return "\n".join(lines)
 
 
-def flip_at(ramp, offset_mv):
-    start, stop, span = RAMPS[ramp]
-    return start + offset.LAG + (-offset_mv * 1e-3 + span) / (2 * span) * (stop - start)
+def difference(time):
+    for start, stop, span in RAMPS.values():
+        if start <= time <= stop:
+            return -span + 2 * span * (time - start) / (stop - start)
+    return 0.0
 
 
-def test_known_offsets():
-    values = offset.parse(log({0: flip_at(0, 3.0), 1: flip_at(1, 0.2), 2: flip_at(2, -0.5), 3: flip_at(3, 0.1)}))
-    assert offset.offset_mv(values, 0) == pytest.approx(3.0, abs=1e-6)
-    assert offset.offset_mv(values, 1) == pytest.approx(0.2, abs=1e-6)
-    magnitude, signed = offset.residual(values)
-    assert magnitude == pytest.approx(0.5, abs=1e-6)
-    assert signed == pytest.approx(-0.5, abs=1e-6)
+def table(offsets_mv):
+    """offsets_mv[ramp] = (A new, B new); the toggle is high in odd clocks, when A samples."""
+    rows = ["time decision toggle difference"]
+    steps = round(2200e-9 / GRID)
+    for index in range(steps + 1):
+        time = index * GRID
+        clock = int(time // offset.CLOCK)
+        a_new = clock % 2 == 1
+        sampled = clock * offset.CLOCK + offset.SAMPLE - (0 if a_new else offset.CLOCK)
+        ramp = next((number for number, (start, stop, _) in RAMPS.items() if start <= sampled <= stop), None)
+        shift = offsets_mv.get(ramp, (0.0, 0.0))[0 if a_new else 1] * 1e-3 if ramp is not None else 0.0
+        decision = SUPPLY if difference(sampled) + shift > 0 else 0.0
+        rows.append(f"{time:.6e} {decision:g} {SUPPLY if a_new else 0.0:g} {difference(time):.9e}")
+    return "\n".join(rows)
 
 
-def test_early_flip_means_positive_offset():
-    start, stop, _ = RAMPS[1]
-    values = offset.parse(log({0: flip_at(0, 0), 1: start + offset.LAG + 0.25 * (stop - start), 2: flip_at(2, 0), 3: flip_at(3, 0)}))
-    assert offset.offset_mv(values, 1) == pytest.approx(1.5, abs=1e-6)
+def run(offsets_mv):
+    return offset.figures(offset.parse(log()), offset.read_table(table(offsets_mv)))
 
 
-def test_worst_in_both_orders():
-    for first, last in ((0.3, -0.6), (-0.6, 0.3)):
-        values = offset.parse(log({0: flip_at(0, 0), 1: flip_at(1, first), 2: flip_at(2, 0.1), 3: flip_at(3, last)}))
-        assert offset.residual(values) == (pytest.approx(0.6, abs=1e-6), pytest.approx(-0.6, abs=1e-6))
+def figures(offsets_mv):
+    lines, failures = run(offsets_mv)
+    assert not failures
+    return offset.parse("\n".join(lines))
+
+
+def test_known_offsets_on_each_parity():
+    values = figures({0: (3.0, 2.0), 1: (0.6, -0.2), 2: (0.3, 0.1), 3: (-0.1, 0.5)})
+    assert values["offset0_mv"] == pytest.approx(2.5, abs=STEP[0] * 1e3 / 2 + 1e-6)
+    assert values["offset1_a_mv"] == pytest.approx(0.6, abs=STEP[1] * 1e3 / 2 + 1e-6)
+    assert values["offset1_b_mv"] == pytest.approx(-0.2, abs=STEP[1] * 1e3 / 2 + 1e-6)
+    assert values["bias1_mv"] == pytest.approx(0.4, abs=STEP[1] * 1e3 / 2 + 1e-6)
+    assert values["untrimmed_mv"] == pytest.approx(2.5, abs=STEP[0] * 1e3 / 2 + 1e-6)
+
+
+def test_residual_is_the_worst_parity_in_both_orders():
+    for first, last in ((0.5, -0.9), (-0.9, 0.5)):
+        values = figures({0: (0, 0), 1: (first, 0.1), 2: (0.1, 0.1), 3: (0.1, last)})
+        assert values["residual_mv"] == pytest.approx(0.9, abs=STEP[1] * 1e3 / 2 + 1e-6)
+        assert values["residual_signed_mv"] == pytest.approx(-0.9, abs=STEP[1] * 1e3 / 2 + 1e-6)
 
 
 def test_search_clocks():
-    values = offset.parse(log({}, code5=600e-9, done=1090e-9))
-    assert offset.search_clocks(values) == 57
+    assert offset.search_clocks(offset.parse(log(code5=600e-9, done=1090e-9))) == 57
 
 
-def test_missing_flip_fails():
-    values = offset.parse(log({0: flip_at(0, 0), 1: flip_at(1, 0), 2: flip_at(2, 0)}))
+def test_offset_beyond_the_ramp_gives_no_residual():
+    lines, failures = run({0: (0, 0), 1: (0.1, 0.1), 2: (2.5, 0.1), 3: (0.1, 0.1)})
+    values = offset.parse("\n".join(lines))
+    assert "residual_mv" not in values
+    assert "offset1_mv" in values
+    assert any("ramp 2" in failure for failure in failures)
+
+
+def test_garbled_table_fails():
     with pytest.raises(offset.BadInput):
-        offset.residual(values)
-
-
-def test_flip_outside_ramp_fails():
-    values = offset.parse(log({0: flip_at(0, 0), 1: 1100e-9, 2: flip_at(2, 0), 3: flip_at(3, 0)}))
+        offset.read_table("time decision toggle difference\n1e-9 0 0\n")
     with pytest.raises(offset.BadInput):
-        offset.residual(values)
-
-
-def test_search_that_never_started_fails():
+        offset.read_table("time decision difference\n1e-9 0 0\n")
     with pytest.raises(offset.BadInput):
-        offset.search_clocks(offset.parse(log({}, code5=1200e-9, done=1100e-9)))
+        offset.read_table("time decision toggle difference\n1e-9 0 0 x\n")
 
 
-def test_command_line(tmp_path, capsys):
-    path = tmp_path / "run.log"
-    path.write_text(log({0: flip_at(0, -2.0), 1: flip_at(1, 0.2), 2: flip_at(2, 0.1), 3: flip_at(3, 0.3)}))
-    assert offset.main([str(path)]) == 0
-    printed = offset.parse(capsys.readouterr().out)
-    assert printed["residual_mv"] == pytest.approx(0.3, abs=1e-4)
-    assert printed["untrimmed_mv"] == pytest.approx(-2.0, abs=1e-4)
-    assert offset.main([str(tmp_path / "none.log")]) == 1
-    path.write_text("flip1 = garbage\n")
-    assert offset.main([str(path)]) == 1
+def test_missing_supply_fails():
+    text = log().replace(f"supply_v = {SUPPLY}", "")
+    with pytest.raises(offset.BadInput):
+        offset.ramp_offsets(offset.parse(text), offset.read_table(table({})), 1)
 
 
-def test_missing_residual_flip_leaves_the_other_figures(tmp_path, capsys):
-    path = tmp_path / "run.log"
-    path.write_text(log({0: flip_at(0, -2.0), 1: flip_at(1, 0.2), 2: flip_at(2, 0.1)}, code5=600e-9, done=1090e-9))
-    assert offset.main([str(path)]) == 0
-    printed = offset.parse(capsys.readouterr().out)
-    assert "residual_mv" not in printed
-    assert printed["untrimmed_mv"] == pytest.approx(-2.0, abs=1e-4)
-    assert printed["cal_clocks"] == 57
+def test_missing_files_fail(tmp_path):
+    assert offset.main([str(tmp_path / "run.log"), str(tmp_path / "decisions.txt")]) == 1
