@@ -31,13 +31,13 @@ xcsh sh vss cap_cmim w=36.5u l=36.5u
 
 * FRONT END
 xbias pd vbp vbn vdd vss bias
-xbuffer sh buf vbp pd vdd vss buffer
+xbuffer sh buf vbp pd_b vdd vss buffer
 xw_buf buf vss cparasitic c=30f
 
 * REFERENCE BUFFER
 * A second buffer on the same sh carries the wire load and no switch, so its output is the level
 * that each branch should hold, without the kicks that the switches give buf.
-xref_buffer sh buf_ref vbp pd vdd vss buffer
+xref_buffer sh buf_ref vbp pd_b vdd vss buffer
 xref_wire buf_ref vss cparasitic c=30f
 
 * CLOCKS

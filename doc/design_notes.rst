@@ -166,3 +166,63 @@ The three kit delay gates that fire the latch 1.5 ns after clk (sg13g2_dlygate4s
 150 uW row. The logic's part had already been brought down from 94.4 uW by stopping the clocks of
 the flip-flops that are idle between events. A delay with less switched capacitance is still to be
 found, and the row stands on the pending list.
+
+Latch delay gates over the power row, mended
+--------------------------------------------
+
+The three kit delay gates in front of the latch were replaced by one inverter of our own, whose
+pull-down is a 0.15/5 um NMOS, followed by a kit inverter. A short deck with the two side by side
+gave 1.07, 1.38 and 1.04 ns against the gates' 1.04, 1.40 and 0.90 ns (typical, slow_cold,
+fast_hot), so the latch still fires after the mirrors settle. The power bench at typical dropped
+from 155.5 uW to 138.3 uW (transistors 77.3 uW, logic 61.0 uW), with the buffers removed below.
+The decision bench gives a clock-to-decision delay of 2.05 ns at typical with no wrong decision.
+
+Trim bench read one parity and one edge
+---------------------------------------
+
+The trim bench took the last rising edge of the decision on each ramp, which is whichever parity
+flipped last, and read it 12 ns before the edge. Its first ramp ran while the bias still settled.
+The bench now writes the decision, the branch toggle and the input difference on a 0.2 ns grid,
+and offset.py reads each clock's decision with the difference that branch A held when it was
+sampled. Each parity gets its own threshold, their mean is the offset and half their difference
+the new-against-old bias, and the residual is the worse parity at the worse level. With the first
+DAC reference at typical and no mismatch, the three levels gave 1.01 and 0.21 mV, 1.14 and
+0.61 mV, and 1.01 and 0.74 mV (parity A new, parity B new), so the bias between parities is 0.13
+to 0.40 mV.
+
+Whole-channel decks spent their time in kit gates
+-------------------------------------------------
+
+At typical the trim bench held 299 transistors and 259 accepted time points a clock. Three
+changes cut it:
+
+- The trim bench carries only the bias, the buffer and the new detector level (delay line, core,
+  clock gating and logic), with the storage capacitor as the buffer's load. The shaper, the
+  sample-and-hold and the readout stage stay out.
+- A logic output reaches its block through the first kit gate of that block. The code, arming,
+  toggle and setting buffers are gone, the core takes the toggle inverter's output as its arming
+  side, and the sampling clocks come from NOR gates on the gated phi1, which saves the phi1
+  inverter. pd, rst and sel_long enter the logic's bridge directly. The buffer takes the channel's
+  inverted pd instead of an inverter of its own.
+- The latch delay of our own devices replaces 24 transistors of kit delay gates.
+
+The trim bench now holds 197 transistors (a third fewer) and 196 accepted time points a clock
+(1.2 us at typical, counted with ngspice's rusage), against the target of 130. Raising trtol from
+7 to 14 left the count unchanged. Most of the remaining points sit within 0.5 ns after the phi1
+rise (46 a clock), where buf rings as the sampling switches close, and after the phi2 fall (37),
+where the logic's outputs change.
+
+Held samples coupled through the pair
+-------------------------------------
+
+A block bench of the delay line and the core on the real buffer (held bench) first read three
+clocks after each level step and found up to 9.7 mV at slow_cold. The held branch moves by 11 to
+12.5% of every change of the sampling branch and keeps that move. With the pair's tail held by a
+large capacitor in a diagnostic run, the share fell to 0.6 to 2.6%, and with large capacitors on
+the mirror diodes to 4.4 to 7.3%. Moving the switch wells to vdd, driving both gates with equal
+delay, and adding 2 kOhm of rppd before each switch all left it unchanged. The path is therefore
+the pair's gate capacitance to its tail and drains, which sits in the core. It is a gain error on
+the difference between two samples, so it cannot change the sign of a decision. At settled levels
+from the baseline to 300 mV the held difference stays within 0.013, 0.049 and 0.020 mV (typical,
+slow_cold, fast_hot) on both parities, and the kicks that buf gives the held node at the switch
+edges (up to 0.4 mV) are gone by 5.2 ns, before the latch fires. The delay line is unchanged.
