@@ -2,6 +2,7 @@ morpeak bias start-up after power-down release and after a supply ramp
 
 .include ../cells/bias.spice
 .include ../cells/buffer.spice
+.include ../cells/trim_dac.spice
 
 vvss vss 0 0
 
@@ -13,10 +14,18 @@ rpd pd_s pd 1k
 xbias_pd pd vbp_pd vbn_pd vdd_pd vss bias
 vtail_pd vdd_pd tail_pd 0
 xtail_pd tail_pd vbn_pd vss vss sg13_lv_nmos w=10u l=4u ng=10
-xdac_pd vdd_pd vbn_pd vss vss sg13_lv_nmos w=1u l=4u ng=1
 vbuf_pd vdd_pd vdd_buf_pd 0
 xbuffer_pd vss buf_pd vbp_pd pd vdd_buf_pd vss buffer
 xw_buf_pd buf_pd vss cparasitic c=30f
+
+* The DAC sits at code 1000000 with its arming and half-unit currents off, as during the search.
+* Its drains sit under PMOS diodes of the delay line's mirror size, so da and db follow the supply.
+xpdinv_pd pd_n_pd pd vdd_pd vss sg13g2_inv_1
+xdac_pd da_pd db_pd vdd_pd vss vss vss vss vss vss vss vss vss vbn_pd pd pd_n_pd vdd_pd vss trim_dac
+vda_pd vdd_pd da_top_pd 0
+vdb_pd vdd_pd db_top_pd 0
+xmda_pd da_pd da_pd da_top_pd vdd_pd sg13_lv_pmos w=10u l=0.25u ng=4
+xmdb_pd db_pd db_pd db_top_pd vdd_pd sg13_lv_pmos w=10u l=0.25u ng=4
 
 * SUPPLY RAMP
 * Supply ramps from 0 over 100 to 600 ns with pd low.
@@ -24,37 +33,65 @@ vvdd_ramp vdd_ramp 0 pwl(0 0 100n 0 600n {vdd})
 xbias_ramp vss vbp_ramp vbn_ramp vdd_ramp vss bias
 vtail_ramp vdd_ramp tail_ramp 0
 xtail_ramp tail_ramp vbn_ramp vss vss sg13_lv_nmos w=10u l=4u ng=10
-xdac_ramp vdd_ramp vbn_ramp vss vss sg13_lv_nmos w=1u l=4u ng=1
 vbuf_ramp vdd_ramp vdd_buf_ramp 0
 xbuffer_ramp vss buf_ramp vbp_ramp vss vdd_buf_ramp vss buffer
 xw_buf_ramp buf_ramp vss cparasitic c=30f
 
+xpdinv_ramp pd_n_ramp vss vdd_ramp vss sg13g2_inv_1
+xdac_ramp da_ramp db_ramp vdd_ramp vss vss vss vss vss vss vss vss vss vbn_ramp vss pd_n_ramp vdd_ramp vss trim_dac
+vda_ramp vdd_ramp da_top_ramp 0
+vdb_ramp vdd_ramp db_top_ramp 0
+xmda_ramp da_ramp da_ramp da_top_ramp vdd_ramp sg13_lv_pmos w=10u l=0.25u ng=4
+xmdb_ramp db_ramp db_ramp db_top_ramp vdd_ramp sg13_lv_pmos w=10u l=0.25u ng=4
+
 .control
 set num_threads=1
-save i(vtail_pd) i(vbuf_pd) i(vtail_ramp) i(vbuf_ramp)
-tran 0.5n 2.2u 0 0.5n
+save i(vtail_pd) i(vbuf_pd) i(vda_pd) i(vdb_pd) i(vtail_ramp) i(vbuf_ramp) i(vda_ramp) i(vdb_ramp)
+tran 0.5n 4u 0 0.5n
 
-* SETTLING
-* Settled from the last time a mirror's current lies outside 2% of its mean over the final 200 ns.
-* Both the tail copy on vbn and the buffer copy on vbp are watched, and the slower one counts.
-let final = time ge 2.0u
-let tail_pd_end = mean(i(vtail_pd) * final) / mean(final)
-let buf_pd_end = mean(i(vbuf_pd) * final) / mean(final)
-let tail_ramp_end = mean(i(vtail_ramp) * final) / mean(final)
-let buf_ramp_end = mean(i(vbuf_ramp) * final) / mean(final)
-let out_tail_pd = abs(i(vtail_pd) - tail_pd_end) gt 0.02 * abs(tail_pd_end)
-let out_buf_pd = abs(i(vbuf_pd) - buf_pd_end) gt 0.02 * abs(buf_pd_end)
-let out_tail_ramp = abs(i(vtail_ramp) - tail_ramp_end) gt 0.02 * abs(tail_ramp_end)
-let out_buf_ramp = abs(i(vbuf_ramp) - buf_ramp_end) gt 0.02 * abs(buf_ramp_end)
-let pd_tail = vecmax(out_tail_pd * time) - 100n
-let pd_buf = vecmax(out_buf_pd * time) - 100n
-let ramp_tail = vecmax(out_tail_ramp * time) - 600n
-let ramp_buf = vecmax(out_buf_ramp * time) - 600n
-let settle_pd_ns = (pd_tail + pd_buf + abs(pd_tail - pd_buf)) / 2 * 1e9
-let settle_ramp_ns = (ramp_tail + ramp_buf + abs(ramp_tail - ramp_buf)) / 2 * 1e9
-let settle_ns = (settle_pd_ns + settle_ramp_ns + abs(settle_pd_ns - settle_ramp_ns)) / 2
+* CURRENTS
+let tail_pd = i(vtail_pd)
+let buffer_pd = i(vbuf_pd)
+let dac_pd = i(vda_pd) + i(vdb_pd)
+let tail_ramp = i(vtail_ramp)
+let buffer_ramp = i(vbuf_ramp)
+let dac_ramp = i(vda_ramp) + i(vdb_ramp)
+
+* FINAL VALUES
+* Each current's mean over the last 200 ns is its final value.
+let final = time ge 3.8u
+let tail_pd_end = mean(tail_pd * final) / mean(final)
+let buffer_pd_end = mean(buffer_pd * final) / mean(final)
+let dac_pd_end = mean(dac_pd * final) / mean(final)
+let tail_ramp_end = mean(tail_ramp * final) / mean(final)
+let buffer_ramp_end = mean(buffer_ramp * final) / mean(final)
+let dac_ramp_end = mean(dac_ramp * final) / mean(final)
+
+* LAST TIME OUTSIDE 2%
+let tail_pd_ns = vecmax((abs(tail_pd - tail_pd_end) gt 0.02 * abs(tail_pd_end)) * time) * 1e9 - 100
+let buffer_pd_ns = vecmax((abs(buffer_pd - buffer_pd_end) gt 0.02 * abs(buffer_pd_end)) * time) * 1e9 - 100
+let dac_pd_ns = vecmax((abs(dac_pd - dac_pd_end) gt 0.02 * abs(dac_pd_end)) * time) * 1e9 - 100
+let tail_ramp_ns = vecmax((abs(tail_ramp - tail_ramp_end) gt 0.02 * abs(tail_ramp_end)) * time) * 1e9 - 600
+let buffer_ramp_ns = vecmax((abs(buffer_ramp - buffer_ramp_end) gt 0.02 * abs(buffer_ramp_end)) * time) * 1e9 - 600
+let dac_ramp_ns = vecmax((abs(dac_ramp - dac_ramp_end) gt 0.02 * abs(dac_ramp_end)) * time) * 1e9 - 600
+
+* LAST TIME OUTSIDE 1% AFTER RELEASE
+let tail_fine_ns = vecmax((abs(tail_pd - tail_pd_end) gt 0.01 * abs(tail_pd_end)) * time) * 1e9 - 100
+let buffer_fine_ns = vecmax((abs(buffer_pd - buffer_pd_end) gt 0.01 * abs(buffer_pd_end)) * time) * 1e9 - 100
+let dac_fine_ns = vecmax((abs(dac_pd - dac_pd_end) gt 0.01 * abs(dac_pd_end)) * time) * 1e9 - 100
+
+* SLOWEST
+let settle_tail_ns = max(tail_pd_ns, tail_ramp_ns)
+let settle_buffer_ns = max(buffer_pd_ns, buffer_ramp_ns)
+let settle_dac_ns = max(dac_pd_ns, dac_ramp_ns)
+let settle_pd_ns = max(max(tail_pd_ns, buffer_pd_ns), dac_pd_ns)
+let settle_ramp_ns = max(max(tail_ramp_ns, buffer_ramp_ns), dac_ramp_ns)
+let settle_ns = max(settle_pd_ns, settle_ramp_ns)
+let settle_fine_ns = max(max(tail_fine_ns, buffer_fine_ns), dac_fine_ns)
 let tail_ua = tail_pd_end * 1e6
-let buffer_ua = buf_pd_end * 1e6
-print settle_pd_ns settle_ramp_ns settle_ns tail_ua buffer_ua
+let buffer_ua = buffer_pd_end * 1e6
+let dac_ua = dac_pd_end * 1e6
+print settle_pd_ns settle_ramp_ns settle_ns settle_tail_ns settle_buffer_ns settle_dac_ns settle_fine_ns
+print tail_ua buffer_ua dac_ua
 .endc
 .end
