@@ -19,13 +19,11 @@ xbuffer_pd vss buf_pd vbp_pd pd vdd_buf_pd vss buffer
 xw_buf_pd buf_pd vss cparasitic c=30f
 
 * The DAC sits at code 1000000 with its arming and half-unit currents off, as during the search.
-* Its drains sit under PMOS diodes of the delay line's mirror size, so da and db follow the supply.
+* da and db are held 0.4 V below the supply, where the pair's mirror diodes keep them.
 xpdinv_pd pd_n_pd pd vdd_pd vss sg13g2_inv_1
 xdac_pd da_pd db_pd vdd_pd vss vss vss vss vss vss vss vss vss vbn_pd pd pd_n_pd vdd_pd vss trim_dac
-vda_pd vdd_pd da_top_pd 0
-vdb_pd vdd_pd db_top_pd 0
-xmda_pd da_pd da_pd da_top_pd vdd_pd sg13_lv_pmos w=10u l=0.25u ng=4
-xmdb_pd db_pd db_pd db_top_pd vdd_pd sg13_lv_pmos w=10u l=0.25u ng=4
+vda_pd da_pd 0 {vdd - 0.4}
+vdb_pd db_pd 0 {vdd - 0.4}
 
 * SUPPLY RAMP
 * Supply ramps from 0 over 100 to 600 ns with pd low.
@@ -37,25 +35,24 @@ vbuf_ramp vdd_ramp vdd_buf_ramp 0
 xbuffer_ramp vss buf_ramp vbp_ramp vss vdd_buf_ramp vss buffer
 xw_buf_ramp buf_ramp vss cparasitic c=30f
 
+* da and db follow the supply 0.4 V below it.
 xpdinv_ramp pd_n_ramp vss vdd_ramp vss sg13g2_inv_1
 xdac_ramp da_ramp db_ramp vdd_ramp vss vss vss vss vss vss vss vss vss vbn_ramp vss pd_n_ramp vdd_ramp vss trim_dac
-vda_ramp vdd_ramp da_top_ramp 0
-vdb_ramp vdd_ramp db_top_ramp 0
-xmda_ramp da_ramp da_ramp da_top_ramp vdd_ramp sg13_lv_pmos w=10u l=0.25u ng=4
-xmdb_ramp db_ramp db_ramp db_top_ramp vdd_ramp sg13_lv_pmos w=10u l=0.25u ng=4
+bda_ramp da_ramp 0 v = max(v(vdd_ramp) - 0.4, 0)
+bdb_ramp db_ramp 0 v = max(v(vdd_ramp) - 0.4, 0)
 
 .control
 set num_threads=1
-save i(vtail_pd) i(vbuf_pd) i(vda_pd) i(vdb_pd) i(vtail_ramp) i(vbuf_ramp) i(vda_ramp) i(vdb_ramp)
+save i(vtail_pd) i(vbuf_pd) i(vda_pd) i(vdb_pd) i(vtail_ramp) i(vbuf_ramp) i(bda_ramp) i(bdb_ramp)
 tran 0.5n 4u 0 0.5n
 
 * CURRENTS
 let tail_pd = i(vtail_pd)
 let buffer_pd = i(vbuf_pd)
-let dac_pd = i(vda_pd) + i(vdb_pd)
+let dac_pd = -i(vda_pd) - i(vdb_pd)
 let tail_ramp = i(vtail_ramp)
 let buffer_ramp = i(vbuf_ramp)
-let dac_ramp = i(vda_ramp) + i(vdb_ramp)
+let dac_ramp = -i(bda_ramp) - i(bdb_ramp)
 
 * FINAL VALUES
 * Each current's mean over the last 200 ns is its final value.

@@ -1,11 +1,13 @@
 .subckt bias pd vbp vbn vdd vss
 
 * CORE
-xn1 vbn vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 $ reference diode shape, 1 uA
-xn2 vbp vbn src vss sg13_lv_nmos w=4u l=4u ng=4 $ four fingers of the diode, K = 4
-xrs src vss vss rppd w=1u l=350u b=0 $ sets 1 uA through gm = f(R)
-xp1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ reference diode shape, 1 uA
-xp2 vbn vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ 1:1 copy into the NMOS diode
+* Two fingers a branch at the tail's density keep vbn and vbp where they were and double the current
+* that charges their gate load.
+xn1 vbn vbn vss vss sg13_lv_nmos w=2u l=4u ng=2 $ two tail fingers, 2 uA
+xn2 vbp vbn src vss sg13_lv_nmos w=8u l=4u ng=8 $ K = 4
+xrs src vss vss rppd w=1u l=175u b=0 $ half the resistance for twice the current
+xp1 vbp vbp vdd vdd sg13_lv_pmos w=1.9u l=2u ng=2 $ short for a light vbp; width sets the buffer's current as before
+xp2 vbn vbp vdd vdd sg13_lv_pmos w=1.9u l=2u ng=2 $ 1:1 copy into the NMOS diode
 
 * START-UP
 xpst st pd vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 $ weak pull-up, about 0.1 uA
