@@ -18,7 +18,7 @@ vbuf_pd vdd_pd vdd_buf_pd 0
 xbuffer_pd vss buf_pd vbp_pd pd vdd_buf_pd vss buffer
 xw_buf_pd buf_pd vss cparasitic c=30f
 
-* The DAC sits at code 1000000 with its arming and half-unit currents off, as during the search.
+* The DAC sits at code 1000000 with half low, as during the search, so its unit reference is boosted.
 * da and db are held 0.4 V below the supply, where the pair's mirror diodes keep them.
 xpdinv_pd pd_n_pd pd vdd_pd vss sg13g2_inv_1
 xdac_pd da_pd db_pd vdd_pd vss vss vss vss vss vss vss vss vss vbn_pd pd pd_n_pd vdd_pd vss trim_dac
@@ -73,9 +73,9 @@ let buffer_ramp_ns = vecmax((abs(buffer_ramp - buffer_ramp_end) gt 0.02 * abs(bu
 let dac_ramp_ns = vecmax((abs(dac_ramp - dac_ramp_end) gt 0.02 * abs(dac_ramp_end)) * time) * 1e9 - 600
 
 * LAST TIME OUTSIDE 1% AFTER RELEASE
-let tail_fine_ns = vecmax((abs(tail_pd - tail_pd_end) gt 0.01 * abs(tail_pd_end)) * time) * 1e9 - 100
-let buffer_fine_ns = vecmax((abs(buffer_pd - buffer_pd_end) gt 0.01 * abs(buffer_pd_end)) * time) * 1e9 - 100
-let dac_fine_ns = vecmax((abs(dac_pd - dac_pd_end) gt 0.01 * abs(dac_pd_end)) * time) * 1e9 - 100
+let tail_1pct_ns = vecmax((abs(tail_pd - tail_pd_end) gt 0.01 * abs(tail_pd_end)) * time) * 1e9 - 100
+let buffer_1pct_ns = vecmax((abs(buffer_pd - buffer_pd_end) gt 0.01 * abs(buffer_pd_end)) * time) * 1e9 - 100
+let dac_1pct_ns = vecmax((abs(dac_pd - dac_pd_end) gt 0.01 * abs(dac_pd_end)) * time) * 1e9 - 100
 
 * SLOWEST
 let settle_tail_ns = max(tail_pd_ns, tail_ramp_ns)
@@ -84,11 +84,12 @@ let settle_dac_ns = max(dac_pd_ns, dac_ramp_ns)
 let settle_pd_ns = max(max(tail_pd_ns, buffer_pd_ns), dac_pd_ns)
 let settle_ramp_ns = max(max(tail_ramp_ns, buffer_ramp_ns), dac_ramp_ns)
 let settle_ns = max(settle_pd_ns, settle_ramp_ns)
-let settle_fine_ns = max(max(tail_fine_ns, buffer_fine_ns), dac_fine_ns)
+let settle_1pct_ns = max(max(tail_1pct_ns, buffer_1pct_ns), dac_1pct_ns)
 let tail_ua = tail_pd_end * 1e6
 let buffer_ua = buffer_pd_end * 1e6
 let dac_ua = dac_pd_end * 1e6
-print settle_pd_ns settle_ramp_ns settle_ns settle_tail_ns settle_buffer_ns settle_dac_ns settle_fine_ns
+print settle_pd_ns settle_ramp_ns settle_ns settle_tail_ns settle_buffer_ns settle_dac_ns settle_1pct_ns
+print tail_pd_ns tail_ramp_ns buffer_pd_ns buffer_ramp_ns dac_pd_ns dac_ramp_ns tail_1pct_ns buffer_1pct_ns dac_1pct_ns
 print tail_ua buffer_ua dac_ua
 .endc
 .end
