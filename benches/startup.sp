@@ -15,7 +15,6 @@ xbias_pd pd vbp_pd vbn_pd vdd_pd vss bias
 vtail_pd vdd_pd tail_pd 0
 xtail_pd tail_pd vbn_pd vss vss sg13_lv_nmos w=10u l=4u ng=10
 vbuf_pd vdd_pd vdd_buf_pd 0
-xpdn_pd pd_n_pd pd vdd_pd vss sg13g2_inv_1
 xbuffer_pd vss buf_pd vbp_pd pd_n_pd vdd_buf_pd vss buffer
 xw_buf_pd buf_pd vss cparasitic c=30f
 
