@@ -113,3 +113,57 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
      - Port rule: pd stays high until vdd is within its range. The channel has no power-on reset.
      - tran bench starts from a supply ramp with pd high and releases pd after the ramp
        (rows function_typical, function)
+   * - F1
+     - Review of the first cut. The trim DAC's unit current reaches 15% of its final value 500 ns
+       after pd falls and 98% after 2.3 us, because 820 um2 of L = 20 um gate hang on one 1 uA
+       diode. The search that starts at 525 ns keeps bits that the settled DAC overshoots.
+     - high
+     - The unit reference is a short diode bank, driven with 15 uA more during the search by a
+       matching bank that is cut off at its gate when the search ends. The bias core runs at
+       2 uA a branch. Every current of the tree is within 2% by 399 ns and within 1% by 435 ns
+       at slow_cold, and the bias wait of 50 clocks ends about 85 ns after that.
+     - startup bench watching tail, buffer and DAC sink current at every corner and the three
+       crossings (row startup); dac bench (rows trim_lsb, trim_range)
+   * - F2
+     - Review of the first cut. The held samples move each other: after the search the held
+       difference departs from the input difference by up to 0.85 mV, with level and parity.
+     - high
+     - At settled levels from the baseline to 300 mV the held difference is within 0.013, 0.049
+       and 0.020 mV (typical, slow_cold, fast_hot). Each new sample still moves the held one by
+       11 to 12.5% of its own change through the pair's gate capacitance to its tail and drains, a
+       gain error on the difference that cannot change a decision's sign. The switch wells, gate
+       skew and a series rppd change nothing, so the delay line is unchanged, and a smaller pair
+       or larger hold capacitors would need their own review.
+     - held bench (row held_difference, 0.15 mV, every corner; held_coupling_pct printed)
+   * - F3
+     - Review of the first cut. The trim bench reads one parity, and its untrimmed offset is read
+       while the bias settles.
+     - medium
+     - Decision, toggle and input difference are written on a 0.2 ns grid, and each parity gets its
+       own threshold at each level. The residual is the worse parity at the worse level. The
+       untrimmed ramp runs from 420 to 530 ns, after the bias settles and before the first vote.
+       The half-unit current, switched on by cal_done to the side of the next code up, is in
+       the core.
+     - trim bench (rows offset_trimmed, offset_untrimmed), offset.py tests
+   * - F4
+     - Review of the first cut. About 260 accepted time points a clock and 299 transistors in the
+       trim bench, most of both in kit gates. CI took 67 minutes on 8 cores.
+     - medium
+     - The trim bench carries no shaper, storage or readout stage, logic outputs pass one kit gate,
+       and the latch delay uses two own devices and one kit inverter. The trim bench now holds 197
+       transistors and 196 accepted points a clock. The point target of 130 is not met.
+     - transistor and point counts of each bench in the design notes; CI wall time
+   * - F5
+     - Review of the first cut. Mean power 155.5 uW at typical, 12.7 uW of it in the latch's three
+       kit delay gates.
+     - medium
+     - The latch delay is one inverter with a 0.3/7 um pull-down and a kit inverter.
+     - power bench, each block through its own supply branch (row power)
+   * - L1
+     - Layout. The first drawn core makes wrong decisions on its extracted netlist. The firing node
+       ran beside clk for 70 um, and the latch's crossing nets differed by 2 to 4 fF.
+     - high
+     - The sense amplifier is drawn as one mirrored block (pairs within 0.4 fF). The firing path
+       still couples to clk, and the core's row is not met yet.
+     - core configuration, decision bench on the extracted core (rows decision_delay,
+       decision_errors)
