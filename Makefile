@@ -93,9 +93,28 @@ test: all unit test-logic
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
+# LAYOUT
+CORE_CONFIG := signoff/core.toml
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE  ?= python3
+
+.PHONY: layout-gds layout-plot
+
+layout-gds:
+	cd $(ROOT) && KLAYOUT_PATH=$(KLAYOUT_PATH) PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/core.py
+
+layout: layout-gds
+	cd $(ROOT) && $(SIGNOFF) run $(CORE_CONFIG) --only drc,lvs
+
+# The extracted netlist holds capacitance only, which is the configuration's default.
+pex: layout-gds
+	cd $(ROOT) && $(SIGNOFF) extract $(CORE_CONFIG) core
+	cd $(ROOT) && $(SIGNOFF) sim $(CORE_CONFIG) decision --corner $(CORNER)
+
+layout-plot:
+	cd $(ROOT) && $(PYTHON_EXE) layout/plot.py
+
 # NOT BUILT YET
-layout pex:
-	@echo "make $@: the drawn comparator core does not exist yet" >&2; exit 1
 
 model:
 	@echo "make model: the real-number model does not exist yet" >&2; exit 1

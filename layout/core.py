@@ -1,0 +1,619 @@
+import os
+import sys
+from collections import defaultdict
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+KLAYOUT_TECH = os.path.join(KIT, "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"),
+                os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import pya  # noqa: E402,F401  the kit's PCell code imports this name
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "layout", "core.gds")
+STDCELL_GDS = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+# DEVICES
+# name: kind, w, l (um), fingers, drain, gate, source
+DEVICES = {
+    "xpdtail": ("nmos", 0.5, 0.13, 1, "vbn", "pd", "vss"),
+
+    "xpair.xtail": ("nmos", 10, 4, 10, "tail", "vbn", "vss"),
+    "xpair.xa": ("nmos", 24, 0.5, 4, "da", "ga", "tail"),
+    "xpair.xb": ("nmos", 24, 0.5, 4, "db", "gb", "tail"),
+
+    "xsense.xda": ("nmos", 3, 0.75, 1, "ma", "ma", "vss"),
+    "xsense.xdb": ("nmos", 3, 0.75, 1, "mb", "mb", "vss"),
+    "xsense.xxa": ("nmos", 1.5, 0.75, 1, "ma", "mb", "vss"),
+    "xsense.xxb": ("nmos", 1.5, 0.75, 1, "mb", "ma", "vss"),
+    "xsense.xtail": ("pmos", 2, 0.13, 1, "tp", "rst", "vdd"),
+    "xsense.xia": ("pmos", 2, 0.5, 1, "pa", "ma", "tp"),
+    "xsense.xib": ("pmos", 2, 0.5, 1, "pb", "mb", "tp"),
+    "xsense.xlpa": ("pmos", 1, 0.13, 1, "oa", "ob", "pa"),
+    "xsense.xlpb": ("pmos", 1, 0.13, 1, "ob", "oa", "pb"),
+    "xsense.xlna": ("nmos", 0.5, 0.13, 1, "oa", "ob", "vss"),
+    "xsense.xlnb": ("nmos", 0.5, 0.13, 1, "ob", "oa", "vss"),
+    "xsense.xrpa": ("nmos", 0.3, 0.13, 1, "pa", "rst", "vss"),
+    "xsense.xrpb": ("nmos", 0.3, 0.13, 1, "pb", "rst", "vss"),
+    "xsense.xroa": ("nmos", 0.3, 0.13, 1, "oa", "rst", "vss"),
+    "xsense.xrob": ("nmos", 0.3, 0.13, 1, "ob", "rst", "vss"),
+
+    "xtrim.xrefn": ("nmos", 1, 4, 1, "refp", "vbn", "vss"),
+    "xtrim.xrefd": ("pmos", 2, 4, 1, "refp", "refp", "vdd"),
+    "xtrim.xrefc": ("pmos", 2, 4, 1, "vbu", "refp", "vdd"),
+    "xtrim.xunitd": ("nmos", 11.4, 20, 38, "vbu", "vbu", "vss"),
+    "xtrim.xpdp": ("pmos", 0.5, 0.13, 1, "refp", "pd_n", "vdd"),
+    "xtrim.xpdn": ("nmos", 0.5, 0.13, 1, "vbu", "pd", "vss"),
+    "xtrim.xu6": ("nmos", 19.2, 20, 64, "n6", "vbu", "vss"),
+    "xtrim.xu5": ("nmos", 9.6, 20, 32, "n5", "vbu", "vss"),
+    "xtrim.xu4": ("nmos", 4.8, 20, 16, "n4", "vbu", "vss"),
+    "xtrim.xu3": ("nmos", 2.4, 20, 8, "n3", "vbu", "vss"),
+    "xtrim.xu2": ("nmos", 1.2, 20, 4, "n2", "vbu", "vss"),
+    "xtrim.xu1": ("nmos", 0.6, 20, 2, "n1", "vbu", "vss"),
+    "xtrim.xu0": ("nmos", 0.3, 20, 1, "n0", "vbu", "vss"),
+    "xtrim.xb6": ("nmos", 16, 0.13, 8, "db", "c6p", "n6"),
+    "xtrim.xa6": ("nmos", 16, 0.13, 8, "da", "c6n", "n6"),
+    "xtrim.xb5": ("nmos", 8, 0.13, 4, "db", "c5p", "n5"),
+    "xtrim.xa5": ("nmos", 8, 0.13, 4, "da", "c5n", "n5"),
+    "xtrim.xb4": ("nmos", 4, 0.13, 2, "db", "c4p", "n4"),
+    "xtrim.xa4": ("nmos", 4, 0.13, 2, "da", "c4n", "n4"),
+    "xtrim.xb3": ("nmos", 2, 0.13, 1, "db", "c3p", "n3"),
+    "xtrim.xa3": ("nmos", 2, 0.13, 1, "da", "c3n", "n3"),
+    "xtrim.xb2": ("nmos", 1, 0.13, 1, "db", "c2p", "n2"),
+    "xtrim.xa2": ("nmos", 1, 0.13, 1, "da", "c2n", "n2"),
+    "xtrim.xb1": ("nmos", 0.5, 0.13, 1, "db", "c1p", "n1"),
+    "xtrim.xa1": ("nmos", 0.5, 0.13, 1, "da", "c1n", "n1"),
+    "xtrim.xb0": ("nmos", 0.25, 0.13, 1, "db", "c0p", "n0"),
+    "xtrim.xa0": ("nmos", 0.25, 0.13, 1, "da", "c0n", "n0"),
+    "xtrim.xuarm": ("nmos", 3, 20, 10, "narm", "vbu", "vss"),
+    "xtrim.xarmsa": ("nmos", 2.5, 0.13, 1, "da", "arm_a", "narm"),
+    "xtrim.xarmsb": ("nmos", 2.5, 0.13, 1, "db", "arm_b", "narm"),
+    "xtrim.xarmsv": ("nmos", 2.5, 0.13, 1, "vdd", "arm_n", "narm"),
+    "xtrim.xuhalf": ("nmos", 0.3, 40, 1, "nhalf", "vbu", "vss"),
+    "xtrim.xhalfb": ("nmos", 0.15, 0.13, 1, "db", "half", "nhalf"),
+    "xtrim.xhalfv": ("nmos", 0.15, 0.13, 1, "vdd", "half_n", "nhalf"),
+}
+
+# KIT CELLS
+# name: cell, {pin: net}
+GATES = {
+    "xpdinv": ("sg13g2_inv_1", {"Y": "pd_n", "A": "pd"}),
+    "xsense.xfirea": ("sg13g2_dlygate4sd3_1", {"X": "clk_d", "A": "clk"}),
+    "xsense.xfireb": ("sg13g2_dlygate4sd3_1", {"X": "clk_e", "A": "clk_d"}),
+    "xsense.xfirec": ("sg13g2_dlygate4sd3_1", {"X": "clk_late", "A": "clk_e"}),
+    "xsense.xrstg": ("sg13g2_nand3_1", {"Y": "rst", "A": "clk_late", "B": "clk", "C": "pd_n"}),
+    "xsense.xsense_a": ("sg13g2_inv_1", {"Y": "oa_n", "A": "oa"}),
+    "xsense.xsense_b": ("sg13g2_inv_1", {"Y": "ob_n", "A": "ob"}),
+    "xsense.xset": ("sg13g2_nand2_1", {"Y": "dec", "A": "ob_n", "B": "dec_n"}),
+    "xsense.xclear": ("sg13g2_nand3_1", {"Y": "dec_n", "A": "oa_n", "B": "pd_n", "C": "dec"}),
+    "xtrim.xside": ("sg13g2_inv_1", {"Y": "side_n", "A": "arm_side"}),
+    "xtrim.xarmn": ("sg13g2_inv_1", {"Y": "arm_n", "A": "arm"}),
+    "xtrim.xarma": ("sg13g2_and2_1", {"X": "arm_a", "A": "arm", "B": "arm_side"}),
+    "xtrim.xarmb": ("sg13g2_and2_1", {"X": "arm_b", "A": "arm", "B": "side_n"}),
+    "xtrim.xhalfn": ("sg13g2_inv_1", {"Y": "half_n", "A": "half"}),
+}
+for bit in range(6, -1, -1):
+    GATES[f"xtrim.xi{bit}"] = ("sg13g2_inv_1", {"Y": f"c{bit}n", "A": f"code{bit}"})
+    GATES[f"xtrim.xj{bit}"] = ("sg13g2_inv_1", {"Y": f"c{bit}p", "A": f"c{bit}n"})
+
+PORTS = ["ga", "gb", "da", "db", "ma", "mb", "clk", "code6", "code5", "code4", "code3", "code2", "code1", "code0",
+         "arm", "arm_side", "half", "vbn", "dec", "pd", "vdd", "vss"]
+
+# FLOORPLAN
+UNIT_DEVICES = ["xtrim.xunitd", "xtrim.xu6", "xtrim.xu5", "xtrim.xu4", "xtrim.xu3", "xtrim.xu2", "xtrim.xu1",
+                "xtrim.xu0", "xtrim.xuarm"]
+ARRAY_COLUMNS = 5
+PAIR_FINGERS = "ABBAABBA"  # the pair's gates, left to right; drains alternate da and db between tail strips
+ROW_GAP = 0.8  # channel edge to the nearest row shape
+TRACK = 0.5  # pitch of channel tracks and spine trunks
+SPINE_LEFT = 1.0
+
+# LAYERS
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+M1, VIA1, M2, VIA2, M3, VIA3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+M3_PIN, M3_TEXT = (30, 2), (30, 25)
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(cell, x, y, lower, upper):
+    """Stack of vias from metal lower to metal upper, with landing pads on every metal between."""
+    metals, cuts = [M1, M2, M3, M4], [VIA1, VIA2, VIA3]
+    for level in range(lower, upper):
+        square(cell, cuts[level - 1], x, y, 0.19)
+    for level in range(lower, upper + 1):
+        square(cell, metals[level - 1], x, y, 0.29)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def region(cell, layer):
+    """Every shape of a layer below cell. The PCells' named layers and plain ones share GDS numbers."""
+    found = db.Region()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) == layer:
+            found.insert(cell.begin_shapes_rec(index))
+    return found
+
+
+class Pin:
+    def __init__(self, net, x, y, side, metal=1):
+        self.net, self.x, self.y, self.side, self.metal = net, snap(x), snap(y), side, metal
+
+    def moved(self, transform):
+        point = transform * db.DPoint(self.x, self.y)
+        return Pin(self.net, point.x, point.y, self.side, self.metal)
+
+
+pcells = {}
+
+
+def pcell(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in parameters.items()})
+        if cell is None:
+            raise SystemExit(f"the kit's PCell library gave no {name}")
+        pcells[key] = cell
+    return pcells[key]
+
+
+def ptap_strip(cell, x1, y1, x2, y2):
+    """Substrate tie: p+ Activ with contacts every 0.6 um along its length, covered by Metal1."""
+    rect(cell, ACTIV, x1, y1, x2, y2)
+    rect(cell, PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    rect(cell, M1, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+    vertical = (y2 - y1) > (x2 - x1)
+    length = (y2 - y1) if vertical else (x2 - x1)
+    count = max(1, int((length - 0.3) / 0.6) + 1)
+    start = (length - 0.6 * (count - 1)) / 2
+    for index in range(count):
+        along = start + 0.6 * index
+        x, y = ((x1 + x2) / 2, y1 + along) if vertical else (x1 + along, (y1 + y2) / 2)
+        square(cell, CONT, x, y, 0.16)
+
+
+# DEVICE CELLS
+def mos_cell(name, tap=False):
+    """One device from the kit's PCell: sources joined below, drains above, gates by a poly bar ending in a contact."""
+    kind, width, length, fingers, drain, gate, source = DEVICES[name]
+    cell = layout.create_cell(name.replace(".", "_"))
+    device = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+
+    # Narrow fingers get dog-bone contacts, so the strips and the height are read from the PCell itself.
+    strips = sorted({shape.bbox().left / 1000 for shape in region(device, M1).merged().each()})
+    height = region(device, ACTIV).bbox().top / 1000
+    poly_left = region(device, POLY).bbox().left / 1000
+    assert len(strips) == fingers + 1, f"{name}: {len(strips)} contact strips for {fingers} fingers"
+    sources, drains = strips[0::2], strips[1::2]
+
+    # SOURCE BAR
+    for x in sources:
+        rect(cell, M1, x, -1.0 if tap else -0.62, x + 0.16, 0.1)
+    rect(cell, M1, sources[0], -0.62, sources[-1] + 0.16, -0.38)
+    if tap:
+        rect(cell, M1, sources[0] - 0.065, -0.85, sources[-1] + 0.225, -0.355)
+        ptap_strip(cell, 0, -1.1, strips[-1] + 0.23, -0.74)
+
+    # DRAIN BAR
+    for x in drains:
+        rect(cell, M1, x, height - 0.1, x + 0.16, height + 0.84)
+    rect(cell, M1, drains[0], height + 0.6, drains[-1] + 0.16, height + 0.84)
+
+    # GATE BAR
+    contact = strips[-1] + 0.08 + 0.6
+    rect(cell, POLY, poly_left, height + 0.1, contact + 0.15, height + 0.4)
+    square(cell, CONT, contact, height + 0.25, 0.16)
+    via(cell, contact, height + 0.25, 1, 2)
+    rect(cell, M1, contact - 0.145, height + 0.105, contact + 0.2, height + 0.395)  # Metal1 area
+
+    # PINS
+    pins = [Pin(source, sources[0] + 0.08, -0.5, "down"), Pin(drain, drains[0] + 0.08, height + 0.72, "up"),
+            Pin(gate, contact, height + 0.25, "up")]
+    for pin in pins[:2]:
+        via(cell, pin.x, pin.y, 1, 2)
+    for pin in pins:
+        pin.metal = 2
+    return cell, pins, contact + 0.3
+
+
+def dummy_cell(name, width, length):
+    """A finger whose drain, gate and source are all vss, so LVS drops it."""
+    DEVICES[name] = ("nmos", width, length, 1, "vss", "vss", "vss")
+    cell, pins, right = mos_cell(name)
+    for pin in pins:
+        pin.side = "down"
+    return cell, pins, right
+
+
+def pair_cell():
+    """The two halves of the pair in one row of fingers, common centroid about the middle tail strip."""
+    _, width, length, fingers, _, _, _ = DEVICES["xpair.xa"]
+    count = len(PAIR_FINGERS)
+    assert PAIR_FINGERS.count("A") == fingers and PAIR_FINGERS.count("B") == DEVICES["xpair.xb"][3]
+    height = width / fingers
+    cell = layout.create_cell("xpair_fingers")
+    cell.insert(db.CellInstArray(pcell("nmos", w=f"{height * count:g}u", l=f"{length}u", ng=count).cell_index(),
+                                 db.Trans()))
+    pitch = length + 0.38
+    strips = [index * pitch + 0.07 for index in range(count + 1)]
+    gates = [index * pitch + 0.34 + length / 2 for index in range(count)]
+
+    # STRIP NETS
+    # Tail strips alternate with drains, and each drain strip takes the side of the finger to its right.
+    nets = []
+    for index in range(count + 1):
+        if index % 2:
+            nets.append("tail")
+        else:
+            side = PAIR_FINGERS[min(index, count - 1)]
+            nets.append({"A": "da", "B": "db"}[side])
+    for index, letter in enumerate(PAIR_FINGERS):
+        left, right = nets[index], nets[index + 1]
+        drain = left if left != "tail" else right
+        assert drain == {"A": "da", "B": "db"}[letter], f"finger {index} of the pair sits between the wrong strips"
+
+    # TAIL BAR
+    tails = [strips[i] for i in range(count + 1) if nets[i] == "tail"]
+    for x in tails:
+        rect(cell, M1, x, -1.3, x + 0.16, 0)
+    rect(cell, M1, tails[0], -1.3, tails[-1] + 0.16, -1.06)
+
+    # GATE CONTACTS
+    # A fingers are contacted above the active, B fingers below.
+    levels = {"A": height + 0.24, "B": -0.24}
+    for x, letter in zip(gates, PAIR_FINGERS):
+        y = levels[letter]
+        top, bottom = (y + 0.15, height) if letter == "A" else (0, y - 0.15)
+        rect(cell, POLY, x - length / 2, bottom, x + length / 2, top)
+        square(cell, CONT, x, y, 0.16)
+        via(cell, x, y, 1, 2)
+        rect(cell, M1, x - 0.145, y - 0.145, x + 0.145, y + 0.18 if letter == "A" else y - 0.18)  # Metal1 area
+    right = strips[-1] + 0.16 + 0.6
+    a_gates = [x for x, letter in zip(gates, PAIR_FINGERS) if letter == "A"]
+    b_gates = [x for x, letter in zip(gates, PAIR_FINGERS) if letter == "B"]
+    rect(cell, M2, a_gates[0], levels["A"] - 0.1, right, levels["A"] + 0.1)
+    via(cell, right, levels["A"], 2, 2)
+    rect(cell, M2, b_gates[0], levels["B"] - 0.1, b_gates[-1], levels["B"] + 0.1)
+
+    # DRAIN BARS
+    # da is joined below db, and each bar ends short of the stubs that rise past it.
+    bars = {"da": height + 0.9, "db": height + 1.5}
+    for net, y in bars.items():
+        xs = [strips[i] + 0.08 for i in range(count + 1) if nets[i] == net]
+        for x in xs:
+            rect(cell, M1, x - 0.08, height, x + 0.08, y)
+            via(cell, x, y, 1, 2)
+        rect(cell, M2, xs[0], y - 0.1, xs[-1], y + 0.1)
+    da_strips = [strips[i] + 0.08 for i in range(count + 1) if nets[i] == "da"]
+    db_strips = [strips[i] + 0.08 for i in range(count + 1) if nets[i] == "db"]
+    pins = [Pin("ga", right, levels["A"], "up", 2), Pin("da", da_strips[-1], bars["da"], "up", 2),
+            Pin("db", db_strips[-1], bars["db"], "up", 2), Pin("gb", b_gates[0], levels["B"], "down", 2),
+            Pin("tail", tails[-1] + 0.08, -1.18, "down", 1)]
+    via(cell, pins[-1].x, pins[-1].y, 1, 2)
+    pins[-1].metal = 2
+    return cell, pins, right + 0.3, strips[-1] + 0.23
+
+
+# UNIT ARRAY
+# Every unit finger is one 0.3/20 um device. Sources face a tie strip, drains run in Metal1 to the column's Metal2
+# track of their net, and gates reach the vbu track by a poly strip along the finger.
+UNIT_W, UNIT_L = 0.3, 20.0
+ROW_PITCH = 1.1
+GUTTER = 1.36
+FINGER = UNIT_L + 0.68
+TRACK_NETS = ["vbu", "n6", "n5", "n4", "n3", "n2", "n1", "n0", "narm", "vss"]
+
+
+def array_plan():
+    """Bits placed in pairs that are point-symmetric about the array's centre, so every bit's centroid is the centre."""
+    counts = {}
+    for name in UNIT_DEVICES:
+        _, width, length, fingers, drain, _, _ = DEVICES[name]
+        assert abs(width / fingers - UNIT_W) < 1e-9 and length == UNIT_L, f"{name} is not made of unit fingers"
+        counts[drain] = counts.get(drain, 0) + fingers
+    odd = [net for net, count in counts.items() if count % 2]
+    assert len(odd) == 1 and counts[odd[0]] == 1, "exactly one net may have an odd count, and only one finger"
+    total = sum(counts.values())
+    rows = -(-total // ARRAY_COLUMNS)
+    rows += 1 - rows % 2
+    cells = rows * ARRAY_COLUMNS
+    halves = {net: count // 2 for net, count in counts.items()}
+    halves["vss"] = (cells - total) // 2
+    first = cells // 2
+    plan = [[None] * ARRAY_COLUMNS for _ in range(rows)]
+    placed = defaultdict(int)
+    for index in range(first):
+        open_nets = [n for n in halves if placed[n] < halves[n]]
+        net = max(open_nets, key=lambda n: (halves[n] * (index + 1) / first - placed[n], halves[n]))
+        placed[net] += 1
+        row, column = divmod(index, ARRAY_COLUMNS)
+        plan[row][column] = net
+        plan[rows - 1 - row][ARRAY_COLUMNS - 1 - column] = net
+    plan[rows // 2][ARRAY_COLUMNS // 2] = odd[0]
+    return [[*["vss"] * ARRAY_COLUMNS]] + plan + [[*["vss"] * ARRAY_COLUMNS]]
+
+
+def unit_cell(net):
+    """One finger, source at x = 0, drain at the far end, wired to its own column track."""
+    cell = layout.create_cell(f"unit_{net}")
+    cell.insert(db.CellInstArray(pcell("nmos", w=f"{UNIT_W}u", l=f"{UNIT_L}u", ng=1).cell_index(), db.Trans()))
+    gate_net = "vss" if net == "vss" else "vbu"
+    track = track_x(net)
+    gate_track = track_x(gate_net)
+
+    # GATE STRIP
+    rect(cell, POLY, 0.34, 0.3, UNIT_L + 0.34, 0.73)
+    square(cell, CONT, gate_track, 0.58, 0.16)
+    rect(cell, M1, 0.45, 0.48, UNIT_L + 0.23, 0.69)
+    square(cell, VIA1, gate_track, 0.585, 0.19)
+
+    # DRAIN AND SOURCE
+    rect(cell, M1, track - 0.15, 0, UNIT_L + 0.61, 0.3)
+    square(cell, VIA1, track, 0.15, 0.19)
+    rect(cell, M1, -0.6, 0, 0.23, 0.3)
+    return cell
+
+
+def track_x(net):
+    return UNIT_L - 0.25 - TRACK * TRACK_NETS.index(net)
+
+
+def array_cell():
+    plan = array_plan()
+    cell = layout.create_cell("xtrim_units")
+    units = {}
+    rows = len(plan)
+    height = rows * ROW_PITCH
+    pins = []
+    for column in range(ARRAY_COLUMNS):
+        flipped = column % 2 == 1
+        left = GUTTER + column * (FINGER + GUTTER)
+        used = set()
+        for row, net in enumerate(plan):
+            net = net[column]
+            used.add(net)
+            if net not in units:
+                units[net] = unit_cell(net)
+            y = row * ROW_PITCH + 0.4
+            if flipped:
+                transform = db.DCplxTrans(1, 180, True, left + FINGER, y)
+            else:
+                transform = db.DCplxTrans(1, 0, False, left, y)
+            cell.insert(db.DCellInstArray(units[net].cell_index(), transform))
+        for net in TRACK_NETS:
+            if net in used or net in ("vbu", "vss"):
+                x = left + FINGER - track_x(net) if flipped else left + track_x(net)
+                rect(cell, M2, x - 0.1, -0.4, x + 0.1, height + 0.4)
+                pins.append(Pin(net, x, -0.4, "down", 2))
+
+    # TIE STRIPS
+    for gutter in range(ARRAY_COLUMNS + 1):
+        x = gutter * (FINGER + GUTTER) + GUTTER / 2
+        ptap_strip(cell, x - 0.18, 0, x + 0.18, height + 0.4)
+        rect(cell, M1, x - 0.13, -0.7, x + 0.13, 0.1)
+        via(cell, x, -0.55, 1, 2)
+        pins.append(Pin("vss", x, -0.55, "down", 2))
+    return cell, pins, ARRAY_COLUMNS * (FINGER + GUTTER) + GUTTER
+
+
+# KIT CELL ROW
+PIN_SPOTS = {
+    "sg13g2_inv_1": {"A": (0.4675, 1.685, "down"), "Y": (0.97, 2.6, "up")},
+    "sg13g2_nand2_1": {"B": (0.475, 1.685, "down"), "A": (1.435, 1.685, "down"), "Y": (0.96, 2.6, "up")},
+    "sg13g2_nand3_1": {"C": (0.475, 1.6975, "down"), "B": (1.03, 1.6975, "down"), "A": (1.95, 1.6975, "down"),
+                       "Y": (1.925, 2.76, "up")},
+    "sg13g2_and2_1": {"A": (0.44, 0.68, "down"), "B": (0.975, 1.65, "down"), "X": (2.025, 2.65, "up")},
+    "sg13g2_dlygate4sd3_1": {"A": (0.6, 1.745, "down"), "X": (3.84, 2.62, "up")},
+}
+ROW_HEIGHT = 3.78
+
+
+def gate_row(names):
+    cell = layout.create_cell("gates")
+    fill = layout.cell("sg13g2_fill_2")
+    cell.insert(db.CellInstArray(fill.cell_index(), db.Trans()))
+    pins = [Pin("vss", 0.48, 0.0, "down"), Pin("vdd", 0.48, ROW_HEIGHT, "up")]
+    x = fill.bbox().width() / 1000 - 0.48
+    for name in names:
+        kind, nets = GATES[name]
+        kit = layout.cell(kind)
+        cell.insert(db.CellInstArray(kit.cell_index(), db.Trans(db.Point(nm(x), 0))))
+        for pin, net in nets.items():
+            px, py, side = PIN_SPOTS[kind][pin]
+            pins.append(Pin(net, x + px, py, side))
+        x += (kit.bbox().width() - 480) / 1000
+    cell.insert(db.CellInstArray(fill.cell_index(), db.Trans(db.Point(nm(x), 0))))
+    pins += [Pin("vss", x + 0.48, 0.0, "down"), Pin("vdd", x + 0.48, ROW_HEIGHT, "up")]
+    for pin in pins:
+        via(cell, pin.x, pin.y, 1, 2)
+        pin.metal = 2
+    return cell, pins, x + 0.96
+
+
+# DEVICE ROWS
+def device_row(title, items, well=False):
+    """Devices left to right. An item is a device name, ('mirror', name), ('tap',) or ('ntap',)."""
+    cell = layout.create_cell(title)
+    pins = []
+    x = 0.0
+    for item in items:
+        if item == ("tap",):
+            tap = pcell("ptap1", w="0.78u", l="0.78u")
+            cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(db.Point(nm(x + 0.2), 0))))
+            via(cell, x + 0.59, 0.39, 1, 2)
+            pins.append(Pin("vss", x + 0.59, 0.39, "down", 2))
+            x += 1.8
+            continue
+        if item == ("ntap",):
+            tap = pcell("ntap1", w="1u", l="1u")
+            cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(db.Point(nm(x + 0.4), 0))))
+            via(cell, x + 0.9, 0.5, 1, 2)
+            pins.append(Pin("vdd", x + 0.9, 0.5, "up", 2))
+            x += 2.2
+            continue
+        mirror = isinstance(item, tuple) and item[0] == "mirror"
+        name = item[1] if isinstance(item, tuple) else item
+        if name == "pair":
+            device, found, right, active = pair_cell()
+        elif name.startswith("dummy"):
+            device, found, right = dummy_cell(name, *DUMMY[name])
+        else:
+            device, found, right = mos_cell(name, tap=name in TIED)
+        margin = 0.6 if DEVICES.get(name, ("nmos",))[0] == "nmos" else 0.9
+        if mirror:
+            transform = db.DCplxTrans(db.DVector(x + right, 0)) * db.DCplxTrans(1, 180, True, 0, 0)
+        else:
+            transform = db.DCplxTrans(db.DVector(x + margin, 0))
+        cell.insert(db.DCellInstArray(device.cell_index(), transform))
+        pins += [pin.moved(transform) for pin in found]
+        x += right + margin + 0.6
+    if well:
+        box = cell.bbox()
+        names = [item[-1] for item in items if isinstance(item, tuple)] + [item for item in items if isinstance(item, str)]
+        tallest = max(DEVICES[name][1] / DEVICES[name][3] for name in names if name in DEVICES)
+        rect(cell, NWELL, box.left / 1000 - 0.2, -0.31, box.right / 1000 + 0.2, tallest + 0.31)
+    return cell, pins, x
+
+
+DUMMY = {"dummy_pair_left": (6, 0.5), "dummy_pair_right": (6, 0.5)}
+TIED = {"xpair.xtail", "xtrim.xuhalf", "xtrim.xrefn"}
+
+SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtrim.xb4", "xtrim.xa4",
+              ("tap",), "xtrim.xb3", "xtrim.xa3", "xtrim.xb2", "xtrim.xa2", "xtrim.xb1", "xtrim.xa1", "xtrim.xb0",
+              "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
+              "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
+PAIR_ROW = [("tap",), ("mirror", "dummy_pair_left"), "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
+SENSE_N_ROW = [("tap",), "xsense.xroa", "xsense.xrpa", "xsense.xlna", "xsense.xxa", "xsense.xda", ("tap",),
+               ("mirror", "xsense.xdb"), ("mirror", "xsense.xxb"), ("mirror", "xsense.xlnb"),
+               ("mirror", "xsense.xrpb"), ("mirror", "xsense.xrob"), ("tap",)]
+SENSE_P_ROW = [("ntap",), "xsense.xlpa", "xsense.xia", "xsense.xtail", ("mirror", "xsense.xib"),
+               ("mirror", "xsense.xlpb"), ("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",)]
+GATE_ROW = ["xpdinv", *[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
+            "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn",
+            "xsense.xfirea", "xsense.xfireb", "xsense.xfirec", "xsense.xrstg", "xsense.xsense_a", "xsense.xsense_b",
+            "xsense.xset", "xsense.xclear"]
+
+
+# CHECKS
+def check_stubs(title, pins):
+    """Stubs of different nets closer than a track pitch must leave their row in opposite directions, apart."""
+    for one in pins:
+        for other in pins:
+            if one is other or abs(one.x - other.x) >= TRACK - 1e-6 or (one.net == other.net and one.x == other.x):
+                continue
+            if one.side == "up" and other.side == "down" and other.y < one.y - 0.4:
+                continue
+            if one.side == "down" and other.side == "up" and other.y > one.y + 0.4:
+                continue
+            raise SystemExit(f"{title}: stubs of {one.net} and {other.net} at ({one.x:.3f}, {one.y:.3f}) and "
+                             f"({other.x:.3f}, {other.y:.3f}) would meet")
+
+
+# ASSEMBLY
+def main():
+    layout.read(STDCELL_GDS)
+    top = layout.create_cell("core")
+
+    rows = [gate_row(GATE_ROW), device_row("switches", SWITCH_ROW), array_cell(),
+            device_row("pair", PAIR_ROW), device_row("sense_n", SENSE_N_ROW),
+            device_row("sense_p", SENSE_P_ROW, well=True)]
+    titles = ["gates", "switches", "units", "pair", "sense_n", "sense_p"]
+    for title, (_, pins, _) in zip(titles, rows):
+        check_stubs(title, pins)
+
+    # CHANNEL PLAN
+    # Each row sends its pins up or down into a half channel of its own, so stubs from two rows never meet.
+    halves = []
+    for index in range(len(rows) + 1):
+        below = [pin for pin in rows[index - 1][1] if pin.side == "up"] if index > 0 else []
+        above = [pin for pin in rows[index][1] if pin.side == "down"] if index < len(rows) else []
+        halves.append((below, above))
+    net_halves = defaultdict(int)
+    for below, above in halves:
+        for group in (below, above):
+            for net in {pin.net for pin in group}:
+                net_halves[net] += 1
+    trunks = sorted(net for net, count in net_halves.items() if count > 1 or net in PORTS)
+    trunk_x = {net: SPINE_LEFT + TRACK * index for index, net in enumerate(trunks)}
+    left = SPINE_LEFT + TRACK * len(trunks) + 2.0
+
+    # PLACEMENT
+    y = 0.0
+    tracks = defaultdict(list)
+    for index in range(len(rows) + 1):
+        below, above = halves[index]
+        for group, group_pins in (("below", below), ("above", above)):
+            order = list(dict.fromkeys(pin.net for pin in sorted(group_pins, key=lambda pin: pin.x)))
+            for net in order:
+                y += TRACK
+                tracks[net].append((y, [pin for pin in group_pins if pin.net == net]))
+            y += TRACK
+        if index == len(rows):
+            break
+        cell, pins, width = rows[index]
+        box = cell.dbbox()
+        y += ROW_GAP - box.bottom
+        transform = db.DCplxTrans(db.DVector(left, y))
+        top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        for pin in pins:
+            moved = pin.moved(transform)
+            pin.x, pin.y = moved.x, moved.y
+        y += box.top + ROW_GAP
+
+    # ROUTING
+    labelled = set()
+    for net, entries in sorted(tracks.items()):
+        for track_y, pins in entries:
+            xs = [pin.x for pin in pins]
+            start = trunk_x.get(net, min(xs))
+            end = max(max(xs), start + 0.6)
+            rect(top, M3, start - 0.1, track_y - 0.1, end + 0.1, track_y + 0.1)
+            for pin in pins:
+                rect(top, M2, pin.x - 0.1, min(pin.y, track_y), pin.x + 0.1, max(pin.y, track_y))
+                via(top, pin.x, track_y, 2, 3)
+            if net in trunk_x:
+                via(top, start, track_y, 3, 4)
+            if net in PORTS and net not in labelled:
+                labelled.add(net)
+                rect(top, M3_PIN, start - 0.1, track_y - 0.1, start + 0.3, track_y + 0.1)
+                top.shapes(layout.layer(*M3_TEXT)).insert(db.Text(net, nm(start + 0.1), nm(track_y)))
+        if net in trunk_x:
+            ys = [track_y for track_y, _ in entries]
+            rect(top, M4, trunk_x[net] - 0.1, min(ys) - 0.3, trunk_x[net] + 0.1, max(ys) + 0.3)
+    missing = [port for port in PORTS if port not in labelled]
+    if missing:
+        raise SystemExit(f"ports with no wire to label: {missing}")
+
+    # OUTPUT
+    for cell in list(layout.top_cells()):
+        if cell.cell_index() != top.cell_index():
+            cell.prune_cell()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = top.dbbox()
+    print(f"core: {box.width():.1f} x {box.height():.1f} um, written to {os.path.relpath(OUTPUT, ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
