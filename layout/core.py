@@ -108,7 +108,7 @@ ARRAY_COLUMNS = 5
 PAIR_FINGERS = "ABBAABBA"  # the pair's gates, left to right; drains alternate da and db between tail strips
 ROW_GAP = 0.8  # channel edge to the nearest row shape
 TRACK = 0.5  # pitch of channel tracks and spine trunks
-SPINE_LEFT = 1.0
+ROW_LEFT = 1.0
 
 # LAYERS
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -429,8 +429,8 @@ PIN_SPOTS = {
 ROW_HEIGHT = 3.78
 
 
-def gate_row(names):
-    cell = layout.create_cell("gates")
+def gate_row(title, names):
+    cell = layout.create_cell(title)
     fill = layout.cell("sg13g2_fill_2")
     cell.insert(db.CellInstArray(fill.cell_index(), db.Trans()))
     pins = [Pin("vss", 0.48, 0.0, "down"), Pin("vdd", 0.48, ROW_HEIGHT, "up")]
@@ -509,10 +509,10 @@ SENSE_N_ROW = [("tap",), "xsense.xroa", "xsense.xrpa", "xsense.xlna", "xsense.xx
                ("mirror", "xsense.xrpb"), ("mirror", "xsense.xrob"), ("tap",)]
 SENSE_P_ROW = [("ntap",), "xsense.xlpa", "xsense.xia", "xsense.xtail", ("mirror", "xsense.xib"),
                ("mirror", "xsense.xlpb"), ("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",)]
-GATE_ROW = ["xpdinv", *[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
-            "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn",
-            "xsense.xfirea", "xsense.xfireb", "xsense.xfirec", "xsense.xrstg", "xsense.xsense_a", "xsense.xsense_b",
-            "xsense.xset", "xsense.xclear"]
+TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
+              "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
+SENSE_GATES = ["xpdinv", "xsense.xfirea", "xsense.xfireb", "xsense.xfirec", "xsense.xrstg", "xsense.xsense_a",
+               "xsense.xset", "xsense.xclear", "xsense.xsense_b"]
 
 
 # CHECKS
@@ -535,12 +535,18 @@ def main():
     layout.read(STDCELL_GDS)
     top = layout.create_cell("core")
 
-    rows = [gate_row(GATE_ROW), device_row("switches", SWITCH_ROW), array_cell(),
+    # ROWS
+    # The PMOS row is turned upside down, so that the latch's drains and gates meet the NMOS row's in one channel.
+    rows = [gate_row("trim_gates", TRIM_GATES), device_row("switches", SWITCH_ROW), array_cell(),
             device_row("pair", PAIR_ROW), device_row("sense_n", SENSE_N_ROW),
-            device_row("sense_p", SENSE_P_ROW, well=True)]
-    titles = ["gates", "switches", "units", "pair", "sense_n", "sense_p"]
-    for title, (_, pins, _) in zip(titles, rows):
-        check_stubs(title, pins)
+            device_row("sense_p", SENSE_P_ROW, well=True), gate_row("sense_gates", SENSE_GATES)]
+    flipped = [False, False, False, False, False, True, False]
+    for (cell, pins, _), flip in zip(rows, flipped):
+        check_stubs(cell.name, pins)
+        if flip:
+            for pin in pins:
+                pin.y = -pin.y
+                pin.side = {"up": "down", "down": "up"}[pin.side]
 
     # CHANNEL PLAN
     # Each row sends its pins up or down into a half channel of its own, so stubs from two rows never meet.
@@ -554,9 +560,8 @@ def main():
         for group in (below, above):
             for net in {pin.net for pin in group}:
                 net_halves[net] += 1
-    trunks = sorted(net for net, count in net_halves.items() if count > 1 or net in PORTS)
-    trunk_x = {net: SPINE_LEFT + TRACK * index for index, net in enumerate(trunks)}
-    left = SPINE_LEFT + TRACK * len(trunks) + 2.0
+    trunks = sorted(net for net, count in net_halves.items() if count > 1)
+    left = ROW_LEFT
 
     # PLACEMENT
     y = 0.0
@@ -573,34 +578,53 @@ def main():
             break
         cell, pins, width = rows[index]
         box = cell.dbbox()
-        y += ROW_GAP - box.bottom
-        transform = db.DCplxTrans(db.DVector(left, y))
+        bottom, height = (-box.top, box.height()) if flipped[index] else (box.bottom, box.height())
+        y += ROW_GAP - bottom
+        transform = db.DCplxTrans(1, 0, flipped[index], left, y)
         top.insert(db.DCellInstArray(cell.cell_index(), transform))
         for pin in pins:
-            moved = pin.moved(transform)
-            pin.x, pin.y = moved.x, moved.y
-        y += box.top + ROW_GAP
+            pin.x, pin.y = snap(pin.x + left), snap(pin.y + y)
+        y += bottom + height + ROW_GAP
+
+    # TRUNKS
+    # Each net that meets more than one half channel gets a Metal4 trunk near the middle of its pins. Trunks that
+    # share a stretch of height are set a track pitch apart.
+    trunk_x, spans = {}, []
+    for net in sorted(trunks, key=lambda n: -len(tracks[n])):
+        ys = [track_y for track_y, _ in tracks[net]]
+        low, high = min(ys) - 0.6, max(ys) + 0.6
+        xs = sorted(pin.x for _, pins in tracks[net] for pin in pins)
+        wanted = snap(xs[len(xs) // 2]) + 0.25
+        for step in range(400):
+            x = wanted + TRACK * (step // 2 + 1) * (1 if step % 2 else -1) if step else wanted
+            if all(abs(x - other) >= TRACK or high < other_low or low > other_high
+                   for other, other_low, other_high in spans):
+                break
+        else:
+            raise SystemExit(f"no room for the trunk of {net}")
+        trunk_x[net] = x
+        spans.append((x, low, high))
 
     # ROUTING
     labelled = set()
     for net, entries in sorted(tracks.items()):
         for track_y, pins in entries:
             xs = [pin.x for pin in pins]
-            start = trunk_x.get(net, min(xs))
-            end = max(max(xs), start + 0.6)
-            rect(top, M3, start - 0.1, track_y - 0.1, end + 0.1, track_y + 0.1)
+            start = min(xs + [trunk_x.get(net, min(xs))])
+            end = max(xs + [trunk_x.get(net, max(xs)), start + 0.6])
+            rect(top, M3, start - 0.145, track_y - 0.145, end + 0.145, track_y + 0.145)  # as wide as the via pads
             for pin in pins:
                 rect(top, M2, pin.x - 0.1, min(pin.y, track_y), pin.x + 0.1, max(pin.y, track_y))
                 via(top, pin.x, track_y, 2, 3)
             if net in trunk_x:
-                via(top, start, track_y, 3, 4)
+                via(top, trunk_x[net], track_y, 3, 4)
             if net in PORTS and net not in labelled:
                 labelled.add(net)
                 rect(top, M3_PIN, start - 0.1, track_y - 0.1, start + 0.3, track_y + 0.1)
                 top.shapes(layout.layer(*M3_TEXT)).insert(db.Text(net, nm(start + 0.1), nm(track_y)))
         if net in trunk_x:
             ys = [track_y for track_y, _ in entries]
-            rect(top, M4, trunk_x[net] - 0.1, min(ys) - 0.3, trunk_x[net] + 0.1, max(ys) + 0.3)
+            rect(top, M4, trunk_x[net] - 0.145, min(ys) - 0.3, trunk_x[net] + 0.145, max(ys) + 0.3)
     missing = [port for port in PORTS if port not in labelled]
     if missing:
         raise SystemExit(f"ports with no wire to label: {missing}")
