@@ -192,6 +192,20 @@ def ptap_strip(cell, x1, y1, x2, y2):
         square(cell, CONT, x, y, 0.16)
 
 
+def ntap_cell():
+    """Well tie drawn here rather than by the kit's ntap1, whose buried layer fails NBL.a where it is turned."""
+    if layout.has_cell("ntap"):
+        return layout.cell("ntap")
+    cell = layout.create_cell("ntap")
+    rect(cell, ACTIV, 0, 0, 1.0, 1.0)
+    rect(cell, NWELL, -0.31, -0.31, 1.31, 1.31)
+    rect(cell, M1, 0.05, 0.05, 0.95, 0.95)
+    for x in (0.24, 0.76):
+        for y in (0.24, 0.76):
+            square(cell, CONT, x, y, 0.16)
+    return cell
+
+
 # DEVICE CELLS
 def mos_cell(name, tap=False):
     """One device from the kit's PCell: sources joined below, drains above, gates by a poly bar ending in a contact."""
@@ -452,50 +466,71 @@ def gate_row(title, names):
 
 
 # DEVICE ROWS
-def device_row(title, items, well=False):
-    """Devices left to right. An item is a device name, ('mirror', name), ('tap',) or ('ntap',)."""
+def device_row(title, items, well=False, partners=None):
+    """Devices left to right. An item is a device name, ('tap',), ('ntap',) or ('centre', 'tap' or 'ntap').
+
+    Everything left of the centre tap is repeated as a mirror image on its right, with each device replaced by its
+    partner, so that matched halves see the same wiring.
+    """
     cell = layout.create_cell(title)
-    pins = []
-    x = 0.0
-    for item in items:
-        if item == ("tap",):
-            tap = pcell("ptap1", w="0.78u", l="0.78u")
-            cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(db.Point(nm(x + 0.2), 0))))
-            via(cell, x + 0.59, 0.39, 1, 2)
-            pins.append(Pin("vss", x + 0.59, 0.39, "down", 2))
-            x += 1.8
-            continue
-        if item == ("ntap",):
-            tap = pcell("ntap1", w="1u", l="1u")
-            cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(db.Point(nm(x + 0.4), 0))))
-            via(cell, x + 0.9, 0.5, 1, 2)
-            pins.append(Pin("vdd", x + 0.9, 0.5, "up", 2))
-            x += 2.2
-            continue
-        mirror = isinstance(item, tuple) and item[0] == "mirror"
-        name = item[1] if isinstance(item, tuple) else item
-        if name == "pair":
-            device, found, right, active = pair_cell()
-        elif name.startswith("dummy"):
-            device, found, right = dummy_cell(name, *DUMMY[name])
+    pins, placed = [], []
+    x, axis = 0.0, None
+
+    def put(item, transform):
+        if item in ("tap", "ntap"):
+            tap = pcell("ptap1", w="0.78u", l="0.78u") if item == "tap" else ntap_cell()
+            centre = (0.39, 0.39) if item == "tap" else (0.5, 0.5)
+            net, side = ("vss", "down") if item == "tap" else ("vdd", "up")
+            cell.insert(db.DCellInstArray(tap.cell_index(), transform))
+            point = transform * db.DPoint(*centre)
+            via(cell, point.x, point.y, 1, 2)
+            return [Pin(net, point.x, point.y, side, 2)]
+        if item == "pair":
+            device, found, _, _ = pair_cell()
+        elif item.startswith("dummy"):
+            device, found, _ = dummy_cell(item, *DUMMY[item])
         else:
-            device, found, right = mos_cell(name, tap=name in TIED)
-        margin = 0.6 if DEVICES.get(name, ("nmos",))[0] == "nmos" else 0.9
-        if mirror:
-            transform = db.DCplxTrans(db.DVector(x + right, 0)) * db.DCplxTrans(1, 180, True, 0, 0)
-        else:
-            transform = db.DCplxTrans(db.DVector(x + margin, 0))
+            device, found, _ = mos_cell(item, tap=item in TIED)
         cell.insert(db.DCellInstArray(device.cell_index(), transform))
-        pins += [pin.moved(transform) for pin in found]
+        return [pin.moved(transform) for pin in found]
+
+    for item in items:
+        if isinstance(item, tuple) and item[0] == "centre":
+            axis = x + (0.59 if item[1] == "tap" else 0.9)
+            pins += put(item[1], db.DCplxTrans(db.DVector(axis - (0.39 if item[1] == "tap" else 0.5), 0)))
+            mirror = db.DCplxTrans(1, 180, True, 2 * axis, 0)
+            for name, transform in placed:
+                if partners.get(name, name):
+                    pins += put(partners.get(name, name), mirror * transform)
+            x = 2 * axis
+            continue
+        if isinstance(item, tuple):
+            kind = item[0]
+            width, offset = (1.8, 0.2) if kind == "tap" else (2.2, 0.4)
+            transform = db.DCplxTrans(db.DVector(x + offset, 0))
+            pins += put(kind, transform)
+            if axis is None:
+                placed.append((kind, transform))
+            x += width
+            continue
+        margin = 0.6 if DEVICES.get(item, ("nmos",))[0] == "nmos" else 0.9
+        transform = db.DCplxTrans(db.DVector(x + margin, 0))
+        found = put(item, transform)
+        pins += found
+        if axis is None:
+            placed.append((item, transform))
+        right = cell.dbbox().right - (x + margin)
         x += right + margin + 0.6
     if well:
-        box = cell.bbox()
-        names = [item[-1] for item in items if isinstance(item, tuple)] + [item for item in items if isinstance(item, str)]
+        box = cell.dbbox()
+        names = [*[item for item in items if isinstance(item, str)], *(partners or {}).values()]
         tallest = max(DEVICES[name][1] / DEVICES[name][3] for name in names if name in DEVICES)
-        rect(cell, NWELL, box.left / 1000 - 0.2, -0.31, box.right / 1000 + 0.2, tallest + 0.31)
+        rect(cell, NWELL, box.left - 0.2, -0.31, box.right + 0.2, tallest + 0.31)
+    AXES[title] = axis
     return cell, pins, x
 
 
+AXES = {}
 DUMMY = {"dummy_pair_left": (6, 0.5), "dummy_pair_right": (6, 0.5)}
 TIED = {"xpair.xtail", "xtrim.xuhalf", "xtrim.xrefn"}
 
@@ -503,12 +538,14 @@ SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtr
               ("tap",), "xtrim.xb3", "xtrim.xa3", "xtrim.xb2", "xtrim.xa2", "xtrim.xb1", "xtrim.xa1", "xtrim.xb0",
               "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
               "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
-PAIR_ROW = [("tap",), ("mirror", "dummy_pair_left"), "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
-SENSE_N_ROW = [("tap",), "xsense.xroa", "xsense.xrpa", "xsense.xlna", "xsense.xxa", "xsense.xda", ("tap",),
-               ("mirror", "xsense.xdb"), ("mirror", "xsense.xxb"), ("mirror", "xsense.xlnb"),
-               ("mirror", "xsense.xrpb"), ("mirror", "xsense.xrob"), ("tap",)]
-SENSE_P_ROW = [("ntap",), "xsense.xlpa", "xsense.xia", "xsense.xtail", ("mirror", "xsense.xib"),
-               ("mirror", "xsense.xlpb"), ("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",)]
+PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
+SENSE_N_ROW = [("tap",), "xsense.xroa", "xsense.xrpa", "xsense.xlna", "xsense.xxa", "xsense.xda", ("centre", "tap")]
+SENSE_P_ROW = [("ntap",), "xsense.xlpa", "xsense.xia", ("centre", "ntap"), "xsense.xtail", ("ntap",),
+               "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",)]
+PARTNERS = {"xsense.xroa": "xsense.xrob", "xsense.xrpa": "xsense.xrpb", "xsense.xlna": "xsense.xlnb",
+            "xsense.xxa": "xsense.xxb", "xsense.xda": "xsense.xdb", "xsense.xlpa": "xsense.xlpb",
+            "xsense.xia": "xsense.xib"}
+MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
               "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
 SENSE_GATES = ["xpdinv", "xsense.xfirea", "xsense.xfireb", "xsense.xfirec", "xsense.xrstg", "xsense.xsense_a",
@@ -538,8 +575,8 @@ def main():
     # ROWS
     # The PMOS row is turned upside down, so that the latch's drains and gates meet the NMOS row's in one channel.
     rows = [gate_row("trim_gates", TRIM_GATES), device_row("switches", SWITCH_ROW), array_cell(),
-            device_row("pair", PAIR_ROW), device_row("sense_n", SENSE_N_ROW),
-            device_row("sense_p", SENSE_P_ROW, well=True), gate_row("sense_gates", SENSE_GATES)]
+            device_row("pair", PAIR_ROW), device_row("sense_n", SENSE_N_ROW, partners=PARTNERS),
+            device_row("sense_p", SENSE_P_ROW, well=True, partners=PARTNERS), gate_row("sense_gates", SENSE_GATES)]
     flipped = [False, False, False, False, False, True, False]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
@@ -561,7 +598,8 @@ def main():
             for net in {pin.net for pin in group}:
                 net_halves[net] += 1
     trunks = sorted(net for net, count in net_halves.items() if count > 1)
-    left = ROW_LEFT
+    axis = ROW_LEFT + max(value for value in AXES.values() if value is not None)
+    lefts = [axis - AXES[cell.name] if AXES.get(cell.name) is not None else ROW_LEFT for cell, _, _ in rows]
 
     # PLACEMENT
     y = 0.0
@@ -580,6 +618,7 @@ def main():
         box = cell.dbbox()
         bottom, height = (-box.top, box.height()) if flipped[index] else (box.bottom, box.height())
         y += ROW_GAP - bottom
+        left = lefts[index]
         transform = db.DCplxTrans(1, 0, flipped[index], left, y)
         top.insert(db.DCellInstArray(cell.cell_index(), transform))
         for pin in pins:
@@ -590,7 +629,31 @@ def main():
     # Each net that meets more than one half channel gets a Metal4 trunk near the middle of its pins. Trunks that
     # share a stretch of height are set a track pitch apart.
     trunk_x, spans = {}, []
+
+    def free(x, low, high):
+        return all(abs(x - other) >= TRACK or high < other_low or low > other_high for other, other_low, other_high in spans)
+
+    def reach(net):
+        ys = [track_y for track_y, _ in tracks[net]]
+        return min(ys) - 0.6, max(ys) + 0.6
+
+    # Matched nets get trunks mirrored about the latch's axis.
+    for one, other in MATCHED_NETS:
+        if one not in trunks or other not in trunks:
+            continue
+        xs = sorted(pin.x for _, pins in tracks[one] for pin in pins)
+        offset = snap(abs(axis - xs[len(xs) // 2])) + 0.25
+        low = min(reach(one)[0], reach(other)[0])
+        high = max(reach(one)[1], reach(other)[1])
+        while not (free(axis - offset, low, high) and free(axis + offset, low, high)):
+            offset += TRACK
+        for net, x in ((one, axis - offset), (other, axis + offset)):
+            trunk_x[net] = x
+            spans.append((x, low, high))
+
     for net in sorted(trunks, key=lambda n: -len(tracks[n])):
+        if net in trunk_x:
+            continue
         ys = [track_y for track_y, _ in tracks[net]]
         low, high = min(ys) - 0.6, max(ys) + 0.6
         xs = sorted(pin.x for _, pins in tracks[net] for pin in pins)
@@ -606,12 +669,21 @@ def main():
         spans.append((x, low, high))
 
     # ROUTING
+    # A matched net's tracks span the same stretch about the axis as its partner's, so both carry the same wire.
+    matched = defaultdict(list)
+    for one, other in MATCHED_NETS:
+        for net, partner in ((one, other), (other, one)):
+            for _, pins in tracks[partner]:
+                matched[net] += [pin.x for pin in pins] + ([trunk_x[partner]] if partner in trunk_x else [])
     labelled = set()
     for net, entries in sorted(tracks.items()):
         for track_y, pins in entries:
             xs = [pin.x for pin in pins]
             start = min(xs + [trunk_x.get(net, min(xs))])
             end = max(xs + [trunk_x.get(net, max(xs)), start + 0.6])
+            if net in matched:
+                reach_x = max(abs(x - axis) for x in (start, end, *matched[net]))
+                start, end = axis - reach_x, axis + reach_x
             rect(top, M3, start - 0.145, track_y - 0.145, end + 0.145, track_y + 0.145)  # as wide as the via pads
             for pin in pins:
                 rect(top, M2, pin.x - 0.1, min(pin.y, track_y), pin.x + 0.1, max(pin.y, track_y))
