@@ -546,6 +546,7 @@ PARTNERS = {"xsense.xroa": "xsense.xrob", "xsense.xrpa": "xsense.xrpb", "xsense.
             "xsense.xxa": "xsense.xxb", "xsense.xda": "xsense.xdb", "xsense.xlpa": "xsense.xlpb",
             "xsense.xia": "xsense.xib"}
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
+PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
               "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
 SENSE_GATES = ["xpdinv", "xsense.xfirea", "xsense.xfireb", "xsense.xfirec", "xsense.xrstg", "xsense.xsense_a",
@@ -604,13 +605,35 @@ def main():
     # PLACEMENT
     y = 0.0
     tracks = defaultdict(list)
+    shields = []
     for index in range(len(rows) + 1):
         below, above = halves[index]
-        for group, group_pins in (("below", below), ("above", above)):
+        for shift, group_pins in ((0.0, below), (lefts[index] if index < len(rows) else 0.0, above)):
             order = list(dict.fromkeys(pin.net for pin in sorted(group_pins, key=lambda pin: pin.x)))
+            sides = {net: {pin.x + shift < axis for pin in group_pins if pin.net == net} for net in order}
+            done = set()
             for net in order:
+                partner = PARTNER_NETS.get(net)
+                if net in done:
+                    continue
+                crossing = partner in order and not (len(sides[net]) == 1 and len(sides[partner]) == 1
+                                                     and sides[net] != sides[partner])
+                if crossing:
+                    # Matched nets that both cross the axis run side by side between two vss shields, so each
+                    # sees the same neighbours.
+                    group = [pin for pin in group_pins if pin.net in (net, partner)]
+                    for one in ("vss", net, partner, "vss"):
+                        y += TRACK
+                        tracks[one].append((y, [pin for pin in group_pins if pin.net == one] if one != "vss" else []))
+                        if one == "vss":
+                            shields.append((y, group, shift))
+                    done |= {net, partner}
+                    continue
                 y += TRACK
-                tracks[net].append((y, [pin for pin in group_pins if pin.net == net]))
+                for one in (net, partner):
+                    if one == net or (partner in order and len(sides[net]) == 1 and len(sides[partner]) == 1
+                                      and sides[net] != sides[partner]):
+                        tracks[one].append((y, [pin for pin in group_pins if pin.net == one]))
             y += TRACK
         if index == len(rows):
             break
@@ -643,11 +666,12 @@ def main():
             continue
         xs = sorted(pin.x for _, pins in tracks[one] for pin in pins)
         offset = snap(abs(axis - xs[len(xs) // 2])) + 0.25
+        sign = -1 if xs[len(xs) // 2] < axis else 1
         low = min(reach(one)[0], reach(other)[0])
         high = max(reach(one)[1], reach(other)[1])
         while not (free(axis - offset, low, high) and free(axis + offset, low, high)):
             offset += TRACK
-        for net, x in ((one, axis - offset), (other, axis + offset)):
+        for net, x in ((one, axis + sign * offset), (other, axis - sign * offset)):
             trunk_x[net] = x
             spans.append((x, low, high))
 
@@ -669,21 +693,14 @@ def main():
         spans.append((x, low, high))
 
     # ROUTING
-    # A matched net's tracks span the same stretch about the axis as its partner's, so both carry the same wire.
-    matched = defaultdict(list)
-    for one, other in MATCHED_NETS:
-        for net, partner in ((one, other), (other, one)):
-            for _, pins in tracks[partner]:
-                matched[net] += [pin.x for pin in pins] + ([trunk_x[partner]] if partner in trunk_x else [])
     labelled = set()
     for net, entries in sorted(tracks.items()):
         for track_y, pins in entries:
+            if not pins:
+                continue
             xs = [pin.x for pin in pins]
             start = min(xs + [trunk_x.get(net, min(xs))])
             end = max(xs + [trunk_x.get(net, max(xs)), start + 0.6])
-            if net in matched:
-                reach_x = max(abs(x - axis) for x in (start, end, *matched[net]))
-                start, end = axis - reach_x, axis + reach_x
             rect(top, M3, start - 0.145, track_y - 0.145, end + 0.145, track_y + 0.145)  # as wide as the via pads
             for pin in pins:
                 rect(top, M2, pin.x - 0.1, min(pin.y, track_y), pin.x + 0.1, max(pin.y, track_y))
@@ -697,6 +714,11 @@ def main():
         if net in trunk_x:
             ys = [track_y for track_y, _ in entries]
             rect(top, M4, trunk_x[net] - 0.145, min(ys) - 0.3, trunk_x[net] + 0.145, max(ys) + 0.3)
+    for track_y, group, _ in shields:
+        xs = [pin.x for pin in group] + [trunk_x[pin.net] for pin in group if pin.net in trunk_x]
+        start, end = min(xs + [trunk_x["vss"]]) - 0.3, max(xs + [trunk_x["vss"]]) + 0.3
+        rect(top, M3, start, track_y - 0.145, end, track_y + 0.145)
+        via(top, trunk_x["vss"], track_y, 3, 4)
     missing = [port for port in PORTS if port not in labelled]
     if missing:
         raise SystemExit(f"ports with no wire to label: {missing}")
