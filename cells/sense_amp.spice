@@ -10,9 +10,10 @@ xxb mb ma vss vss sg13_lv_nmos w=1.5u l=0.75u $ matched to xxa
 * LATCH
 * The latch fires about 1.5 ns after clk rises, so the mirrors have settled after the new sample's switch-off step.
 * Only the rising edge is delayed, and clk alone resets the latch.
-xfirea clk_d clk vdd vss sg13g2_dlygate4sd3_1
-xfireb clk_e clk_d vdd vss sg13g2_dlygate4sd3_1
-xfirec clk_late clk_e vdd vss sg13g2_dlygate4sd3_1
+* A long, narrow pull-down slows the rising edge alone, as three kit delay gates did, for a tenth of their current.
+xfirep clk_slow clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the delay node
+xfiren clk_slow clk vss vss sg13_lv_nmos w=0.15u l=5u $ L sets the delay, 1.0 to 1.4 ns over the corners like the kit gates
+xfirei clk_late clk_slow vdd vss sg13g2_inv_1
 xrstg rst clk_late clk pd_n vdd vss sg13g2_nand3_1
 xtail tp rst vdd vdd sg13_lv_pmos w=2u l=0.13u $ clocked tail, switch only
 xia pa ma tp vdd sg13_lv_pmos w=2u l=0.5u $ PMOS inputs suit the 0.3 V input level; 1 um2 for matching

@@ -28,6 +28,8 @@ DEVICES = {
     "xsense.xdb": ("nmos", 3, 0.75, 1, "mb", "mb", "vss"),
     "xsense.xxa": ("nmos", 1.5, 0.75, 1, "ma", "mb", "vss"),
     "xsense.xxb": ("nmos", 1.5, 0.75, 1, "mb", "ma", "vss"),
+    "xsense.xfirep": ("pmos", 0.3, 0.13, 1, "clk_slow", "clk", "vdd"),
+    "xsense.xfiren": ("nmos", 0.15, 5, 1, "clk_slow", "clk", "vss"),
     "xsense.xtail": ("pmos", 2, 0.13, 1, "tp", "rst", "vdd"),
     "xsense.xia": ("pmos", 2, 0.5, 1, "pa", "ma", "tp"),
     "xsense.xib": ("pmos", 2, 0.5, 1, "pb", "mb", "tp"),
@@ -80,9 +82,7 @@ DEVICES = {
 # name: cell, {pin: net}
 GATES = {
     "xpdinv": ("sg13g2_inv_1", {"Y": "pd_n", "A": "pd"}),
-    "xsense.xfirea": ("sg13g2_dlygate4sd3_1", {"X": "clk_d", "A": "clk"}),
-    "xsense.xfireb": ("sg13g2_dlygate4sd3_1", {"X": "clk_e", "A": "clk_d"}),
-    "xsense.xfirec": ("sg13g2_dlygate4sd3_1", {"X": "clk_late", "A": "clk_e"}),
+    "xsense.xfirei": ("sg13g2_inv_1", {"Y": "clk_late", "A": "clk_slow"}),
     "xsense.xrstg": ("sg13g2_nand3_1", {"Y": "rst", "A": "clk_late", "B": "clk", "C": "pd_n"}),
     "xsense.xsense_a": ("sg13g2_inv_1", {"Y": "oa_n", "A": "oa"}),
     "xsense.xsense_b": ("sg13g2_inv_1", {"Y": "ob_n", "A": "ob"}),
@@ -326,7 +326,7 @@ def pair_cell():
             Pin("tail", tails[-1] + 0.08, -1.18, "down", 1)]
     via(cell, pins[-1].x, pins[-1].y, 1, 2)
     pins[-1].metal = 2
-    return cell, pins, right + 0.3, strips[-1] + 0.23
+    return cell, pins, right + 0.3
 
 
 # UNIT ARRAY
@@ -404,8 +404,8 @@ def array_cell():
         flipped = column % 2 == 1
         left = GUTTER + column * (FINGER + GUTTER)
         used = set()
-        for row, net in enumerate(plan):
-            net = net[column]
+        for row, nets in enumerate(plan):
+            net = nets[column]
             used.add(net)
             if net not in units:
                 units[net] = unit_cell(net)
@@ -486,7 +486,7 @@ def device_row(title, items, well=False, partners=None):
             via(cell, point.x, point.y, 1, 2)
             return [Pin(net, point.x, point.y, side, 2)]
         if item == "pair":
-            device, found, _, _ = pair_cell()
+            device, found, _ = pair_cell()
         elif item.startswith("dummy"):
             device, found, _ = dummy_cell(item, *DUMMY[item])
         else:
@@ -539,8 +539,9 @@ SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtr
               "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
               "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
 PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
-SENSE_N_ROW = [("tap",), "xsense.xroa", "xsense.xrpa", "xsense.xlna", "xsense.xxa", "xsense.xda", ("centre", "tap")]
-SENSE_P_ROW = [("ntap",), "xsense.xlpa", "xsense.xia", ("centre", "ntap"), "xsense.xtail", ("ntap",),
+SENSE_N_ROW = [("tap",), "xsense.xroa", "xsense.xrpa", "xsense.xlna", "xsense.xxa", "xsense.xda", ("centre", "tap"),
+               "xsense.xfiren", ("tap",)]
+SENSE_P_ROW = [("ntap",), "xsense.xlpa", "xsense.xia", ("centre", "ntap"), "xsense.xtail", "xsense.xfirep", ("ntap",),
                "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",)]
 PARTNERS = {"xsense.xroa": "xsense.xrob", "xsense.xrpa": "xsense.xrpb", "xsense.xlna": "xsense.xlnb",
             "xsense.xxa": "xsense.xxb", "xsense.xda": "xsense.xdb", "xsense.xlpa": "xsense.xlpb",
@@ -549,7 +550,7 @@ MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
               "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
-SENSE_GATES = ["xpdinv", "xsense.xfirea", "xsense.xfireb", "xsense.xfirec", "xsense.xrstg", "xsense.xsense_a",
+SENSE_GATES = ["xpdinv", "xsense.xfirei", "xsense.xrstg", "xsense.xsense_a",
                "xsense.xset", "xsense.xclear", "xsense.xsense_b"]
 
 
