@@ -90,6 +90,7 @@ compose expect values 0 0 0 0 0 1 0 1 1 1 0 1 1 1 1 0 0 1 1 1 0 0 0 0 0 1 0 1 1 
 let half = v(vdd)[0]/2
 let wrong_decisions = 0
 let delay_ns = 0
+let changes = 0
 let previous = 0
 let k = 0
 while k < length(check)
@@ -106,6 +107,7 @@ while k < length(check)
 
     * delay, only where dec moves
     if got ne previous
+      let changes = changes + 1
       let t_clk = -1
       let t_dec = -1
       meas tran t_clk when v(clk)=half rise=1 td=$t_start
@@ -127,6 +129,11 @@ while k < length(check)
   end
   let previous = got
   let k = k + 1
+end
+
+* A dec that never moves has no delay to measure, so it fails the row.
+if changes eq 0
+  let delay_ns = 99
 end
 print wrong_decisions
 print delay_ns

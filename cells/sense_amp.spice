@@ -12,7 +12,7 @@ xxb mb ma vss vss sg13_lv_nmos w=1.5u l=0.75u $ matched to xxa
 * Only the rising edge is delayed, and clk alone resets the latch.
 * A long, narrow pull-down slows the rising edge alone, as three kit delay gates did, for a tenth of their current.
 xfirep clk_slow clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the delay node
-xfiren clk_slow clk vss vss sg13_lv_nmos w=0.15u l=5u $ L sets the delay, 1.0 to 1.4 ns over the corners like the kit gates
+xfiren clk_slow clk vss vss sg13_lv_nmos w=0.3u l=7u $ L sets the delay, 1.0 to 1.2 ns over the corners; 0.15 um wide stalled the transient
 xfirei clk_late clk_slow vdd vss sg13g2_inv_1
 xrstg rst clk_late clk pd_n vdd vss sg13g2_nand3_1
 xtail tp rst vdd vdd sg13_lv_pmos w=2u l=0.13u $ clocked tail, switch only

@@ -29,7 +29,7 @@ DEVICES = {
     "xsense.xxa": ("nmos", 1.5, 0.75, 1, "ma", "mb", "vss"),
     "xsense.xxb": ("nmos", 1.5, 0.75, 1, "mb", "ma", "vss"),
     "xsense.xfirep": ("pmos", 0.3, 0.13, 1, "clk_slow", "clk", "vdd"),
-    "xsense.xfiren": ("nmos", 0.15, 5, 1, "clk_slow", "clk", "vss"),
+    "xsense.xfiren": ("nmos", 0.3, 7, 1, "clk_slow", "clk", "vss"),
     "xsense.xtail": ("pmos", 2, 0.13, 1, "tp", "rst", "vdd"),
     "xsense.xia": ("pmos", 2, 0.5, 1, "pa", "ma", "tp"),
     "xsense.xib": ("pmos", 2, 0.5, 1, "pb", "mb", "tp"),
@@ -443,20 +443,33 @@ PIN_SPOTS = {
 ROW_HEIGHT = 3.78
 
 
-def gate_row(title, names):
+def gate_row(title, names, mirrored=()):
+    """Kit cells left to right. A "|" places a one-site fill whose centre is the row's axis, and the cells named in
+    mirrored are turned over about their own vertical centre line."""
     cell = layout.create_cell(title)
     fill = layout.cell("sg13g2_fill_2")
     cell.insert(db.CellInstArray(fill.cell_index(), db.Trans()))
     pins = [Pin("vss", 0.48, 0.0, "down"), Pin("vdd", 0.48, ROW_HEIGHT, "up")]
     x = fill.bbox().width() / 1000 - 0.48
     for name in names:
+        if name == "|":
+            site = layout.cell("sg13g2_fill_1")
+            cell.insert(db.CellInstArray(site.cell_index(), db.Trans(db.Point(nm(x), 0))))
+            AXES[title] = x + 0.24
+            x += 0.48
+            continue
         kind, nets = GATES[name]
         kit = layout.cell(kind)
-        cell.insert(db.CellInstArray(kit.cell_index(), db.Trans(db.Point(nm(x), 0))))
+        width = (kit.bbox().width() - 480) / 1000
+        turned = name in mirrored
+        if turned:
+            cell.insert(db.CellInstArray(kit.cell_index(), db.Trans(db.Trans.M90, db.Vector(nm(x + width), 0))))
+        else:
+            cell.insert(db.CellInstArray(kit.cell_index(), db.Trans(db.Point(nm(x), 0))))
         for pin, net in nets.items():
             px, py, side = PIN_SPOTS[kind][pin]
-            pins.append(Pin(net, x + px, py, side))
-        x += (kit.bbox().width() - 480) / 1000
+            pins.append(Pin(net, x + (width - px if turned else px), py, side))
+        x += width
     cell.insert(db.CellInstArray(fill.cell_index(), db.Trans(db.Point(nm(x), 0))))
     pins += [Pin("vss", x + 0.48, 0.0, "down"), Pin("vdd", x + 0.48, ROW_HEIGHT, "up")]
     for pin in pins:
@@ -534,24 +547,179 @@ AXES = {}
 DUMMY = {"dummy_pair_left": (6, 0.5), "dummy_pair_right": (6, 0.5)}
 TIED = {"xpair.xtail", "xtrim.xuhalf", "xtrim.xrefn"}
 
+
+# SENSE AMPLIFIER BLOCK
+# Side A is drawn left of the axis at x = 0 and side B is its mirror image, so every wire of a matched net has a
+# twin of the same length, layer and neighbours. NMOS at the bottom, PMOS turned over above, one channel between.
+SENSE_N_SIDE = ["xsense.xlna", "xsense.xroa", "xsense.xxa", "xsense.xda", "xsense.xrpa"]  # from the axis outward
+SENSE_P_SIDE = ["xsense.xtail", "xsense.xlpa", "xsense.xia"]
+SENSE_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsense.xxa": "xsense.xxb",
+               "xsense.xda": "xsense.xdb", "xsense.xrpa": "xsense.xrpb", "xsense.xlpa": "xsense.xlpb",
+               "xsense.xia": "xsense.xib"}
+# Crossing pairs sit between vss shields, so the two nets of a pair see the same neighbours.
+SENSE_TRACKS = ["rst", "pa", "vss", "ma", "mb", "vss", "oa", "ob", "vss", "tp"]
+SENSE_EXPORTS = {"xsense.xlpa": "drain", "xsense.xia": "gate", "xsense.xroa": "gate"}
+DEVICE_GAP = 0.4
+# The PMOS row starts further from the axis and is spread, so no PMOS stub runs past an NMOS stub in the channel.
+P_START, P_GAP = 1.45, 1.4
+
+
+def block_device(title, spec, source_up):
+    """One finger from the kit's PCell with drain and gate brought to the top, and the source to the top or down to
+    the row's tie strip."""
+    kind, width, length, fingers, drain, gate, source = spec
+    assert fingers == 1, f"{title}: the sense block draws single fingers"
+    cell = layout.create_cell(title)
+    device = pcell(kind, w=f"{width}u", l=f"{length}u", ng=1)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    strips = sorted({shape.bbox().left / 1000 for shape in region(device, M1).merged().each()})
+    height = region(device, ACTIV).bbox().top / 1000
+    poly_left = region(device, POLY).bbox().left / 1000
+    left, right = strips
+
+    rect(cell, M1, right, height - 0.1, right + 0.16, height + 0.84)
+    if source_up:
+        rect(cell, M1, left, height - 0.1, left + 0.16, height + 0.84)
+    else:
+        rect(cell, M1, left, -0.9, left + 0.16, 0.1)
+
+    contact = right + 0.08 + 0.6
+    rect(cell, POLY, poly_left, height + 0.1, contact + 0.15, height + 0.4)
+    square(cell, CONT, contact, height + 0.25, 0.16)
+    rect(cell, M1, contact - 0.145, height + 0.105, contact + 0.2, height + 0.395)  # Metal1 area
+
+    pins = {"drain": Pin(drain, right + 0.08, height + 0.72, "up", 2), "gate": Pin(gate, contact, height + 0.25, "up", 2)}
+    if source_up:
+        pins["source"] = Pin(source, left + 0.08, height + 0.72, "up", 2)
+    for pin in pins.values():
+        via(cell, pin.x, pin.y, 1, 2)
+    return cell, pins
+
+
+def tie_strip(cell, x1, x2, y, well):
+    """Tie strip along a row's outer edge: p+ for the NMOS row, n+ in the well for the PMOS row."""
+    if well:
+        rect(cell, ACTIV, x1, y, x2, y + 0.36)
+        rect(cell, M1, x1 + 0.05, y + 0.05, x2 - 0.05, y + 0.31)
+        count = int((x2 - x1 - 0.3) / 0.6) + 1
+        start = (x2 - x1 - 0.6 * (count - 1)) / 2
+        for index in range(count):
+            square(cell, CONT, x1 + start + 0.6 * index, y + 0.18, 0.16)
+    else:
+        ptap_strip(cell, x1, y, x2, y + 0.36)
+
+
+def sense_block():
+    cell = layout.create_cell("sense")
+    mirror = db.DCplxTrans(1, 180, True, 0, 0)
+    tail = DEVICES["xsense.xtail"]
+    specs = {name: DEVICES[name] for name in SENSE_N_SIDE + SENSE_P_SIDE}
+    specs["xsense.xtail"] = (tail[0], tail[1] / 2, *tail[2:])  # halves on both sides of the axis, tp between
+    for one, other in SENSE_TWINS.items():
+        assert DEVICES[one][:4] == DEVICES[other][:4], f"{one} and {other} differ"
+
+    # DEVICES
+    pins, exports, spans = [], [], {}
+    for names, turned in ((SENSE_N_SIDE, False), (SENSE_P_SIDE, True)):
+        cursor, gap = (-P_START, P_GAP) if turned else (-DEVICE_GAP / 2, DEVICE_GAP)
+        placed = []
+        for name in names:
+            device, found = block_device(name.replace(".", "_"), specs[name], source_up=turned and name != "xsense.xtail")
+            box = device.dbbox()
+            placed.append((name, device, found, cursor - box.right))
+            cursor -= box.width() + gap
+        spans[turned] = (cursor, placed)
+    low = min(spans[False][0], spans[True][0]) - 0.6
+    column = low + 0.3
+
+    n_top = max(pin.y for _, _, found, _ in spans[False][1] for pin in found.values())
+    first_track = n_top + 0.6
+    tracks = {index: first_track + TRACK * index for index in range(len(SENSE_TRACKS))}
+    p_reach = max(pin.y for _, _, found, _ in spans[True][1] for pin in found.values())
+    p_base = tracks[len(SENSE_TRACKS) - 1] + 0.6 + p_reach
+
+    for turned, base in ((False, 0.0), (True, p_base)):
+        for name, device, found, x in spans[turned][1]:
+            place = db.DCplxTrans(1, 0, turned, x, base)
+            for side, transform in (("A", place), ("B", mirror * place)):
+                cell.insert(db.DCellInstArray(device.cell_index(), transform))
+                for role, pin in found.items():
+                    moved = pin.moved(transform)
+                    if side == "B":
+                        moved.net = PARTNER_NETS.get(moved.net, moved.net)
+                    moved.metal = 2
+                    pins.append(moved)
+                    if SENSE_EXPORTS.get(name) == role:
+                        exports.append(moved)
+
+    # STUB CHECK
+    # An NMOS stub rises to its track and a PMOS stub falls to its own, so two near each other must not overlap.
+    rank = {net: index for index, net in enumerate(SENSE_TRACKS) if net != "vss"}
+    rank.update({PARTNER_NETS[net]: index for net, index in list(rank.items()) if net in PARTNER_NETS})
+    lower = [pin for pin in pins if pin.y < first_track]
+    upper = [pin for pin in pins if pin.y > first_track]
+    for one in lower:
+        for other in upper:
+            near = abs(one.x - other.x) < 0.47
+            if near and one.net != other.net and rank[one.net] >= rank[other.net]:
+                raise SystemExit(f"sense block: stubs of {one.net} and {other.net} meet near x = {one.x:.2f}")
+            if near and one.net == other.net and abs(one.x - other.x) > 0.001:
+                raise SystemExit(f"sense block: two vias of {one.net} overlap near x = {one.x:.2f}")
+
+    # TIE STRIPS
+    tie_strip(cell, low, -low, -1.1, False)
+    tie_strip(cell, low, -low, p_base + 0.74, True)
+    rect(cell, NWELL, low - 0.31, p_base - p_reach - 0.2, -low + 0.31, p_base + 1.41)
+    outside = []
+    for x in (column, -column):
+        via(cell, x, -0.92, 1, 2)
+        via(cell, x, p_base + 0.92, 1, 2)
+        outside += [Pin("vss", x, -0.92, "down", 2), Pin("vdd", x, p_base + 0.92, "up", 2)]
+
+    # CHANNEL
+    top_shield = max(index for index, net in enumerate(SENSE_TRACKS) if net == "vss")
+    for x in (column, -column):
+        rect(cell, M2, x - 0.1, -0.92, x + 0.1, tracks[top_shield])
+    for index, net in enumerate(SENSE_TRACKS):
+        y = tracks[index]
+        if net == "vss":
+            rect(cell, M3, column - 0.145, y - 0.145, -column + 0.145, y + 0.145)
+            for x in (column, -column):
+                via(cell, x, y, 2, 3)
+            continue
+        for one in {net, PARTNER_NETS.get(net, net)} if net in ("pa", "rst", "tp") else {net}:
+            xs = [pin.x for pin in pins if pin.net == one]
+            assert xs, f"no pin of {one} in the sense block"
+            rect(cell, M3, min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
+            for pin in pins:
+                if pin.net == one:
+                    rect(cell, M2, pin.x - 0.1, min(pin.y, y), pin.x + 0.1, max(pin.y, y))
+                    via(cell, pin.x, y, 2, 3)
+    routed = {net for net in SENSE_TRACKS} | {PARTNER_NETS.get(net, net) for net in SENSE_TRACKS}
+    assert {pin.net for pin in pins} <= routed, "a sense block net has no track"
+
+    # EXPORTS
+    # Outgoing nets leave through their own row in Metal2, straight out from their pins.
+    for pin in exports:
+        edge, side = (p_base + 1.4, "up") if pin.y > first_track else (-1.4, "down")
+        rect(cell, M2, pin.x - 0.1, min(pin.y, edge), pin.x + 0.1, max(pin.y, edge))
+        via(cell, pin.x, edge, 2, 2)
+        outside.append(Pin(pin.net, pin.x, edge, side, 2))
+    AXES["sense"] = 0.0
+    return cell, outside, -low
+
 SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtrim.xb4", "xtrim.xa4",
               ("tap",), "xtrim.xb3", "xtrim.xa3", "xtrim.xb2", "xtrim.xa2", "xtrim.xb1", "xtrim.xa1", "xtrim.xb0",
               "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
               "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
-PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
-SENSE_N_ROW = [("tap",), "xsense.xroa", "xsense.xrpa", "xsense.xlna", "xsense.xxa", "xsense.xda", ("centre", "tap"),
-               "xsense.xfiren", ("tap",)]
-SENSE_P_ROW = [("ntap",), "xsense.xlpa", "xsense.xia", ("centre", "ntap"), "xsense.xtail", "xsense.xfirep", ("ntap",),
-               "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",)]
-PARTNERS = {"xsense.xroa": "xsense.xrob", "xsense.xrpa": "xsense.xrpb", "xsense.xlna": "xsense.xlnb",
-            "xsense.xxa": "xsense.xxb", "xsense.xda": "xsense.xdb", "xsense.xlpa": "xsense.xlpb",
-            "xsense.xia": "xsense.xib"}
+PAIR_ROW = [("tap",), "xsense.xfiren", ("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
+FIRE_ROW = [("ntap",), "xsense.xfirep", ("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",)]
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
               "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
-SENSE_GATES = ["xpdinv", "xsense.xfirei", "xsense.xrstg", "xsense.xsense_a",
-               "xsense.xset", "xsense.xclear", "xsense.xsense_b"]
+FIRE_GATES = ["xpdinv", "xsense.xfirei", "xsense.xrstg"]
+SENSE_GATES = ["xsense.xset", "xsense.xclear", "xsense.xsense_a", "|", "xsense.xsense_b"]
 
 
 # CHECKS
@@ -575,11 +743,12 @@ def main():
     top = layout.create_cell("core")
 
     # ROWS
-    # The PMOS row is turned upside down, so that the latch's drains and gates meet the NMOS row's in one channel.
+    # The PMOS row is turned upside down, so that its drains and gates meet the pair row's in one channel.
     rows = [gate_row("trim_gates", TRIM_GATES), device_row("switches", SWITCH_ROW), array_cell(),
-            device_row("pair", PAIR_ROW), device_row("sense_n", SENSE_N_ROW, partners=PARTNERS),
-            device_row("sense_p", SENSE_P_ROW, well=True, partners=PARTNERS), gate_row("sense_gates", SENSE_GATES)]
-    flipped = [False, False, False, False, False, True, False]
+            device_row("pair", PAIR_ROW), device_row("fire", FIRE_ROW, well=True), gate_row("fire_gates", FIRE_GATES),
+            sense_block(),
+            gate_row("sense_gates", SENSE_GATES, mirrored={"xsense.xsense_b"})]
+    flipped = [False, False, False, False, True, False, False, False]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
         if flip:
@@ -600,7 +769,7 @@ def main():
             for net in {pin.net for pin in group}:
                 net_halves[net] += 1
     trunks = sorted(net for net, count in net_halves.items() if count > 1)
-    axis = ROW_LEFT + max(value for value in AXES.values() if value is not None)
+    axis = ROW_LEFT + max(AXES[cell.name] - cell.dbbox().left for cell, _, _ in rows if AXES.get(cell.name) is not None)
     lefts = [axis - AXES[cell.name] if AXES.get(cell.name) is not None else ROW_LEFT for cell, _, _ in rows]
 
     # PLACEMENT
@@ -701,7 +870,13 @@ def main():
                 continue
             xs = [pin.x for pin in pins]
             start = min(xs + [trunk_x.get(net, min(xs))])
-            end = max(xs + [trunk_x.get(net, max(xs)), start + 0.6])
+            end = max(xs + [trunk_x.get(net, max(xs))])
+            if end - start < 0.6:
+                # Short tracks grow away from the axis, so a matched pair stays mirrored.
+                if start < axis:
+                    start = end - 0.6
+                else:
+                    end = start + 0.6
             rect(top, M3, start - 0.145, track_y - 0.145, end + 0.145, track_y + 0.145)  # as wide as the via pads
             for pin in pins:
                 rect(top, M2, pin.x - 0.1, min(pin.y, track_y), pin.x + 0.1, max(pin.y, track_y))
