@@ -1,13 +1,17 @@
 .subckt trim_dac da db code6 code5 code4 code3 code2 code1 code0 arm arm_side half vbn pd pd_n vdd vss
 
 * UNIT REFERENCE
-* A PMOS turn-around feeds one reference finger's current to 38 unit fingers, so the unit is the tail / 380.
-* The unit fingers are long, so the diode sits near the tail's density (saturated) and the sinks'
-* higher drain voltage barely moves their current.
+* The diode bank is short, so it settles the sink gates on vbu within the bias wait, and its
+* current per unit width is set by simulation to keep the LSB centred. The boost feeds 15 uA more into a
+* matching bank during the search only, and is cut off from vbu when half rises, so its charge stays off vbu.
 xrefn refp vbn vss vss sg13_lv_nmos w=1u l=4u $ one tail finger, 1 uA
-xrefd refp refp vdd vdd sg13_lv_pmos w=2u l=4u $ same shape as the vbp diode
-xrefc vbu refp vdd vdd sg13_lv_pmos w=2u l=4u $ 1:1 copy
-xunitd vbu vbu vss vss sg13_lv_nmos w=11.4u l=20u ng=38 $ 38 unit fingers of 0.3/20 um: LSB near 0.45 mV at typical
+xrefd refp refp vdd vdd sg13_lv_pmos w=0.5u l=2u $ small gate area, so refp falls fast
+xrefc vbu refp vdd vdd sg13_lv_pmos w=0.5u l=2u $ 1:1 copy
+xunitd vbu vbu vss vss sg13_lv_nmos w=4.55u l=5u ng=7 $ seven fingers carry 38 units' current
+xboostc boost_p refp vdd vdd sg13_lv_pmos w=7.5u l=2u ng=15 $ 15 copies of xrefc
+xboostp boost_g half boost_p vdd sg13_lv_pmos w=1u l=0.13u $ boost on until the search ends
+xboostd boost_g boost_g vss vss sg13_lv_nmos w=67.2u l=5u ng=105 $ 15 times xunitd, narrowed 1.5% for no step when the boost ends
+xboostn vbu half_n boost_g vss sg13_lv_nmos w=2u l=0.13u $ low resistance against the gate load on vbu
 xpdp refp pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ off switch, no current to carry
 xpdn vbu pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ off switch, no current to carry
 

@@ -43,9 +43,13 @@ DEVICES = {
     "xsense.xrob": ("nmos", 0.3, 0.13, 1, "ob", "rst", "vss"),
 
     "xtrim.xrefn": ("nmos", 1, 4, 1, "refp", "vbn", "vss"),
-    "xtrim.xrefd": ("pmos", 2, 4, 1, "refp", "refp", "vdd"),
-    "xtrim.xrefc": ("pmos", 2, 4, 1, "vbu", "refp", "vdd"),
-    "xtrim.xunitd": ("nmos", 11.4, 20, 38, "vbu", "vbu", "vss"),
+    "xtrim.xrefd": ("pmos", 0.5, 2, 1, "refp", "refp", "vdd"),
+    "xtrim.xrefc": ("pmos", 0.5, 2, 1, "vbu", "refp", "vdd"),
+    "xtrim.xunitd": ("nmos", 4.55, 5, 7, "vbu", "vbu", "vss"),
+    "xtrim.xboostc0": ("pmos", 4, 2, 8, "boost_p", "refp", "vdd"),
+    "xtrim.xboostc1": ("pmos", 3.5, 2, 7, "boost_p", "refp", "vdd"),
+    "xtrim.xboostp": ("pmos", 1, 0.13, 1, "boost_g", "half", "boost_p"),
+    "xtrim.xboostn": ("nmos", 2, 0.13, 1, "vbu", "half_n", "boost_g"),
     "xtrim.xpdp": ("pmos", 0.5, 0.13, 1, "refp", "pd_n", "vdd"),
     "xtrim.xpdn": ("nmos", 0.5, 0.13, 1, "vbu", "pd", "vss"),
     "xtrim.xu6": ("nmos", 19.2, 20, 64, "n6", "vbu", "vss"),
@@ -78,6 +82,13 @@ DEVICES = {
     "xtrim.xhalfv": ("nmos", 0.15, 0.13, 1, "vdd", "half_n", "nhalf"),
 }
 
+# The boost diode (67.2/5 um, 105 fingers) is drawn as parallel pieces, one row each, and its mirror (7.5/2 um,
+# 15 fingers) as two pieces about a well tie, to stay within 20 um of one (LU.a). LVS merges them.
+BOOST_PIECES = [21, 21, 21, 21, 21]
+for index, count in enumerate(BOOST_PIECES):
+    DEVICES[f"xtrim.xboostd{index}"] = ("nmos", round(0.64 * count, 3), 5, count, "boost_g", "boost_g", "vss")
+assert sum(BOOST_PIECES) == 105
+
 # KIT CELLS
 # name: cell, {pin: net}
 GATES = {
@@ -102,7 +113,7 @@ PORTS = ["ga", "gb", "da", "db", "ma", "mb", "clk", "code6", "code5", "code4", "
          "arm", "arm_side", "half", "vbn", "dec", "pd", "vdd", "vss"]
 
 # FLOORPLAN
-UNIT_DEVICES = ["xtrim.xunitd", "xtrim.xu6", "xtrim.xu5", "xtrim.xu4", "xtrim.xu3", "xtrim.xu2", "xtrim.xu1",
+UNIT_DEVICES = ["xtrim.xu6", "xtrim.xu5", "xtrim.xu4", "xtrim.xu3", "xtrim.xu2", "xtrim.xu1",
                 "xtrim.xu0", "xtrim.xuarm"]
 ARRAY_COLUMNS = 5
 PAIR_FINGERS = "ABBAABBA"  # the pair's gates, left to right; drains alternate da and db between tail strips
@@ -545,7 +556,7 @@ def device_row(title, items, well=False, partners=None):
 
 AXES = {}
 DUMMY = {"dummy_pair_left": (6, 0.5), "dummy_pair_right": (6, 0.5)}
-TIED = {"xpair.xtail", "xtrim.xuhalf", "xtrim.xrefn"}
+TIED = {"xpair.xtail", "xtrim.xuhalf", "xtrim.xrefn", "xtrim.xunitd", *(f"xtrim.xboostd{index}" for index in range(len(BOOST_PIECES)))}
 
 
 # SENSE AMPLIFIER BLOCK
@@ -713,7 +724,10 @@ SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtr
               "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
               "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
 PAIR_ROW = [("tap",), "xsense.xfiren", ("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
-FIRE_ROW = [("ntap",), "xsense.xfirep", ("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",)]
+FIRE_ROW = [("ntap",), "xsense.xfirep", ("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",),
+            "xtrim.xboostc0", ("ntap",), "xtrim.xboostc1", "xtrim.xboostp", ("ntap",)]
+REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", ("tap",)]
+BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
@@ -744,11 +758,13 @@ def main():
 
     # ROWS
     # The PMOS row is turned upside down, so that its drains and gates meet the pair row's in one channel.
-    rows = [gate_row("trim_gates", TRIM_GATES), device_row("switches", SWITCH_ROW), array_cell(),
+    rows = [*(device_row(f"boost{index}", items) for index, items in enumerate(BOOST_ROWS)),
+            device_row("reference", REFERENCE_ROW), gate_row("trim_gates", TRIM_GATES),
+            device_row("switches", SWITCH_ROW), array_cell(),
             device_row("pair", PAIR_ROW), device_row("fire", FIRE_ROW, well=True), gate_row("fire_gates", FIRE_GATES),
             sense_block(),
             gate_row("sense_gates", SENSE_GATES, mirrored={"xsense.xsense_b"})]
-    flipped = [False, False, False, False, True, False, False, False]
+    flipped = [False] * (len(BOOST_ROWS) + 5) + [True, False, False, False]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
         if flip:
