@@ -246,7 +246,7 @@ def mos_cell(name, tap=False):
     rect(cell, M1, drains[0], height + 0.6, drains[-1] + 0.16, height + 0.84)
 
     # GATE BAR
-    contact = strips[-1] + 0.08 + 0.6
+    contact = strips[-1] + 0.08 + GATE_REACH.get(name, 0.6)
     rect(cell, POLY, poly_left, height + 0.1, contact + 0.15, height + 0.4)
     square(cell, CONT, contact, height + 0.25, 0.16)
     via(cell, contact, height + 0.25, 1, 2)
@@ -567,8 +567,9 @@ SENSE_P_SIDE = ["xsense.xtail", "xsense.xlpa", "xsense.xia"]
 SENSE_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsense.xxa": "xsense.xxb",
                "xsense.xda": "xsense.xdb", "xsense.xrpa": "xsense.xrpb", "xsense.xlpa": "xsense.xlpb",
                "xsense.xia": "xsense.xib"}
-# Crossing pairs sit between vss shields, so the two nets of a pair see the same neighbours.
-SENSE_TRACKS = ["rst", "pa", "vss", "ma", "mb", "vss", "oa", "ob", "vss", "tp"]
+# Crossing pairs sit between vss shields, so the two nets of a pair see the same neighbours. A shield also parts oa
+# from ob, whose coupling loads the latch twice over.
+SENSE_TRACKS = ["rst", "pa", "vss", "ma", "mb", "vss", "oa", "vss", "ob", "vss", "tp"]
 SENSE_EXPORTS = {"xsense.xlpa": "drain", "xsense.xia": "gate", "xsense.xroa": "gate"}
 DEVICE_GAP = 0.4
 # The PMOS row starts further from the axis and is spread, so no PMOS stub runs past an NMOS stub in the channel.
@@ -728,6 +729,10 @@ FIRE_ROW = [("ntap",), "xsense.xfirep", ("ntap",), "xtrim.xrefd", "xtrim.xrefc",
             "xtrim.xboostc0", ("ntap",), "xtrim.xboostc1", "xtrim.xboostp", ("ntap",)]
 REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", ("tap",)]
 BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
+# The latch's delay node is slowed by one weak device, so any charge from clk moves the firing time. Its tracks run
+# between vss shields.
+QUIET_NETS = {"clk_slow"}
+GATE_REACH = {"xsense.xfirep": 2.0, "xsense.xfiren": 2.0}  # clk stubs kept clear of the clk_slow stubs
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
@@ -815,11 +820,20 @@ def main():
                             shields.append((y, group, shift))
                     done |= {net, partner}
                     continue
+                quiet = [pin for pin in group_pins if pin.net == net] if net in QUIET_NETS else None
+                if quiet:
+                    y += TRACK
+                    tracks["vss"].append((y, []))
+                    shields.append((y, quiet, shift))
                 y += TRACK
                 for one in (net, partner):
                     if one == net or (partner in order and len(sides[net]) == 1 and len(sides[partner]) == 1
                                       and sides[net] != sides[partner]):
                         tracks[one].append((y, [pin for pin in group_pins if pin.net == one]))
+                if quiet:
+                    y += TRACK
+                    tracks["vss"].append((y, []))
+                    shields.append((y, quiet, shift))
             y += TRACK
         if index == len(rows):
             break
@@ -861,16 +875,18 @@ def main():
             trunk_x[net] = x
             spans.append((x, low, high))
 
-    for net in sorted(trunks, key=lambda n: -len(tracks[n])):
+    # Quiet trunks come last and keep four pitches from every other trunk.
+    for net in sorted(trunks, key=lambda n: (n in QUIET_NETS, -len(tracks[n]))):
         if net in trunk_x:
             continue
         ys = [track_y for track_y, _ in tracks[net]]
         low, high = min(ys) - 0.6, max(ys) + 0.6
         xs = sorted(pin.x for _, pins in tracks[net] for pin in pins)
         wanted = snap(xs[len(xs) // 2]) + 0.25
+        space = 4 * TRACK if net in QUIET_NETS else TRACK
         for step in range(400):
             x = wanted + TRACK * (step // 2 + 1) * (1 if step % 2 else -1) if step else wanted
-            if all(abs(x - other) >= TRACK or high < other_low or low > other_high
+            if all(abs(x - other) >= space or high < other_low or low > other_high
                    for other, other_low, other_high in spans):
                 break
         else:
