@@ -69,7 +69,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
 
 .PHONY: all tran cal sim unit test layout pex model sta
 
-all: logic logic-synth
+all: logic logic-synth layout-gds
 
 tran: logic
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
@@ -95,8 +95,8 @@ test: all unit test-logic
 
 # LAYOUT
 CORE_CONFIG := signoff/core.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-PYTHON_EXE  ?= python3
 
 .PHONY: layout-gds layout-plot
 

@@ -208,7 +208,9 @@ changes cut it:
 
 The trim bench now holds 197 transistors (a third fewer) and 196 accepted time points a clock
 (1.2 us at typical, counted with ngspice's rusage), against the target of 130. Raising trtol from
-7 to 14 left the count unchanged. Most of the remaining points sit within 0.5 ns after the phi1
+7 to 14 left the count unchanged, because ngspice sets it to 1 for every deck that holds XSPICE
+devices. Its xtrtol option kept 7 and gave 117 points a clock, but the trim bench at typical then
+stopped with "timestep too small" at 1.55 us, so the option is not used. Most of the remaining points sit within 0.5 ns after the phi1
 rise (46 a clock), where buf rings as the sampling switches close, and after the phi2 fall (37),
 where the logic's outputs change.
 
@@ -226,3 +228,126 @@ the difference between two samples, so it cannot change the sign of a decision. 
 from the baseline to 300 mV the held difference stays within 0.013, 0.049 and 0.020 mV (typical,
 slow_cold, fast_hot) on both parities, and the kicks that buf gives the held node at the switch
 edges (up to 0.4 mV) are gone by 5.2 ns, before the latch fires. The delay line is unchanged.
+
+Trim DAC reference too slow for the search
+------------------------------------------
+
+The unit sinks hang on vbu with about 820 um2 of L = 20 um gate, which the first cut fed from one
+1 uA diode of 38 fingers. vbu slewed for about 400 ns and then closed in with a 400 ns time
+constant, so the DAC's current was 15% of its final value when the search began. A single
+L = 20 um finger's own C/gm is about 87 ns, so a larger bank of the same fingers cannot settle
+within the bias wait at any current. The unit reference is now a bank of 0.65/5 um fingers, sized
+by simulation to keep the LSB centred, and during the search a matching bank takes 15 uA more.
+When the search ends, that bank is cut off at its gate node, so its charge stays off vbu. The
+bias core now runs at 2 uA a branch with shorter PMOS diodes, because its slow approach at
+slow_cold took 440 ns alone. Every current of the tree is within 2% by 399 ns and within 1% by
+435 ns after pd falls (startup bench, slow_cold, schematic), and the bias wait of 50 clocks ends
+about 85 ns later. The unit current steps by -2.8 to +2.6% when the boost ends (ten mismatch seeds
+at typical, a short deck of the reference), which moves a trim of 15 LSB from mid-scale by about
+0.2 mV. The bias draws 2.0 uA more.
+
+Latch delay stalled the transient
+---------------------------------
+
+The first delay of our own had a 0.15/5 um pull-down. The linearity bench at typical and the
+settings bench at fast_hot stopped with "timestep too small" (at 197 ns and 2.28 us), and a copy
+of the deck ran through with the kit's delay gates back in place. A 0.3/7 um pull-down of the
+same W/L gives 0.97, 1.21 and 0.98 ns (typical, slow_cold, fast_hot) and runs through both decks.
+
+Residual off by one LSB without mismatch
+----------------------------------------
+
+With the new unit reference and no mismatch, the trim bench reads the two parities at 0.74 and
+0.21 mV (typical), -0.33 and -0.59 mV (slow_cold) and 1.01 and -0.06 mV (fast_hot) at the
+baseline. The half-unit current was checked by steering it to the other side in a copy of the cell
+at typical, which moved the mean offset from 0.47 to 0.61 mV, so its side is right and it does
+centre by about half an LSB. The remaining mean of about one LSB is not explained yet, nor is
+the bias of up to 0.53 mV between the parities at fast_hot.
+
+Drawn core decides wrongly after extraction
+-------------------------------------------
+
+The core is drawn by layout/core.py and passes DRC and LVS against the cells. On its extracted
+netlist the decision bench makes wrong decisions at every corner. The first cause was the firing
+node clk_slow, which ran beside clk for about 70 um, so clk lifted it to 1.76 V and the latch
+never fired. The sense amplifier is now drawn as one block that is a mirror image about its axis,
+and the extracted pairs differ by at most 0.4 fF. Shields cut the coupling from clk to clk_slow
+from 3.7 to 1.0 fF and from oa to ob from 5.4 to 3.2 fF. The latch now fires about 2.4 ns after
+clk at typical, but oa and ob carry about 15 fF each and do not split before clk falls, so dec
+does not move. The next step is a compact firing cell with a short clk_slow and shorter oa and ob
+wiring between the latch and its output inverters. Until then the channel's benches simulate the
+core's schematic.
+
+Latch stalled the trim bench at a crossing
+------------------------------------------
+
+Under mismatch, five of the 60 trim samples of the signoff run of 2026-12-23 stopped with
+"timestep too small" while the latch resolved a near-zero input, and so did the trim bench at ss,
+1.08 V, 0 C with res and cap bcs (1.32 us). A copy of that deck ran through with reltol 1e-4 and
+with a shunt of 10 or 100 GOhm on every node. The shunt is now 100 GOhm (rshunt), which moves a
+held 100 fF sample by about 0.1 uV over 20 ns and the 0.5 pF storage capacitor by about 3 uV over
+the 200 ns to readout.
+
+Crossings
+---------
+
+Each block's shortest bench ran once on the schematic (`signoff sim` with the three crossing
+corners added to a copy of the configuration, 2026-12-23). The start-up and DAC figures are from
+the bias and DAC runs of the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss, 1.08 V, 0 C, res/cap bcs
+     - ff, 1.08 V, 85 C, res/cap bcs
+     - ff, 1.32 V, 85 C, res/cap wcs
+   * - shaper, peaking short / long (ns)
+     - 81.4 / 161.8
+     - 82.6 / 163.8
+     - 120.8 / 241.2
+   * - shaper, change between settings (%)
+     - 0.13
+     - -0.05
+     - -0.54
+   * - shaper, out clamp (ohm)
+     - 134
+     - 137
+     - 111
+   * - decision, wrong decisions
+     - 0
+     - 0
+     - 0
+   * - decision, delay (ns)
+     - over 4 in one clock
+     - 2.13
+     - 1.55
+   * - dac, LSB / range (mV)
+     - 0.390 / 24.7
+     - 0.556 / 35.3
+     - 0.586 / 37.2
+   * - held, held difference (mV)
+     - 0.034
+     - 0.002
+     - 0.006
+   * - startup, slowest 2% (ns)
+     - 392
+     - 355
+     - 269
+   * - noise, held rms (mV)
+     - 0.299
+     - 0.333
+     - 0.318
+   * - powerdown, supply current (uA)
+     - 0.001
+     - 0.51
+     - 0.58
+   * - trim, residual without mismatch (mV)
+     - stopped (timestep too small)
+     - 0.87
+     - 1.27
+
+No block stops working at a crossing, apart from the trim bench's stop above. The residual misses
+the offset row as it does at the three corners, and the decision delay at the slow crossing misses
+the core's own row as at slow_cold. Both stand on the pending list with their rows, so no
+configuration of crossings was added.

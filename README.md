@@ -25,42 +25,50 @@ power-up under a SystemVerilog search, which runs in ngspice through d_cosim.
 Results
 -------
 
-Every figure below comes from `signoff sim` runs of the named bench on the schematic (no block
-is drawn yet), with the kit's typical, slow_cold and fast_hot corners as the sign-off
-configuration defines them, on 2026-12-23. `make test` repeats them all through `signoff run`.
+Figures come from the sign-off run (`signoff run signoff/morpeak.toml`) of 2026-12-23 on the
+schematic, unless a row names another run. The channel's benches simulate the core's schematic,
+because the drawn core does not decide correctly after extraction yet (see below).
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
+| Row | Limit | typical | slow_cold | fast_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|
-| Whole channel, held against buffered peak | 2% FS | 1.35 | 1.08 | 1.08 | tran | met |
-| Held-peak INL, 100 to 500 mV | 1% FS | 0.18 | 0.32 | 0.31 | linearity | met |
-| Capture error over four phases, both parities | 1% FS | 1.14 | 0.84 | 1.15 | linearity | unmet |
-| Change between settings, 300 mV | 3% | 1.25 | 1.55 | 3.17 | settings | unmet |
-| Five events 300 ns apart | 1% FS | 0.25 | 0.15 | 0.58 | pileup | met |
-| Residual offset after trim, 20 seeds | 0.75 mV | 0.31 to 2.89 | 0.27 to 0.66 | 0.70 to 2.70 | trim | unmet |
-| Search length | 64 clocks | 56 | | | trim | met |
-| Trim DAC step at the input | 0.35 to 0.65 mV | 0.458 | 0.396 | 0.553 | dac | met |
-| Trim range, smaller side | 22 mV | 29.1 | 25.1 | 35.1 | dac | met |
-| Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 | 0.284 | 0.331 | noise | met, stretch 0.3 missed |
-| Bias start-up, slower case | 500 ns | 405 | 441 | 407 | startup | met |
-| Mean power at 3.3 Mevents/s (transistors 94.5, logic 61.0) | 150 uW | 155.5 | | | power | unmet |
-| Power-down current, clocks running | 1 uA | 0.019 | | | powerdown | met |
+| Whole channel, held against buffered peak | 2% FS | 1.34 (1) | 0.85 | 1.41 | tran, schematic | met |
+| Held-peak INL, 100 to 500 mV | 1% FS | | 0.24 | 0.54 | linearity, schematic | met |
+| Capture error over four phases, both parities | 1% FS | | 0.88 | 1.20 | linearity, schematic | unmet |
+| Change between settings, 300 mV | 3% | | 0.09 | 0.26 | settings, schematic | met |
+| Five events 300 ns apart | 1% FS | | 0.16 | 0.57 | pileup, schematic | met |
+| Residual offset after trim, 20 seeds | 0.75 mV | 0.61 to 1.27 | 0.20 to 1.01 | 0.87 to 1.27 | trim, schematic | unmet |
+| Search length | 64 clocks | 56 | 56 | 56 | trim, schematic | met |
+| Trim DAC step at the input | 0.35 to 0.65 mV | 0.472 (2) | 0.390 | 0.586 | dac, schematic | met |
+| Trim range, smaller side | 22 mV | 30.0 (2) | 24.7 | 37.2 | dac, schematic | met |
+| Held difference of the delay line | 0.15 mV | 0.013 (3) | 0.049 | 0.020 | held, schematic | met |
+| Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 (4) | | | noise, schematic | met, stretch 0.3 missed at 85 C |
+| Bias start-up, tail, buffer and DAC | 500 ns | 266 (2) | 399 | 254 | startup, schematic | met |
+| Mean power at 3.3 Mevents/s | 150 uW | 138.3 (5) | | | power, schematic | met |
+| Power-down current, clocks running | 1 uA | 0.02 (2) | | | powerdown, schematic | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
+| Core decisions on the extracted netlist | 0 wrong | 33 | 15 | 33 | decision, extracted | unmet |
 
-The offset row comes from the `signoff run` of CI on the same design, twenty seeds a corner.
-The trim bench reads each offset to about 0.2 mV, and its ramps reach 3 mV, so the residual
-ranges cover only the samples within that reach (12, 3 and 16 of 20). The rest lie beyond it or,
-in two fast_hot samples, stopped with "timestep too small", which also left the untrimmed
-offset's sigma (a reported row) without a figure.
+Blank cells were still running when this table was written. Rows with a note come from
+`signoff sim` runs of the same day: (1) tran at typical; (2) the start-up and DAC runs of the bias
+tree; (3) the held bench's own runs; (4) the noise bench at typical; (5) the power bench at
+typical before the bias core took its extra 2.0 uA (transistors 77.3 uW, of which bias 2.6,
+shaper 0.1, buffer 12.8, sample-and-hold 0.2, detector 61.6, and logic 61.0 uW from the kit's
+Liberty). The core row is from `signoff run signoff/core.toml` on the layout of that day.
+
+The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py`, 134 by
+215 um, and passes the kit's DRC and LVS.
+
+![Drawn comparator core](doc/core_layout.png)
 
 Status
 ------
 
-This is the first cut of the whole channel in transistors. Every block is a hand-written
-subcircuit on the kit's devices, the logic runs in ngspice through d_cosim, and every transistor
-row of the specification has its bench. Nothing is drawn yet. The rows that are not met, and the
-parts not built yet (the real-number model, the logic's model bench and flow, the drawn and
-extracted core, the remaining planted faults), stand in `signoff/pending` with their reasons,
-and `make test` prints that list.
+Every block is a hand-written subcircuit on the kit's devices, the logic runs in ngspice through
+d_cosim, and every transistor row of the specification has its bench. The comparator core is
+drawn, DRC and LVS clean, and extracted, but its extracted latch does not yet decide within a
+clock. The rows that are not met, and the parts not built yet (the real-number model, the logic's
+model bench and flow, two planted faults), stand in `signoff/pending` with their reasons, and
+`make test` prints that list.
 
 Getting started
 ---------------
@@ -75,8 +83,9 @@ make test                    # builds everything, runs the unit tests and signof
 ```
 
 `make cal` runs the start-up trim bench, `make sim BENCH=NAME CORNER=NAME` runs any bench at
-one corner. `make layout`, `make pex`, `make model` and `make sta` stop with a message, since
-the drawn core, the real-number model and the logic's flow do not exist yet.
+one corner. `make layout` draws the core and runs signoff's DRC and LVS on it, and `make pex`
+extracts it and runs the decision bench on the extracted core at `CORNER`. `make model` and
+`make sta` stop with a message, since the real-number model and the logic's flow do not exist yet.
 
 Ports
 -----
@@ -104,7 +113,8 @@ Layout of the repository
 | cells | one subcircuit a block, and the top `channel.spice` that the benches include |
 | rtl | the logic and its d_cosim wrapper |
 | benches | ngspice decks, their post scripts, and `channel_tb.inc` (clocks, strobes, loads) |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the channel's configuration with the locked limits, the core's configuration, and the pending list |
+| layout | the core's layout script and its picture script |
 | flow | synthesis and power scripts of the logic |
 | tests | unit tests of the post scripts, logic testbenches, test inputs and planted faults |
-| doc | design review and design notes |
+| doc | design review, design notes and the core's layout picture |
