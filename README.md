@@ -25,8 +25,11 @@ power-up under a SystemVerilog search, which runs in ngspice through d_cosim.
 Results
 -------
 
-Figures come from the sign-off run (`signoff run signoff/morpeak.toml`) of 2026-12-23 on the
-schematic, unless a row names another run. The channel's benches simulate the core's schematic,
+The slow_cold and fast_hot figures come from the bench runs of a sign-off run
+(`signoff run signoff/morpeak.toml`) of 2026-12-23 on the schematic, which was stopped before its
+end. Its whole-channel runs at typical stopped with "timestep too small", which the shunt of
+100 GOhm now on every node mends (design notes), so their typical figures are from earlier runs or
+blank. `make test` gives the figures of the present design. The channel's benches simulate the core's schematic,
 because the drawn core does not decide correctly after extraction yet (see below).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench, view | Status |
@@ -48,7 +51,7 @@ because the drawn core does not decide correctly after extraction yet (see below
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
 | Core decisions on the extracted netlist | 0 wrong | 33 | 15 | 33 | decision, extracted | unmet |
 
-Blank cells were still running when this table was written. Rows with a note come from
+Rows with a note come from
 `signoff sim` runs of the same day: (1) tran at typical; (2) the start-up and DAC runs of the bias
 tree; (3) the held bench's own runs; (4) the noise bench at typical; (5) the power bench at
 typical before the bias core took its extra 2.0 uA (transistors 77.3 uW, of which bias 2.6,
