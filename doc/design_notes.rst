@@ -287,6 +287,11 @@ Under mismatch, five of the 60 trim samples of the signoff run of 2026-12-23 sto
 with a shunt of 10 or 100 GOhm on every node. The shunt is now 100 GOhm (rshunt), which moves a
 held 100 fF sample by about 0.1 uV over 20 ns and the 0.5 pF storage capacitor by about 3 uV over
 the 200 ns to readout.
+The clean-clone CI run that followed still stopped in four whole-channel runs during the search
+(0.75 to 1.07 us, typical and slow_cold). A copy of the linearity deck at typical then ran through
+with gmin raised from 1e-12 to 1e-10 S (2.1 against 2.0 CPU minutes to 1.1 us), with reltol
+1e-4 (4.3 minutes) and with the kit's delay gates back in the latch (2.9 minutes). gmin is now
+1e-10 S, which leaks about 50 pA from a node at 0.5 V, 10 uV on a 100 fF sample over 20 ns.
 
 Crossings
 ---------
