@@ -206,7 +206,7 @@ changes cut it:
   inverted pd instead of an inverter of its own.
 - The latch delay of our own devices replaces 24 transistors of kit delay gates.
 
-The trim bench now holds 197 transistors (a third fewer) and 196 accepted time points a clock
+The trim bench now holds 201 transistors (298 before, with the later boost of the DAC reference) and each whole-channel bench 232 (309 before), counted from the decks that signoff writes. The trim bench takes 196 accepted time points a clock
 (1.2 us at typical, counted with ngspice's rusage), against the target of 130. Raising trtol from
 7 to 14 left the count unchanged, because ngspice sets it to 1 for every deck that holds XSPICE
 devices. Its xtrtol option kept 7 and gave 117 points a clock, but the trim bench at typical then
@@ -292,6 +292,8 @@ The clean-clone CI run that followed still stopped in four whole-channel runs du
 with gmin raised from 1e-12 to 1e-10 S (2.1 against 2.0 CPU minutes to 1.1 us), with reltol
 1e-4 (4.3 minutes) and with the kit's delay gates back in the latch (2.9 minutes). gmin is now
 1e-10 S, which leaks about 50 pA from a node at 0.5 V, 10 uV on a 100 fF sample over 20 ns.
+The tran bench at slow_cold still stops at 0.75 us with either option, at exactly the same time,
+so that stall is not the latch's balance alone. Its cause is not found yet.
 
 Crossings
 ---------
