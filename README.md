@@ -34,7 +34,7 @@ because the drawn core does not decide correctly after extraction yet (see below
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|
-| Whole channel, held against buffered peak | 2% FS | 1.34 (1) | 0.85 | 1.41 | tran, schematic | met |
+| Whole channel, held against buffered peak | 2% FS | 0.98 (6) | stopped (6) | 1.42 (6) | tran, schematic | unmet at slow_cold |
 | Held-peak INL, 100 to 500 mV | 1% FS | | 0.24 | 0.54 | linearity, schematic | met |
 | Capture error over four phases, both parities | 1% FS | | 0.88 | 1.20 | linearity, schematic | unmet |
 | Change between settings, 300 mV | 3% | | 0.09 | 0.26 | settings, schematic | met |
@@ -56,7 +56,7 @@ Rows with a note come from
 tree; (3) the held bench's own runs; (4) the noise bench at typical; (5) the power bench at
 typical before the bias core took its extra 2.0 uA (transistors 77.3 uW, of which bias 2.6,
 shaper 0.1, buffer 12.8, sample-and-hold 0.2, detector 61.6, and logic 61.0 uW from the kit's
-Liberty). The core row is from `signoff run signoff/core.toml` on the layout of that day.
+Liberty). The core row is from `signoff run signoff/core.toml` on the layout of that day. (6) is from the clean-clone CI run of that day with gmin 1e-10 S, in which the tran bench at slow_cold stopped with "timestep too small" at 0.75 us.
 
 The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py`, 134 by
 215 um, and passes the kit's DRC and LVS.
