@@ -58,7 +58,7 @@ alogic [d_phi2 d_pd d_dec_n d_rst d_sel]
 .model morpeak_logic d_cosim simulation="$ROOT/build/logic/morpeak_cosim.so"
 
 * LOGIC OUTPUTS
-* Each bridge drives the input of one kit gate, in this level or in the block it controls.
+* The bridges drive only kit gate inputs, in this level or in the block they control.
 * The logic's arm_side is the inverse of tog, which the toggle inverter already gives the core.
 aout [d_trk d_clamp d_sel_sh d_tog d_arm d_flag d_done d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6]
 + [trk_l clamp_l sel_sh_l tog_l arm_l flag_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l]

@@ -293,7 +293,11 @@ with gmin raised from 1e-12 to 1e-10 S (2.1 against 2.0 CPU minutes to 1.1 us), 
 1e-4 (4.3 minutes) and with the kit's delay gates back in the latch (2.9 minutes). gmin is now
 1e-10 S, which leaks about 50 pA from a node at 0.5 V, 10 uV on a 100 fF sample over 20 ns.
 The tran bench at slow_cold still stops at 0.75 us with either option, at exactly the same time,
-so that stall is not the latch's balance alone. Its cause is not found yet.
+so that stall is not the latch's balance alone. A copy of that deck to 0.8 us runs through with
+the kit's delay gates back in the latch (2.5 CPU minutes) or with reltol 1e-4 (3.5 minutes), so
+the slow edge on clk_slow, which the kit inverter after it sees, is the likely cause. Bringing the
+gates back costs about 12.7 uW and the drawn core's match, and reltol 1e-4 doubles the CPU time,
+so neither is taken yet.
 
 Crossings
 ---------
