@@ -8,7 +8,7 @@ xxa ma mb vss vss sg13_lv_nmos w=1.5u l=0.75u $ half the diode, gain of two with
 xxb mb ma vss vss sg13_lv_nmos w=1.5u l=0.75u $ matched to xxa
 
 * LATCH
-* The latch fires about 1.5 ns after clk rises, so the mirrors have settled after the new sample's switch-off step.
+* The latch fires 1.0 to 1.2 ns after clk rises, so the mirrors have settled after the new sample's switch-off step.
 * Only the rising edge is delayed, and clk alone resets the latch.
 * A long, narrow pull-down slows the rising edge alone, as three kit delay gates did, for a tenth of their current.
 xfirep clk_slow clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the delay node

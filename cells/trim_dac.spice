@@ -73,7 +73,7 @@ xarmsv vdd arm_n narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
 * Off, it flows to vdd like the arming current, so its sink stays saturated.
 xhalfn half_n half vdd vss sg13g2_inv_1
 xuhalf nhalf vbu vss vss sg13_lv_nmos w=0.3u l=40u $ half a unit finger: same width, twice the length
-xhalfb db half nhalf vss sg13_lv_nmos w=0.15u l=0.13u $ narrowest switch, half a unit's worth of width
+xhalfb db half nhalf vss sg13_lv_nmos w=0.15u l=0.13u $ narrowest switch the kit draws, a little over half a unit's width
 xhalfv vdd half_n nhalf vss sg13_lv_nmos w=0.15u l=0.13u $ as xhalfb
 
 .ends trim_dac
