@@ -8,11 +8,14 @@ xxa ma mb vss vss sg13_lv_nmos w=1.5u l=0.75u $ half the diode, gain of two with
 xxb mb ma vss vss sg13_lv_nmos w=1.5u l=0.75u $ matched to xxa
 
 * LATCH
-* The latch fires 1.0 to 1.2 ns after clk rises, so the mirrors have settled after the new sample's switch-off step.
+* The latch fires 1.0 to 1.5 ns after clk rises, so the mirrors have settled after the new sample's switch-off step.
 * Only the rising edge is delayed, and clk alone resets the latch.
-* A long, narrow pull-down slows the rising edge alone, as three kit delay gates did, for a tenth of their current.
-xfirep clk_slow clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the delay node
-xfiren clk_slow clk vss vss sg13_lv_nmos w=0.3u l=7u $ L sets the delay, 1.0 to 1.2 ns over the corners; 0.15 um wide stalled the transient
+* The delay is an RC on an inverted clk: its edge crosses the next inverter's threshold at about 0.4 V/ns, with no
+* node above vdd. A starved inverter with a 7 um pull-down gave the same delay, but clk's kick through its gate lifted
+* the delay node to 1.7 V, and the slow edge that followed stopped whole-channel transients.
+xfireb clk_b clk vdd vss sg13g2_inv_1
+xfirer clk_b clk_slow vss rhigh w=0.5u l=13u $ 42 kOhm at typical, 56 kOhm at slow_cold; with xfirec an RC of 0.5 to 1.2 ns over the corners
+xfirec clk_slow vss cap_cmim w=3.6u l=3.6u $ 20 fF, four times the wire and gate load of clk_slow, and 2.9 uW at 100 MHz
 xfirei clk_late clk_slow vdd vss sg13g2_inv_1
 xrstg rst clk_late clk pd_n vdd vss sg13g2_nand3_1
 xtail tp rst vdd vdd sg13_lv_pmos w=2u l=0.13u $ clocked tail, switch only
