@@ -17,16 +17,19 @@ xdet ina cm vbn trk_l clamp_l sel_sh_l flag cal_done phi1 phi2 rst sel_long pd p
 
 * OFFSET STIMULUS
 * Series sources lift both delay-line inputs above the buffer's own baseline and drive them apart.
-* The first ramp runs on the settled bias while the code still sits at mid-scale and ends before
-* the search's first vote. The other three run after the search, at the baseline and 40 and 200 mV
-* above it. rst is raised before the search ends, so the arming current stays off through the ramps.
-.param span0=10m span=2m
-.param r0a=420n r0b=530n
+* The first ramp runs while the code still sits at mid-scale, from the bias's 2% point at slow_cold
+* to just before the search's first vote. Each branch samples only six times in it, and it spans
+* the whole trim range, so each untrimmed offset is read to about 4.3 mV either way, which adds
+* about 6 mV^2 to the variance over the seeds. The other three ramps run after the search, at the
+* baseline and 40 and 200 mV above it. rst is raised before the search ends, so the arming current
+* stays off through the ramps.
+.param span0=30m span=2.5m
+.param r0a=390n r0b=530n
 .param r1a=1150n r1b=1450n r2a=1480n r2b=1780n r3a=1810n r3b=2110n
 .param lift2=40m lift3=200m
 
 vcm cm buf pwl(0 0 {r2a-25n} 0 {r2a-20n} {lift2} {r3a-25n} {lift2} {r3a-20n} {lift3})
-vdiff ina cm pwl(0 0 {r0a-10n} 0 {r0a} {-span0} {r0b} {span0} {r0b+5n} 0
+vdiff ina cm pwl(0 0 {r0a-30n} 0 {r0a-20n} {-span0} {r0a} {-span0} {r0b} {span0} {r0b+5n} 0
 + {r1a-20n} 0 {r1a} {-span} {r1b} {span} {r1b+5n} {-span}
 + {r2a} {-span} {r2b} {span} {r2b+5n} {-span}
 + {r3a} {-span} {r3b} {span})

@@ -252,7 +252,17 @@ Latch delay stalled the transient
 The first delay of our own had a 0.15/5 um pull-down. The linearity bench at typical and the
 settings bench at fast_hot stopped with "timestep too small" (at 197 ns and 2.28 us), and a copy
 of the deck ran through with the kit's delay gates back in place. A 0.3/7 um pull-down of the
-same W/L gives 0.97, 1.21 and 0.98 ns (typical, slow_cold, fast_hot) and runs through both decks.
+same W/L gave 0.97, 1.21 and 0.98 ns (typical, slow_cold, fast_hot) and ran through both decks,
+but the tran bench at slow_cold and two of 20 trim samples at typical still stopped. A deck of
+the tran bench at slow_cold, saved to 748.5 ns, showed why: clk's rise coupled through the 7 um
+gate lifted clk_slow to 1.73 V, held there by the PMOS drain's junction, and the delay node then
+fell at about 0.15 V/ns through the kit inverter's threshold, while the latch resolved a zero
+input. The delay is now an RC on an inverted clk (rhigh of 42 kOhm into a 20 fF cap_cmim), whose
+node stays within the rails and crosses the next inverter's threshold at about 0.4 V/ns. The
+tran bench at slow_cold then runs through (1.03% FS, signoff sim of 2026-12-23, schematic). The
+decision delay is 1.85, 3.59 and 1.16 ns (typical, slow_cold, fast_hot, decision bench,
+schematic), against 1.91 ns and about 3.1 to 3.4 ns before. The inverter that drives the RC draws
+about 2.9 uW at 100 MHz.
 
 Residual off by one LSB without mismatch
 ----------------------------------------

@@ -8,7 +8,7 @@ import offset  # noqa: E402
 
 SUPPLY = 1.2
 GRID = 0.2e-9
-RAMPS = {0: (420e-9, 530e-9, 10e-3), 1: (1150e-9, 1450e-9, 2e-3), 2: (1480e-9, 1780e-9, 2e-3), 3: (1810e-9, 2110e-9, 2e-3)}
+RAMPS = {0: (390e-9, 530e-9, 30e-3), 1: (1150e-9, 1450e-9, 2.5e-3), 2: (1480e-9, 1780e-9, 2.5e-3), 3: (1810e-9, 2110e-9, 2.5e-3)}
 
 # A ramp's A-side samples lie 20 ns apart, so a threshold is read to half that step of the ramp.
 STEP = {ramp: 2 * span * 20e-9 / (stop - start) for ramp, (start, stop, span) in RAMPS.items()}
@@ -61,6 +61,12 @@ def test_known_offsets_on_each_parity():
     assert values["offset1_b_mv"] == pytest.approx(-0.2, abs=STEP[1] * 1e3 / 2 + 1e-6)
     assert values["bias1_mv"] == pytest.approx(0.4, abs=STEP[1] * 1e3 / 2 + 1e-6)
     assert values["untrimmed_mv"] == pytest.approx(2.5, abs=STEP[0] * 1e3 / 2 + 1e-6)
+
+
+def test_untrimmed_offset_over_the_trim_range_in_both_signs():
+    for mean in (-14.0, 4.0, 14.0):
+        values = figures({0: (mean + 0.4, mean - 0.4), 1: (0.4, -0.4), 2: (0.0, 0.0), 3: (0.0, 0.0)})
+        assert values["untrimmed_mv"] == pytest.approx(mean, abs=STEP[0] * 1e3 / 2 + 1e-6)
 
 
 def test_residual_is_the_worst_parity_in_both_orders():
