@@ -274,6 +274,30 @@ at typical, which moved the mean offset from 0.47 to 0.61 mV, so its side is rig
 centre by about half an LSB. The remaining mean of about one LSB is not explained yet, nor is
 the bias of up to 0.53 mV between the parities at fast_hot.
 
+The search centres one parity, not the mean. Each bit votes on three decisions (parities P, Q,
+P), and a split vote is taken again on three more (Q, P, Q). A bit has eight clocks, so P and Q
+are the same branches in every bit. When the two parities disagree, which is whenever the trial
+lies between their thresholds, the second vote follows Q. The search therefore ends at Q's
+threshold, and the other parity stands twice the parity bias away, about 2 LSB at typical. A
+behavioural model of the search (uniform offsets, a bias of 0.85 LSB) gives a worst-parity residual
+of up to 2.2 LSB with that rule, against 1.35 LSB for a search that centres the mean. Alternating
+the tie-break from bit to bit gives a mean of 1.5 LSB and the same worst case. The trim bench
+matches this: the residual is the worse parity at about twice the bias.
+
+Three runs of the trim bench at typical without mismatch, 2026-12-23, schematic, show that the
+thresholds themselves are read consistently:
+
+- a falling baseline ramp gives 0.08 and -0.59 mV against 0.09 and -0.91 mV on the rising ramp at
+  +40 mV in the same run, the same within the 0.33 mV read step, so the comparator has no
+  measurable hysteresis;
+- the resistor of the latch delay 70% longer gives -0.08 and -0.74 mV (bias 0.33 against 0.50
+  mV). A later decision lowers the bias, which points at settling in the preamplifier's
+  positive-feedback load, but the longer delay would put the decision delay at slow_cold over the
+  core's 3.8 ns.
+
+Meeting offset_trimmed needs both a search that centres the mean of the parities and a smaller
+parity bias. Neither is done yet.
+
 Drawn core decides wrongly after extraction
 -------------------------------------------
 
