@@ -28,8 +28,6 @@ DEVICES = {
     "xsense.xdb": ("nmos", 3, 0.75, 1, "mb", "mb", "vss"),
     "xsense.xxa": ("nmos", 1.5, 0.75, 1, "ma", "mb", "vss"),
     "xsense.xxb": ("nmos", 1.5, 0.75, 1, "mb", "ma", "vss"),
-    "xsense.xfirep": ("pmos", 0.3, 0.13, 1, "clk_slow", "clk", "vdd"),
-    "xsense.xfiren": ("nmos", 0.3, 7, 1, "clk_slow", "clk", "vss"),
     "xsense.xtail": ("pmos", 2, 0.13, 1, "tp", "rst", "vdd"),
     "xsense.xia": ("pmos", 2, 0.5, 1, "pa", "ma", "tp"),
     "xsense.xib": ("pmos", 2, 0.5, 1, "pb", "mb", "tp"),
@@ -93,6 +91,7 @@ assert sum(BOOST_PIECES) == 105
 # name: cell, {pin: net}
 GATES = {
     "xpdinv": ("sg13g2_inv_1", {"Y": "pd_n", "A": "pd"}),
+    "xsense.xfireb": ("sg13g2_inv_1", {"Y": "clk_b", "A": "clk"}),
     "xsense.xfirei": ("sg13g2_inv_1", {"Y": "clk_late", "A": "clk_slow"}),
     "xsense.xrstg": ("sg13g2_nand3_1", {"Y": "rst", "A": "clk_late", "B": "clk", "C": "pd_n"}),
     "xsense.xsense_a": ("sg13g2_inv_1", {"Y": "oa_n", "A": "oa"}),
@@ -124,6 +123,7 @@ ROW_LEFT = 1.0
 # LAYERS
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, VIA1, M2, VIA2, M3, VIA3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+V4, M5, TV1, TM1 = (66, 0), (67, 0), (125, 0), (126, 0)
 M3_PIN, M3_TEXT = (30, 2), (30, 25)
 
 layout = db.Layout()
@@ -246,7 +246,7 @@ def mos_cell(name, tap=False):
     rect(cell, M1, drains[0], height + 0.6, drains[-1] + 0.16, height + 0.84)
 
     # GATE BAR
-    contact = strips[-1] + 0.08 + GATE_REACH.get(name, 0.6)
+    contact = strips[-1] + 0.08 + 0.6
     rect(cell, POLY, poly_left, height + 0.1, contact + 0.15, height + 0.4)
     square(cell, CONT, contact, height + 0.25, 0.16)
     via(cell, contact, height + 0.25, 1, 2)
@@ -570,7 +570,12 @@ SENSE_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsen
 # Crossing pairs sit between vss shields, so the two nets of a pair see the same neighbours. A shield also parts oa
 # from ob, whose coupling loads the latch twice over.
 SENSE_TRACKS = ["rst", "pa", "vss", "ma", "mb", "vss", "oa", "vss", "ob", "vss", "tp"]
-SENSE_EXPORTS = {"xsense.xlpa": "drain", "xsense.xia": "gate", "xsense.xroa": "gate"}
+SENSE_EXPORTS = {"xsense.xia": "gate"}
+# Kit cells from the latch outward, each with its turn about its own vertical centre line.
+SENSE_GATES_A = [("xsense.xsense_a", True), ("xsense.xclear", False), ("sg13g2_fill_2", False)]
+SENSE_GATES_B = [("xsense.xsense_b", False), ("xsense.xset", True), ("xsense.xrstg", False), ("sg13g2_fill_1", False),
+                 ("sg13g2_fill_2", False)]
+SENSE_GATE_EXPORTS = [("xsense.xrstg", "C"), ("xsense.xrstg", "B"), ("xsense.xrstg", "A"), ("xsense.xclear", "C")]
 DEVICE_GAP = 0.4
 # The PMOS row starts further from the axis and is spread, so no PMOS stub runs past an NMOS stub in the channel.
 P_START, P_GAP = 1.45, 1.4
@@ -621,6 +626,22 @@ def tie_strip(cell, x1, x2, y, well):
         ptap_strip(cell, x1, y, x2, y + 0.36)
 
 
+def kit_gate(cell, name, left, base, turned):
+    """A kit cell at left, turned about its own vertical centre line if asked. Returns its pins by pin name."""
+    kind, nets = GATES[name] if name in GATES else (name, {})
+    kit = layout.cell(kind)
+    width = (kit.bbox().width() - 480) / 1000
+    if turned:
+        cell.insert(db.CellInstArray(kit.cell_index(), db.Trans(db.Trans.M90, db.Vector(nm(left + width), nm(base)))))
+    else:
+        cell.insert(db.CellInstArray(kit.cell_index(), db.Trans(db.Point(nm(left), nm(base)))))
+    found = {}
+    for pin, net in nets.items():
+        px, py, _ = PIN_SPOTS[kind][pin]
+        found[pin] = Pin(net, left + (width - px if turned else px), base + py, "down", 2)
+    return found, width
+
+
 def sense_block():
     cell = layout.create_cell("sense")
     mirror = db.DCplxTrans(1, 180, True, 0, 0)
@@ -640,9 +661,8 @@ def sense_block():
             box = device.dbbox()
             placed.append((name, device, found, cursor - box.right))
             cursor -= box.width() + gap
-        spans[turned] = (cursor, placed)
-    low = min(spans[False][0], spans[True][0]) - 0.6
-    column = low + 0.3
+        spans[turned] = (cursor + gap, placed)
+    n_edge, p_edge = spans[False][0], spans[True][0]
 
     n_top = max(pin.y for _, _, found, _ in spans[False][1] for pin in found.values())
     first_track = n_top + 0.6
@@ -678,25 +698,68 @@ def sense_block():
             if near and one.net == other.net and abs(one.x - other.x) > 0.001:
                 raise SystemExit(f"sense block: two vias of {one.net} overlap near x = {one.x:.2f}")
 
+    # GATES
+    # The kit cells sit level with the PMOS row, clear of its well, and far enough out that their exports pass the
+    # NMOS row. Inputs face the latch, so oa and ob reach their inverters straight from the channel.
+    gate_base = p_base + 0.92 - ROW_HEIGHT
+    inner = max(-p_edge + 2.0, -n_edge - 2.5)
+    gate_pins, columns = {}, []
+    for side, order in (("A", SENSE_GATES_A), ("B", SENSE_GATES_B)):
+        cursor = inner
+        for name, turned in order:
+            width = (layout.cell(GATES[name][0] if name in GATES else name).bbox().width() - 480) / 1000
+            left = -cursor - width if side == "A" else cursor
+            found, _ = kit_gate(cell, name, left, gate_base, turned)
+            gate_pins.update({(name, pin): moved for pin, moved in found.items()})
+            cursor += width
+        columns.append((-1 if side == "A" else 1) * (cursor - 0.48))
+    column_a, column_b = columns
+    for pin in gate_pins.values():
+        via(cell, pin.x, pin.y, 1, 2)
+
+    # The nand3 output sits right above its input A, so rst is taken sideways in Metal2 to the next site first.
+    rst = gate_pins[("xsense.xrstg", "Y")]
+    jog = snap(rst.x + 0.715)
+    rect(cell, M2, rst.x - 0.145, rst.y - 0.145, jog + 0.145, rst.y + 0.145)
+    pins += [Pin("rst", jog, rst.y, "down", 2), gate_pins[("xsense.xsense_a", "A")], gate_pins[("xsense.xsense_b", "A")]]
+
+    # Gate-only nets run in Metal3 over the PMOS row.
+    levels = {"pd_n": gate_base + 1.2, "oa_n": gate_base + 2.2, "ob_n": gate_base + 2.2,
+              "dec": gate_base + 2.76, "dec_n": gate_base + 3.3}
+    for net, y in levels.items():
+        ends = [pin for key, pin in gate_pins.items() if pin.net == net]
+        xs = [pin.x for pin in ends]
+        rect(cell, M3, min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
+        for pin in ends:
+            if abs(pin.y - y) < 0.5:
+                # A short stub is as wide as its pads, to leave no notch, and reaches a little higher for its area.
+                rect(cell, M2, pin.x - 0.145, min(pin.y, y), pin.x + 0.145, max(pin.y, y) + 0.25)
+            else:
+                rect(cell, M2, pin.x - 0.1, min(pin.y, y), pin.x + 0.1, max(pin.y, y))
+            via(cell, pin.x, y, 2, 3)
+
     # TIE STRIPS
-    tie_strip(cell, low, -low, -1.1, False)
-    tie_strip(cell, low, -low, p_base + 0.74, True)
-    rect(cell, NWELL, low - 0.31, p_base - p_reach - 0.2, -low + 0.31, p_base + 1.41)
+    tie_strip(cell, column_a - 0.3, column_b + 0.3, -1.1, False)
+    tie_strip(cell, p_edge - 0.6, -p_edge + 0.6, p_base + 0.74, True)
+    for sign in (-1, 1):
+        rect(cell, M1, sign * inner, p_base + 0.79, sign * (-p_edge + 0.5), p_base + 1.05)
+    rect(cell, NWELL, p_edge - 0.91, p_base - p_reach - 0.2, -p_edge + 0.91, p_base + 1.41)
     outside = []
-    for x in (column, -column):
+    for x in (column_a, column_b):
         via(cell, x, -0.92, 1, 2)
+        via(cell, x, gate_base, 1, 2)
         via(cell, x, p_base + 0.92, 1, 2)
         outside += [Pin("vss", x, -0.92, "down", 2), Pin("vdd", x, p_base + 0.92, "up", 2)]
 
     # CHANNEL
     top_shield = max(index for index, net in enumerate(SENSE_TRACKS) if net == "vss")
-    for x in (column, -column):
-        rect(cell, M2, x - 0.1, -0.92, x + 0.1, tracks[top_shield])
+    for x in (column_a, column_b):
+        rect(cell, M2, x - 0.1, -0.92, x + 0.1, max(tracks[top_shield], gate_base))
     for index, net in enumerate(SENSE_TRACKS):
         y = tracks[index]
         if net == "vss":
-            rect(cell, M3, column - 0.145, y - 0.145, -column + 0.145, y + 0.145)
-            for x in (column, -column):
+            rect(cell, M3, column_a - 0.145, y - 0.145, column_b + 0.145, y + 0.145)
+            for x in (column_a, column_b):
                 via(cell, x, y, 2, 3)
             continue
         for one in {net, PARTNER_NETS.get(net, net)} if net in ("pa", "rst", "tp") else {net}:
@@ -712,33 +775,83 @@ def sense_block():
 
     # EXPORTS
     # Outgoing nets leave through their own row in Metal2, straight out from their pins.
+    for key in SENSE_GATE_EXPORTS:
+        pin = gate_pins[key]
+        top = max([pin.y] + [y for net, y in levels.items() if net == pin.net])
+        exports.append(Pin(pin.net, pin.x, top, "down", 2))
     for pin in exports:
-        edge, side = (p_base + 1.4, "up") if pin.y > first_track else (-1.4, "down")
+        edge, side = (p_base + 1.4, "up") if pin.y > first_track and pin.net in ("ma", "mb") else (-1.4, "down")
         rect(cell, M2, pin.x - 0.1, min(pin.y, edge), pin.x + 0.1, max(pin.y, edge))
         via(cell, pin.x, edge, 2, 2)
         outside.append(Pin(pin.net, pin.x, edge, side, 2))
     AXES["sense"] = 0.0
-    return cell, outside, -low
+    return cell, outside, column_b + 0.48
+
+# LATCH DELAY
+# The resistor lies along the row. The capacitor's top plate reaches the resistor's clk_slow end through a Metal5
+# island beside the bottom plate, and the bottom plate is tied to vss from an extension at its lower left corner.
+DELAY_RESISTOR = ("xsense.xfirer", 0.5, 13.0, "clk_b", "clk_slow")
+DELAY_CAPACITOR = ("xsense.xfirec", 3.6, 3.6, "clk_slow", "vss")
+RESERVED = defaultdict(list)  # Metal4 pads inside a row, which no trunk may cross
+
+
+def delay_row():
+    cell = layout.create_cell("delay")
+    _, width, length, first, second = DELAY_RESISTOR
+    resistor = pcell("rhigh", w=f"{width}u", l=f"{length}u")
+    turn = db.DCplxTrans(1, 270, False, 0.81, 0.7)
+    cell.insert(db.DCellInstArray(resistor.cell_index(), turn))
+    ends = [turn * db.DPoint(width / 2, -0.28), turn * db.DPoint(width / 2, length + 0.28)]
+    pins = []
+    for net, end in zip((first, second), ends):
+        via(cell, end.x, end.y, 1, 2)
+        pins.append(Pin(net, end.x, end.y, "up", 2))
+
+    # CAPACITOR
+    _, side, _, top_net, bottom_net = DELAY_CAPACITOR
+    capacitor = pcell("cmim", w=f"{side}u", l=f"{side}u")
+    island_y = ends[1].y
+    x0, y0 = ends[1].x + 1.3, island_y - side / 2
+    cell.insert(db.DCellInstArray(capacitor.cell_index(), db.DCplxTrans(db.DVector(x0, y0))))
+    island_x = x0 + side + 1.8
+    rect(cell, M5, island_x - 0.5, island_y - 0.5, island_x + 0.5, island_y + 0.5)
+    square(cell, TV1, island_x, island_y, 0.42)
+    rect(cell, TM1, x0 + 0.54, island_y - 0.82, island_x + 0.86, island_y + 0.82)
+    square(cell, V4, island_x, island_y, 0.19)
+    via(cell, island_x, island_y, 2, 4)
+    for layer in (M3, M4):
+        rect(cell, layer, island_x - 0.145, island_y - 0.3, island_x + 0.145, island_y + 0.3)  # Metal3 and Metal4 area
+    rect(cell, M2, ends[1].x, island_y - 0.1, island_x, island_y + 0.1)
+
+    tie_x, tie_y = x0 - 0.1, y0 - 1.1
+    rect(cell, M5, x0 - 0.6, y0 - 1.6, x0 + 0.4, y0 - 0.6)
+    square(cell, V4, tie_x, tie_y, 0.19)
+    via(cell, tie_x, tie_y, 2, 4)
+    for layer in (M3, M4):
+        rect(cell, layer, tie_x - 0.145, tie_y - 0.3, tie_x + 0.145, tie_y + 0.3)
+    pins.append(Pin(bottom_net, tie_x, tie_y, "down", 2))
+    assert top_net == second
+    RESERVED["delay"] += [(island_x, island_y), (tie_x, tie_y)]
+    return cell, pins, island_x + 1.0
+
 
 SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtrim.xb4", "xtrim.xa4",
               ("tap",), "xtrim.xb3", "xtrim.xa3", "xtrim.xb2", "xtrim.xa2", "xtrim.xb1", "xtrim.xa1", "xtrim.xb0",
               "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
               "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
-PAIR_ROW = [("tap",), "xsense.xfiren", ("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
-FIRE_ROW = [("ntap",), "xsense.xfirep", ("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",),
+PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
+FIRE_ROW = [("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",),
             "xtrim.xboostc0", ("ntap",), "xtrim.xboostc1", "xtrim.xboostp", ("ntap",)]
 REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", ("tap",)]
 BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
-# The latch's delay node is slowed by one weak device, so any charge from clk moves the firing time. Its tracks run
-# between vss shields.
+# The latch's delay node is a slow RC edge, so any charge from clk moves the firing time. Its tracks run between vss
+# shields.
 QUIET_NETS = {"clk_slow"}
-GATE_REACH = {"xsense.xfirep": 2.0, "xsense.xfiren": 2.0}  # clk stubs kept clear of the clk_slow stubs
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
               "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
-FIRE_GATES = ["xpdinv", "xsense.xfirei", "xsense.xrstg"]
-SENSE_GATES = ["xsense.xset", "xsense.xclear", "xsense.xsense_a", "|", "xsense.xsense_b"]
+FIRE_GATES = ["xpdinv", "xsense.xfireb", "xsense.xfirei"]
 
 
 # CHECKS
@@ -766,9 +879,8 @@ def main():
     rows = [*(device_row(f"boost{index}", items) for index, items in enumerate(BOOST_ROWS)),
             device_row("reference", REFERENCE_ROW), gate_row("trim_gates", TRIM_GATES),
             device_row("switches", SWITCH_ROW), array_cell(),
-            device_row("pair", PAIR_ROW), device_row("fire", FIRE_ROW, well=True), gate_row("fire_gates", FIRE_GATES),
-            sense_block(),
-            gate_row("sense_gates", SENSE_GATES, mirrored={"xsense.xsense_b"})]
+            device_row("pair", PAIR_ROW), device_row("fire", FIRE_ROW, well=True), delay_row(),
+            gate_row("fire_gates", FIRE_GATES), sense_block()]
     flipped = [False] * (len(BOOST_ROWS) + 5) + [True, False, False, False]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
@@ -797,6 +909,7 @@ def main():
     y = 0.0
     tracks = defaultdict(list)
     shields = []
+    reserved = []
     for index in range(len(rows) + 1):
         below, above = halves[index]
         for shift, group_pins in ((0.0, below), (lefts[index] if index < len(rows) else 0.0, above)):
@@ -844,6 +957,7 @@ def main():
         left = lefts[index]
         transform = db.DCplxTrans(1, 0, flipped[index], left, y)
         top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        reserved += [transform * db.DPoint(x, y) for x, y in RESERVED[cell.name]]
         for pin in pins:
             pin.x, pin.y = snap(pin.x + left), snap(pin.y + y)
         y += bottom + height + ROW_GAP
@@ -851,7 +965,7 @@ def main():
     # TRUNKS
     # Each net that meets more than one half channel gets a Metal4 trunk near the middle of its pins. Trunks that
     # share a stretch of height are set a track pitch apart.
-    trunk_x, spans = {}, []
+    trunk_x, spans = {}, [(point.x, point.y - 0.5, point.y + 0.5) for point in reserved]
 
     def free(x, low, high):
         return all(abs(x - other) >= TRACK or high < other_low or low > other_high for other, other_low, other_high in spans)
