@@ -567,9 +567,12 @@ SENSE_P_SIDE = ["xsense.xtail", "xsense.xlpa", "xsense.xia"]
 SENSE_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsense.xxa": "xsense.xxb",
                "xsense.xda": "xsense.xdb", "xsense.xrpa": "xsense.xrpb", "xsense.xlpa": "xsense.xlpb",
                "xsense.xia": "xsense.xib"}
-# Crossing pairs sit between vss shields, so the two nets of a pair see the same neighbours. A shield also parts oa
-# from ob, whose coupling loads the latch twice over.
-SENSE_TRACKS = ["rst", "pa", "vss", "ma", "mb", "vss", "oa", "vss", "ob", "vss", "tp"]
+# A crossed pair takes two tracks between vss shields. Each net runs on the lower track on its own side and on the
+# upper one across the axis, with a Metal4 link at the axis, so the layout stays a mirror image with the nets swapped.
+# A pair on one track would give one net the shorter NMOS stubs and the other the shorter PMOS stubs, and the unequal
+# coupling to rst alone was worth several millivolts of offset at the latch.
+SENSE_TRACKS = ["rst", "pa", "vss", "ma", "mb", "vss", "vss", "vss", "oa", "ob", "vss", "tp"]
+CROSSED = [("ma", "mb"), ("oa", "ob")]
 SENSE_EXPORTS = {"xsense.xia": "gate"}
 # Kit cells from the latch outward, each with its turn about its own vertical centre line.
 SENSE_GATES_A = [("xsense.xsense_a", True), ("xsense.xclear", False), ("sg13g2_fill_2", False)]
@@ -624,6 +627,18 @@ def tie_strip(cell, x1, x2, y, well):
             square(cell, CONT, x1 + start + 0.6 * index, y + 0.18, 0.16)
     else:
         ptap_strip(cell, x1, y, x2, y + 0.36)
+
+
+def track_of(pin):
+    """Channel track of a sense block pin. A crossed pair's net takes the lower track on its own side of the axis."""
+    for one, other in CROSSED:
+        if pin.net in (one, other):
+            own_side = (pin.net == one) == (pin.x < 0)
+            return SENSE_TRACKS.index(one) if own_side else SENSE_TRACKS.index(other)
+    if pin.net in SENSE_TRACKS:
+        return SENSE_TRACKS.index(pin.net)
+    partner = PARTNER_NETS.get(pin.net)
+    return SENSE_TRACKS.index(partner) if partner in SENSE_TRACKS else None
 
 
 def kit_gate(cell, name, left, base, turned):
@@ -686,14 +701,12 @@ def sense_block():
 
     # STUB CHECK
     # An NMOS stub rises to its track and a PMOS stub falls to its own, so two near each other must not overlap.
-    rank = {net: index for index, net in enumerate(SENSE_TRACKS) if net != "vss"}
-    rank.update({PARTNER_NETS[net]: index for net, index in list(rank.items()) if net in PARTNER_NETS})
     lower = [pin for pin in pins if pin.y < first_track]
     upper = [pin for pin in pins if pin.y > first_track]
     for one in lower:
         for other in upper:
             near = abs(one.x - other.x) < 0.47
-            if near and one.net != other.net and rank[one.net] >= rank[other.net]:
+            if near and one.net != other.net and track_of(one) >= track_of(other):
                 raise SystemExit(f"sense block: stubs of {one.net} and {other.net} meet near x = {one.x:.2f}")
             if near and one.net == other.net and abs(one.x - other.x) > 0.001:
                 raise SystemExit(f"sense block: two vias of {one.net} overlap near x = {one.x:.2f}")
@@ -762,16 +775,43 @@ def sense_block():
             for x in (column_a, column_b):
                 via(cell, x, y, 2, 3)
             continue
-        for one in {net, PARTNER_NETS.get(net, net)} if net in ("pa", "rst", "tp") else {net}:
-            xs = [pin.x for pin in pins if pin.net == one]
-            assert xs, f"no pin of {one} in the sense block"
-            rect(cell, M3, min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
-            for pin in pins:
-                if pin.net == one:
-                    rect(cell, M2, pin.x - 0.1, min(pin.y, y), pin.x + 0.1, max(pin.y, y))
-                    via(cell, pin.x, y, 2, 3)
-    routed = {net for net in SENSE_TRACKS} | {PARTNER_NETS.get(net, net) for net in SENSE_TRACKS}
-    assert {pin.net for pin in pins} <= routed, "a sense block net has no track"
+        groups = defaultdict(list)
+        crossed = {net for pair in CROSSED for net in pair}
+        for pin in pins:
+            if track_of(pin) == index:
+                groups[(pin.net, pin.x < 0) if pin.net in crossed else pin.net].append(pin)
+        assert groups, f"no pin on the {net} track of the sense block"
+        for group in groups.values():
+            xs = [pin.x for pin in group]
+            start, end = min(xs), max(xs)
+            if start < 0 < end:
+                # A net on both sides spans them alike, so its partner nets cross it as often on either side.
+                start, end = -max(-start, end), max(-start, end)
+            if end - start < 0.4:
+                # A lone pin's segment grows away from the axis, for its area and to stay mirrored.
+                start, end = (start - 0.4, end) if start < 0 else (start, end + 0.4)
+            rect(cell, M3, start - 0.145, y - 0.145, end + 0.145, y + 0.145)
+            for pin in group:
+                rect(cell, M2, pin.x - 0.1, min(pin.y, y), pin.x + 0.1, max(pin.y, y))
+                via(cell, pin.x, y, 2, 3)
+    assert all(track_of(pin) is not None for pin in pins), "a sense block net has no track"
+
+    # CROSSINGS
+    # The first net of a pair links over the upper track, the second under the lower one, each from its innermost
+    # pin on one side to its innermost on the other.
+    for one, other in CROSSED:
+        low, high = tracks[SENSE_TRACKS.index(one)], tracks[SENSE_TRACKS.index(other)]
+        for net, detour, start_left in ((one, high + TRACK, True), (other, low - TRACK, False)):
+            left = max(pin.x for pin in pins if pin.net == net and pin.x < 0)
+            right = min(pin.x for pin in pins if pin.net == net and pin.x > 0)
+            assert abs(abs(left) - abs(right)) >= 0.5, f"the {net} link would meet its twin"
+            ends = [(left, low if start_left else high), (right, high if start_left else low)]
+            for x, y in ends:
+                via(cell, x, y, 3, 4)
+                rect(cell, M4, x - 0.1, min(y, detour), x + 0.1, max(y, detour))
+                RESERVED["sense"] += [(x, low), (x, high)]
+            rect(cell, M4, left - 0.1, detour - 0.1, right + 0.1, detour + 0.1)
+            RESERVED["sense"] += [(x / 2, detour) for x in range(int(2 * left), int(2 * right) + 1)]
 
     # EXPORTS
     # Outgoing nets leave through their own row in Metal2, straight out from their pins.
