@@ -21,10 +21,10 @@ xrstg rst clk_late clk pd_n vdd vss sg13g2_nand3_1
 xtail tp rst vdd vdd sg13_lv_pmos w=2u l=0.13u $ clocked tail, switch only
 xia pa ma tp vdd sg13_lv_pmos w=2u l=0.5u $ PMOS inputs suit the 0.3 V input level; 1 um2 for matching
 xib pb mb tp vdd sg13_lv_pmos w=2u l=0.5u $ matched to xia
-xlpa oa ob pa vdd sg13_lv_pmos w=1u l=0.13u $ minimum length for fast regeneration
-xlpb ob oa pb vdd sg13_lv_pmos w=1u l=0.13u $ matched to xlpa
-xlna oa ob vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum length for fast regeneration
-xlnb ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u $ matched to xlna
+xlpa oa ob pa vdd sg13_lv_pmos w=2u l=0.13u $ minimum length for fast regeneration, wide against the wire load of oa and ob
+xlpb ob oa pb vdd sg13_lv_pmos w=2u l=0.13u $ matched to xlpa
+xlna oa ob vss vss sg13_lv_nmos w=1.5u l=0.13u $ minimum length for fast regeneration, wide against the wire load of oa and ob
+xlnb ob oa vss vss sg13_lv_nmos w=1.5u l=0.13u $ matched to xlna
 xrpa pa rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset, small to load pa lightly
 xrpb pb rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xrpa
 xroa oa rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset, small to load oa lightly
