@@ -569,7 +569,7 @@ SENSE_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsen
                "xsense.xia": "xsense.xib"}
 # A crossed pair takes two tracks between vss shields. Each net runs on the lower track on its own side and on the
 # upper one across the axis, with a Metal4 link at the axis, so the layout stays a mirror image with the nets swapped.
-# A pair on one track would give one net the shorter NMOS stubs and the other the shorter PMOS stubs, and the unequal
+# Two plain tracks would give one net the shorter NMOS stubs and the other the shorter PMOS stubs, and the unequal
 # coupling to rst alone was worth several millivolts of offset at the latch.
 SENSE_TRACKS = ["rst", "pa", "vss", "ma", "mb", "vss", "vss", "vss", "oa", "ob", "vss", "tp"]
 CROSSED = [("ma", "mb"), ("oa", "ob")]
