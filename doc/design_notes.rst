@@ -264,6 +264,15 @@ decision delay is 1.85, 3.59 and 1.16 ns (typical, slow_cold, fast_hot, decision
 schematic), against 1.91 ns and about 3.1 to 3.4 ns before. The inverter that drives the RC draws
 about 2.9 uW at 100 MHz.
 
+The rhigh resistor spreads the delay by more than the starved inverter did. Its RC is 0.66 ns at
+fast_hot, 1.11 ns at typical and 1.61 ns at slow_cold for 55 kOhm, so the 42 kOhm that keeps the
+decision delay at slow_cold under 3.8 ns fires the latch after about 0.5 ns at fast_hot. The
+parity bias at fast_hot grew to about 0.8 mV (trim bench, signoff run of 2026-12-23), and the trim
+residual there to 1.6 to 1.9 mV. An rppd resistor of the same value spreads much less (40.8, 44.6
+and 37.1 kOhm at typical, slow_cold and fast_hot, a short deck of the resistor alone), so a 96 um
+rppd would give about 0.8 to 1.2 ns over the corners. It needs the latch's layout redrawn again
+and is not taken yet.
+
 Residual off by one LSB without mismatch
 ----------------------------------------
 
@@ -338,7 +347,8 @@ Crossings
 
 Each block's shortest bench ran once on the schematic (`signoff sim` with the three crossing
 corners added to a copy of the configuration, 2026-12-23). The start-up and DAC figures are from
-the bias and DAC runs of the same day.
+the bias and DAC runs of the same day. The table predates the RC latch delay and the wider latch
+devices, so its decision and trim rows describe the former latch and have not been run again.
 
 .. list-table::
    :header-rows: 1

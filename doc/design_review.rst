@@ -141,7 +141,7 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
      - medium
      - Decision, toggle and input difference are written on a 0.2 ns grid, and each parity gets its
        own threshold at each level. The residual is the worse parity at the worse level. The
-       untrimmed ramp runs from 420 to 530 ns, after the bias settles and before the first vote.
+       untrimmed ramp runs from 390 to 530 ns over the whole trim range, before the first vote.
        The half-unit current, switched on by cal_done to the side of the next code up, is in
        the core.
      - trim bench (rows offset_trimmed, offset_untrimmed), offset.py tests
@@ -157,7 +157,9 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
      - Review of the first cut. Mean power 155.5 uW at typical, 12.7 uW of it in the latch's three
        kit delay gates.
      - medium
-     - The latch delay is one inverter with a 0.3/7 um pull-down and a kit inverter.
+     - The latch delay is one inverter with a 0.3/7 um pull-down and a kit inverter, later an RC on
+       the inverted clock (F6). Mean power is 144.4 uW with the RC delay and the bias core's extra
+       current.
      - power bench, each block through its own supply branch (row power)
    * - L1
      - Layout. The first drawn core makes wrong decisions on its extracted netlist. The firing node
@@ -167,3 +169,12 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
        still couples to clk, and the core's row is not met yet.
      - core configuration, decision bench on the extracted core (rows decision_delay,
        decision_errors)
+   * - F6
+     - The tran bench at slow_cold and two of 20 trim samples at typical stop with "timestep too
+       small". clk's rise lifts the starved delay node to 1.7 V through the 7 um gate, and the node
+       then falls at 0.15 V/ns through the next inverter's threshold.
+     - high
+     - The latch delay is an RC on the inverted clock (rhigh and cap_cmim). The rhigh spread fires
+       the latch after about 0.5 ns at fast_hot, where the trim residual grew; an rppd resistor is
+       the next step.
+     - tran bench at slow_cold (row function), trim bench over 20 seeds (offset rows)
