@@ -560,60 +560,33 @@ TIED = {"xpair.xtail", "xtrim.xuhalf", "xtrim.xrefn", "xtrim.xunitd", *(f"xtrim.
 
 
 # SENSE AMPLIFIER BLOCK
-# Side A is drawn left of the axis at x = 0 and side B is its mirror image, so every wire of a matched net has a
-# twin of the same length, layer and neighbours. NMOS at the bottom, PMOS turned over above, one channel between.
-SENSE_N_SIDE = ["xsense.xlna", "xsense.xroa", "xsense.xxa", "xsense.xda", "xsense.xrpa"]  # from the axis outward
-SENSE_P_SIDE = ["xsense.xtail", "xsense.xlpa", "xsense.xia"]
-SENSE_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsense.xxa": "xsense.xxb",
-               "xsense.xda": "xsense.xdb", "xsense.xrpa": "xsense.xrpb", "xsense.xlpa": "xsense.xlpb",
+# Side A lies left of the axis at x = 0 and is drawn once, in a cell that is placed again as its mirror image, so every
+# wire of a matched net has a twin of the same shape. NMOS row with its pins up, PMOS row above it with its pins down,
+# three tracks between them, and the kit cells in a row of their own below the NMOS row. Only the crossings of oa and
+# ob, of ma and mb, and the shared nets rst and tp are drawn across the axis.
+# name: origin x, nets of the left and right strip, drawing of each ("tie", "bar" or "pin")
+LATCH_N = {"xsense.xlna": (-1.66, "oa", "vss", "pin", "tie"),
+           "xsense.xroa": (-3.24, "vss", "oa", "tie", "bar"),
+           "xsense.xrpa": (-4.82, "vss", "pa", "tie", "pin"),
+           "xsense.xda": (-7.02, "vss", "ma", "tie", "pin"),
+           "xsense.xxa": (-9.22, "vss", "ma", "tie", "pin")}
+LATCH_P = {"xsense.xlpa": (-1.66, "pa", "oa", "bar", "pin"),
+           "xsense.xia": (-3.71, "tp", "pa", "bar", "pin"),
+           "xsense.xtail": (-5.39, "vdd", "tp", "tie", "bar")}
+LATCH_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsense.xrpa": "xsense.xrpb",
+               "xsense.xda": "xsense.xdb", "xsense.xxa": "xsense.xxb", "xsense.xlpa": "xsense.xlpb",
                "xsense.xia": "xsense.xib"}
-# A crossed pair takes two tracks between vss shields. Each net runs on the lower track on its own side and on the
-# upper one across the axis, with a Metal4 link at the axis, so the layout stays a mirror image with the nets swapped.
-# Two plain tracks would give one net the shorter NMOS stubs and the other the shorter PMOS stubs, and the unequal
-# coupling to rst alone was worth several millivolts of offset at the latch.
-SENSE_TRACKS = ["rst", "pa", "vss", "ma", "mb", "vss", "vss", "vss", "oa", "ob", "vss", "tp"]
-CROSSED = [("ma", "mb"), ("oa", "ob")]
-SENSE_EXPORTS = {"xsense.xia": "gate"}
-# Kit cells from the latch outward, each with its turn about its own vertical centre line.
-SENSE_GATES_A = [("xsense.xsense_a", True), ("xsense.xclear", False), ("sg13g2_fill_2", False)]
-SENSE_GATES_B = [("xsense.xsense_b", False), ("xsense.xset", True), ("xsense.xrstg", False), ("sg13g2_fill_1", False),
-                 ("sg13g2_fill_2", False)]
+N_EDGE, P_EDGE = 0.0, 3.52  # channel edges of the two rows' active
+TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
+TP_Y, MA_Y, MB_Y, TOP_Y = 7.1, 7.6, 8.1, 8.8
+N_TIE, P_TIE = -4.1, 6.26
+GATE_BASE = -8.8
+EDGE_Y = GATE_BASE - 1.4
+VSS_X, VDD_X = 10.2, 9.6
+# Kit cells from the axis outward, each with its turn about its own vertical centre line.
+SENSE_GATES_A = [("xsense.xsense_a", True), ("xsense.xclear", False)]
+SENSE_GATES_B = [("xsense.xsense_b", False), ("xsense.xset", True), ("xsense.xrstg", False), ("sg13g2_fill_1", False)]
 SENSE_GATE_EXPORTS = [("xsense.xrstg", "C"), ("xsense.xrstg", "B"), ("xsense.xrstg", "A"), ("xsense.xclear", "C")]
-DEVICE_GAP = 0.4
-# The PMOS row starts further from the axis and is spread, so no PMOS stub runs past an NMOS stub in the channel.
-P_START, P_GAP = 1.45, 1.4
-
-
-def block_device(title, spec, source_up):
-    """One finger from the kit's PCell with drain and gate brought to the top, and the source to the top or down to
-    the row's tie strip."""
-    kind, width, length, fingers, drain, gate, source = spec
-    assert fingers == 1, f"{title}: the sense block draws single fingers"
-    cell = layout.create_cell(title)
-    device = pcell(kind, w=f"{width}u", l=f"{length}u", ng=1)
-    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
-    strips = sorted({shape.bbox().left / 1000 for shape in region(device, M1).merged().each()})
-    height = region(device, ACTIV).bbox().top / 1000
-    poly_left = region(device, POLY).bbox().left / 1000
-    left, right = strips
-
-    rect(cell, M1, right, height - 0.1, right + 0.16, height + 0.84)
-    if source_up:
-        rect(cell, M1, left, height - 0.1, left + 0.16, height + 0.84)
-    else:
-        rect(cell, M1, left, -0.9, left + 0.16, 0.1)
-
-    contact = right + 0.08 + 0.6
-    rect(cell, POLY, poly_left, height + 0.1, contact + 0.15, height + 0.4)
-    square(cell, CONT, contact, height + 0.25, 0.16)
-    rect(cell, M1, contact - 0.145, height + 0.105, contact + 0.2, height + 0.395)  # Metal1 area
-
-    pins = {"drain": Pin(drain, right + 0.08, height + 0.72, "up", 2), "gate": Pin(gate, contact, height + 0.25, "up", 2)}
-    if source_up:
-        pins["source"] = Pin(source, left + 0.08, height + 0.72, "up", 2)
-    for pin in pins.values():
-        via(cell, pin.x, pin.y, 1, 2)
-    return cell, pins
 
 
 def tie_strip(cell, x1, x2, y, well):
@@ -627,18 +600,6 @@ def tie_strip(cell, x1, x2, y, well):
             square(cell, CONT, x1 + start + 0.6 * index, y + 0.18, 0.16)
     else:
         ptap_strip(cell, x1, y, x2, y + 0.36)
-
-
-def track_of(pin):
-    """Channel track of a sense block pin. A crossed pair's net takes the lower track on its own side of the axis."""
-    for one, other in CROSSED:
-        if pin.net in (one, other):
-            own_side = (pin.net == one) == (pin.x < 0)
-            return SENSE_TRACKS.index(one) if own_side else SENSE_TRACKS.index(other)
-    if pin.net in SENSE_TRACKS:
-        return SENSE_TRACKS.index(pin.net)
-    partner = PARTNER_NETS.get(pin.net)
-    return SENSE_TRACKS.index(partner) if partner in SENSE_TRACKS else None
 
 
 def kit_gate(cell, name, left, base, turned):
@@ -657,90 +618,187 @@ def kit_gate(cell, name, left, base, turned):
     return found, width
 
 
+def latch_finger(cell, name, origin, nets, modes, edge, sign, tie_y):
+    """One finger with its gate contacted beside its right strip on the channel side. sign is +1 where the channel
+    lies above the row. Returns the gate contact and the strips' pin points."""
+    kind, width, length, fingers, drain, gate, source = DEVICES[name]
+    if name == "xsense.xtail":
+        width /= 2  # halves on both sides of the axis
+    assert fingers == 1 and set(nets) == {drain, source}, f"{name}: strips do not match the schematic"
+    device = pcell(kind, w=f"{width}u", l=f"{length}u", ng=1)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(db.DVector(origin, edge - width if sign > 0 else edge))))
+    strips = sorted(origin + shape.bbox().left / 1000 for shape in region(device, M1).merged().each())
+    poly_left = origin + region(device, POLY).bbox().left / 1000
+
+    def at(t):
+        return edge + sign * t
+
+    contact = strips[1] + 0.68
+    rect(cell, POLY, poly_left, at(0.1), contact + 0.15, at(0.4))
+    square(cell, CONT, contact, at(0.25), 0.16)
+    rect(cell, M1, contact - 0.145, at(0.105), contact + 0.2, at(0.395))  # Metal1 area
+    via(cell, contact, at(0.25), 1, 2)
+    points = {"gate": (gate, contact, at(0.25))}
+    for side, x, net, mode in zip(("left", "right"), strips, nets, modes):
+        if mode == "tie":
+            rect(cell, M1, x, at(0.1 - width), x + 0.16, tie_y)
+            continue
+        rect(cell, M1, x, at(-0.1), x + 0.16, at(0.84))
+        if mode == "pin":
+            via(cell, x + 0.08, at(0.72), 1, 2)
+        points[side] = (net, x + 0.08, at(0.72))
+    return points
+
+
+def stub(cell, x, y1, y2, via_at=()):
+    rect(cell, M2, x - 0.1, min(y1, y2), x + 0.1, max(y1, y2))
+    for y in via_at:
+        via(cell, x, y, 2, 3)
+
+
+def link(cell, x1, x2, y, ends=()):
+    rect(cell, M3, min(x1, x2) - 0.145, y - 0.145, max(x1, x2) + 0.145, y + 0.145)
+    for x in ends:
+        via(cell, x, y, 2, 3)
+
+
+def latch_half():
+    """Side A of the latch, its preamplifier loads and their wiring up to the axis."""
+    cell = layout.create_cell("latch_half")
+    for one, other in LATCH_TWINS.items():
+        assert DEVICES[one][:4] == DEVICES[other][:4], f"{one} and {other} differ"
+    points = {}
+    for rows, edge, sign, tie in ((LATCH_N, N_EDGE, 1, N_TIE + 0.2), (LATCH_P, P_EDGE, -1, P_TIE + 0.2)):
+        for name, (origin, left, right, left_mode, right_mode) in rows.items():
+            points[name] = latch_finger(cell, name, origin, (left, right), (left_mode, right_mode), edge, sign, tie)
+
+    def x_of(name, role):
+        return points[name][role][1]
+
+    # STRIP BARS
+    # Each bar joins a drain to its neighbour's strip across the first device's gate contact.
+    for name, other, edge, sign in (("xsense.xroa", "xsense.xlna", N_EDGE, 1), ("xsense.xia", "xsense.xlpa", P_EDGE, -1),
+                                    ("xsense.xtail", "xsense.xia", P_EDGE, -1)):
+        rect(cell, M1, x_of(name, "right") - 0.08, edge + sign * 0.6, x_of(other, "left") + 0.08,
+             edge + sign * 0.84)
+
+    n_pin, n_gate = N_EDGE + 0.72, N_EDGE + 0.25
+    p_pin, p_gate = P_EDGE - 0.72, P_EDGE - 0.25
+    low, rst, high = TRACKS["low"], TRACKS["rst"], TRACKS["high"]
+
+    # LATCH
+    stub(cell, x_of("xsense.xlna", "gate"), n_gate, p_gate)  # ob to both gates
+    stub(cell, x_of("xsense.xlna", "left"), n_pin, high)
+    stub(cell, x_of("xsense.xlpa", "right"), p_pin, low)
+    for name in ("xsense.xroa", "xsense.xrpa"):
+        stub(cell, x_of(name, "gate"), n_gate, rst, [rst])
+    stub(cell, x_of("xsense.xtail", "gate"), p_gate, rst, [rst])
+    stub(cell, x_of("xsense.xrpa", "right"), n_pin, low, [low])
+    stub(cell, x_of("xsense.xia", "right"), p_pin, low, [low])
+    link(cell, x_of("xsense.xrpa", "right"), x_of("xsense.xia", "right"), low)
+
+    # TAIL NODE
+    # The halves meet over the top of the PMOS row, away from the latch.
+    tp_x = x_of("xsense.xtail", "right")
+    via(cell, tp_x, P_EDGE + 0.5, 1, 2)
+    stub(cell, tp_x, P_EDGE + 0.5, TP_Y, [TP_Y])
+
+    # LOADS
+    ma_points = [x_of("xsense.xda", "right"), x_of("xsense.xda", "gate"), x_of("xsense.xxa", "right")]
+    for x in ma_points:
+        stub(cell, x, n_pin if x != x_of("xsense.xda", "gate") else n_gate, high, [high])
+    stub(cell, x_of("xsense.xia", "gate"), high, TOP_Y, [high])
+    link(cell, min(ma_points), x_of("xsense.xia", "gate"), high)
+    stub(cell, x_of("xsense.xxa", "gate"), n_gate, MB_Y)
+
+    # OUTPUT RISER
+    # oa falls in Metal4 from the low track to its inverter, and ob does the same on the mirror side.
+    riser = x_of("xsense.xlpa", "right")
+    via(cell, riser, low, 2, 4)
+    rect(cell, M3, riser - 0.5, low - 0.145, riser + 0.145, low + 0.145)  # Metal3 area on the mirror side
+    return cell, points
+
+
 def sense_block():
     cell = layout.create_cell("sense")
-    mirror = db.DCplxTrans(1, 180, True, 0, 0)
-    tail = DEVICES["xsense.xtail"]
-    specs = {name: DEVICES[name] for name in SENSE_N_SIDE + SENSE_P_SIDE}
-    specs["xsense.xtail"] = (tail[0], tail[1] / 2, *tail[2:])  # halves on both sides of the axis, tp between
-    for one, other in SENSE_TWINS.items():
-        assert DEVICES[one][:4] == DEVICES[other][:4], f"{one} and {other} differ"
+    half, points = latch_half()
+    cell.insert(db.DCellInstArray(half.cell_index(), db.DCplxTrans()))
+    cell.insert(db.DCellInstArray(half.cell_index(), db.DCplxTrans(1, 180, True, 0, 0)))
 
-    # DEVICES
-    pins, exports, spans = [], [], {}
-    for names, turned in ((SENSE_N_SIDE, False), (SENSE_P_SIDE, True)):
-        cursor, gap = (-P_START, P_GAP) if turned else (-DEVICE_GAP / 2, DEVICE_GAP)
-        placed = []
-        for name in names:
-            device, found = block_device(name.replace(".", "_"), specs[name], source_up=turned and name != "xsense.xtail")
-            box = device.dbbox()
-            placed.append((name, device, found, cursor - box.right))
-            cursor -= box.width() + gap
-        spans[turned] = (cursor + gap, placed)
-    n_edge, p_edge = spans[False][0], spans[True][0]
+    def x_of(name, role):
+        return points[name][role][1]
 
-    n_top = max(pin.y for _, _, found, _ in spans[False][1] for pin in found.values())
-    first_track = n_top + 0.6
-    tracks = {index: first_track + TRACK * index for index in range(len(SENSE_TRACKS))}
-    p_reach = max(pin.y for _, _, found, _ in spans[True][1] for pin in found.values())
-    p_base = tracks[len(SENSE_TRACKS) - 1] + 0.6 + p_reach
+    low, rst, high = TRACKS["low"], TRACKS["rst"], TRACKS["high"]
 
-    for turned, base in ((False, 0.0), (True, p_base)):
-        for name, device, found, x in spans[turned][1]:
-            place = db.DCplxTrans(1, 0, turned, x, base)
-            for side, transform in (("A", place), ("B", mirror * place)):
-                cell.insert(db.DCellInstArray(device.cell_index(), transform))
-                for role, pin in found.items():
-                    moved = pin.moved(transform)
-                    if side == "B":
-                        moved.net = PARTNER_NETS.get(moved.net, moved.net)
-                    moved.metal = 2
-                    pins.append(moved)
-                    if SENSE_EXPORTS.get(name) == role:
-                        exports.append(moved)
+    # CROSSINGS
+    # oa links its own drains to B's gates on the low track and ob does so on the high track, so the rst track between
+    # them lies one pitch from either.
+    drain_n, drain_p, gate = x_of("xsense.xlna", "left"), x_of("xsense.xlpa", "right"), x_of("xsense.xlna", "gate")
+    link(cell, drain_n, -gate, low, [drain_n, drain_p, -gate])
+    link(cell, gate, -drain_n, high, [gate, -drain_p, -drain_n])
+    ma_x, mb_x = x_of("xsense.xia", "gate"), x_of("xsense.xxa", "gate")
+    link(cell, ma_x, -mb_x, MA_Y, [ma_x, -mb_x])
+    link(cell, mb_x, -ma_x, MB_Y, [mb_x, -ma_x])
+    tp_x = x_of("xsense.xtail", "right")
+    link(cell, tp_x, -tp_x, TP_Y)
+    rst_x = x_of("xsense.xtail", "gate")
+    link(cell, rst_x, -rst_x, rst)
 
-    # STUB CHECK
-    # An NMOS stub rises to its track and a PMOS stub falls to its own, so two near each other must not overlap.
-    lower = [pin for pin in pins if pin.y < first_track]
-    upper = [pin for pin in pins if pin.y > first_track]
-    for one in lower:
-        for other in upper:
-            near = abs(one.x - other.x) < 0.47
-            if near and one.net != other.net and track_of(one) >= track_of(other):
-                raise SystemExit(f"sense block: stubs of {one.net} and {other.net} meet near x = {one.x:.2f}")
-            if near and one.net == other.net and abs(one.x - other.x) > 0.001:
-                raise SystemExit(f"sense block: two vias of {one.net} overlap near x = {one.x:.2f}")
+    # WELL AND TIES
+    p_left = LATCH_P["xsense.xtail"][0]
+    tie_strip(cell, -VSS_X - 0.2, VSS_X + 0.2, N_TIE, False)
+    tie_strip(cell, p_left - 0.2, -p_left + 0.2, P_TIE, True)
+    rect(cell, NWELL, p_left - 0.56, P_EDGE - 0.55, -p_left + 0.56, P_TIE + 0.67)
+    for sign in (-1, 1):
+        rect(cell, M1, sign * (-p_left - 0.1), P_TIE + 0.05, sign * (VDD_X + 0.145), P_TIE + 0.31)
 
     # GATES
-    # The kit cells sit level with the PMOS row, clear of its well, and far enough out that their exports pass the
-    # NMOS row. Inputs face the latch, so oa and ob reach their inverters straight from the channel.
-    gate_base = p_base + 0.92 - ROW_HEIGHT
-    inner = max(-p_edge + 2.0, -n_edge - 2.5)
-    gate_pins, columns = {}, []
+    gate_pins = {}
+    kit_gate(cell, "sg13g2_fill_2", -0.48, GATE_BASE, False)
+    edges = []
     for side, order in (("A", SENSE_GATES_A), ("B", SENSE_GATES_B)):
-        cursor = inner
+        cursor = 0.48
         for name, turned in order:
             width = (layout.cell(GATES[name][0] if name in GATES else name).bbox().width() - 480) / 1000
             left = -cursor - width if side == "A" else cursor
-            found, _ = kit_gate(cell, name, left, gate_base, turned)
+            found, _ = kit_gate(cell, name, left, GATE_BASE, turned)
             gate_pins.update({(name, pin): moved for pin, moved in found.items()})
             cursor += width
-        columns.append((-1 if side == "A" else 1) * (cursor - 0.48))
-    column_a, column_b = columns
+        while cursor < VSS_X + 0.5:
+            kit_gate(cell, "sg13g2_fill_2", -cursor - 0.96 if side == "A" else cursor, GATE_BASE, False)
+            cursor += 0.96
+        edges.append(cursor)
     for pin in gate_pins.values():
         via(cell, pin.x, pin.y, 1, 2)
 
-    # The nand3 output sits right above its input A, so rst is taken sideways in Metal2 to the next site first.
-    rst = gate_pins[("xsense.xrstg", "Y")]
-    jog = snap(rst.x + 0.715)
-    rect(cell, M2, rst.x - 0.145, rst.y - 0.145, jog + 0.145, rst.y + 0.145)
-    pins += [Pin("rst", jog, rst.y, "down", 2), gate_pins[("xsense.xsense_a", "A")], gate_pins[("xsense.xsense_b", "A")]]
+    # OUTPUT RISERS
+    for name, sign in (("xsense.xsense_a", -1), ("xsense.xsense_b", 1)):
+        pin = gate_pins[(name, "A")]
+        riser = sign * abs(drain_p)
+        via(cell, pin.x, pin.y, 2, 4)
+        for layer in (M2, M3):
+            rect(cell, layer, pin.x - sign * 0.145, pin.y - 0.145, pin.x - sign * 0.355, pin.y + 0.145)  # area
+        rect(cell, M4, min(riser, pin.x) - 0.1, pin.y, max(riser, pin.x) + 0.1, low)
 
-    # Gate-only nets run in Metal3 over the PMOS row.
-    levels = {"pd_n": gate_base + 1.2, "oa_n": gate_base + 2.2, "ob_n": gate_base + 2.2,
-              "dec": gate_base + 2.76, "dec_n": gate_base + 3.3}
+    # RESET
+    # rst leaves the nand3 sideways to the next site, falls to a Metal3 level of its own, and rises at the axis in
+    # Metal4 to its track. The level reaches as far past oa's riser as past ob's, and the riser goes on past the high
+    # track, so rst crosses oa and ob alike.
+    reset = gate_pins[("xsense.xrstg", "Y")]
+    jog = snap(reset.x + 0.715)
+    level = GATE_BASE + 0.6
+    rect(cell, M2, reset.x - 0.145, reset.y - 0.145, jog + 0.145, reset.y + 0.145)
+    stub(cell, jog, reset.y, level, [level])
+    link(cell, drain_p - 0.35, jog, level)
+    via(cell, 0, level, 3, 4)
+    via(cell, 0, rst, 3, 4)
+    rect(cell, M4, -0.1, level, 0.1, high + 0.4)
+
+    # Gate-only nets run in Metal3 over the kit cells.
+    levels = {"pd_n": GATE_BASE + 1.1, "oa_n": GATE_BASE + 2.2, "ob_n": GATE_BASE + 2.2,
+              "dec": GATE_BASE + 2.76, "dec_n": GATE_BASE + 3.3}
     for net, y in levels.items():
-        ends = [pin for key, pin in gate_pins.items() if pin.net == net]
+        ends = [pin for pin in gate_pins.values() if pin.net == net]
         xs = [pin.x for pin in ends]
         rect(cell, M3, min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
         for pin in ends:
@@ -751,81 +809,31 @@ def sense_block():
                 rect(cell, M2, pin.x - 0.1, min(pin.y, y), pin.x + 0.1, max(pin.y, y))
             via(cell, pin.x, y, 2, 3)
 
-    # TIE STRIPS
-    tie_strip(cell, column_a - 0.3, column_b + 0.3, -1.1, False)
-    tie_strip(cell, p_edge - 0.6, -p_edge + 0.6, p_base + 0.74, True)
-    for sign in (-1, 1):
-        rect(cell, M1, sign * inner, p_base + 0.79, sign * (-p_edge + 0.5), p_base + 1.05)
-    rect(cell, NWELL, p_edge - 0.91, p_base - p_reach - 0.2, -p_edge + 0.91, p_base + 1.41)
+    # SUPPLY COLUMNS
     outside = []
-    for x in (column_a, column_b):
-        via(cell, x, -0.92, 1, 2)
-        via(cell, x, gate_base, 1, 2)
-        via(cell, x, p_base + 0.92, 1, 2)
-        outside += [Pin("vss", x, -0.92, "down", 2), Pin("vdd", x, p_base + 0.92, "up", 2)]
-
-    # CHANNEL
-    top_shield = max(index for index, net in enumerate(SENSE_TRACKS) if net == "vss")
-    for x in (column_a, column_b):
-        rect(cell, M2, x - 0.1, -0.92, x + 0.1, max(tracks[top_shield], gate_base))
-    for index, net in enumerate(SENSE_TRACKS):
-        y = tracks[index]
-        if net == "vss":
-            rect(cell, M3, column_a - 0.145, y - 0.145, column_b + 0.145, y + 0.145)
-            for x in (column_a, column_b):
-                via(cell, x, y, 2, 3)
-            continue
-        groups = defaultdict(list)
-        crossed = {net for pair in CROSSED for net in pair}
-        for pin in pins:
-            if track_of(pin) == index:
-                groups[(pin.net, pin.x < 0) if pin.net in crossed else pin.net].append(pin)
-        assert groups, f"no pin on the {net} track of the sense block"
-        for group in groups.values():
-            xs = [pin.x for pin in group]
-            start, end = min(xs), max(xs)
-            if start < 0 < end:
-                # A net on both sides spans them alike, so its partner nets cross it as often on either side.
-                start, end = -max(-start, end), max(-start, end)
-            if end - start < 0.4:
-                # A lone pin's segment grows away from the axis, for its area and to stay mirrored.
-                start, end = (start - 0.4, end) if start < 0 else (start, end + 0.4)
-            rect(cell, M3, start - 0.145, y - 0.145, end + 0.145, y + 0.145)
-            for pin in group:
-                rect(cell, M2, pin.x - 0.1, min(pin.y, y), pin.x + 0.1, max(pin.y, y))
-                via(cell, pin.x, y, 2, 3)
-    assert all(track_of(pin) is not None for pin in pins), "a sense block net has no track"
-
-    # CROSSINGS
-    # The first net of a pair links over the upper track, the second under the lower one, each from its innermost
-    # pin on one side to its innermost on the other.
-    for one, other in CROSSED:
-        low, high = tracks[SENSE_TRACKS.index(one)], tracks[SENSE_TRACKS.index(other)]
-        for net, detour, start_left in ((one, high + TRACK, True), (other, low - TRACK, False)):
-            left = max(pin.x for pin in pins if pin.net == net and pin.x < 0)
-            right = min(pin.x for pin in pins if pin.net == net and pin.x > 0)
-            assert abs(abs(left) - abs(right)) >= 0.5, f"the {net} link would meet its twin"
-            ends = [(left, low if start_left else high), (right, high if start_left else low)]
-            for x, y in ends:
-                via(cell, x, y, 3, 4)
-                rect(cell, M4, x - 0.1, min(y, detour), x + 0.1, max(y, detour))
-                RESERVED["sense"] += [(x, low), (x, high)]
-            rect(cell, M4, left - 0.1, detour - 0.1, right + 0.1, detour + 0.1)
-            RESERVED["sense"] += [(x / 2, detour) for x in range(int(2 * left), int(2 * right) + 1)]
+    for sign in (-1, 1):
+        x = sign * VSS_X
+        stub(cell, x, N_TIE + 0.18, EDGE_Y)
+        for y in (N_TIE + 0.18, GATE_BASE):
+            via(cell, x, y, 1, 2)
+        x = sign * VDD_X
+        stub(cell, x, P_TIE + 0.18, EDGE_Y)
+        for y in (P_TIE + 0.18, GATE_BASE + ROW_HEIGHT):
+            via(cell, x, y, 1, 2)
+        outside += [Pin("vss", sign * VSS_X, EDGE_Y, "down", 2), Pin("vdd", sign * VDD_X, EDGE_Y, "down", 2)]
 
     # EXPORTS
-    # Outgoing nets leave through their own row in Metal2, straight out from their pins.
     for key in SENSE_GATE_EXPORTS:
         pin = gate_pins[key]
         top = max([pin.y] + [y for net, y in levels.items() if net == pin.net])
-        exports.append(Pin(pin.net, pin.x, top, "down", 2))
-    for pin in exports:
-        edge, side = (p_base + 1.4, "up") if pin.y > first_track and pin.net in ("ma", "mb") else (-1.4, "down")
-        rect(cell, M2, pin.x - 0.1, min(pin.y, edge), pin.x + 0.1, max(pin.y, edge))
-        via(cell, pin.x, edge, 2, 2)
-        outside.append(Pin(pin.net, pin.x, edge, side, 2))
+        stub(cell, pin.x, top, EDGE_Y)
+        via(cell, pin.x, EDGE_Y, 2, 2)
+        outside.append(Pin(pin.net, pin.x, EDGE_Y, "down", 2))
+    for x, net in ((ma_x, "ma"), (-ma_x, "mb")):
+        via(cell, x, TOP_Y, 2, 2)
+        outside.append(Pin(net, x, TOP_Y, "up", 2))
     AXES["sense"] = 0.0
-    return cell, outside, column_b + 0.48
+    return cell, outside, edges[1]
 
 # LATCH DELAY
 # The resistor lies along the row. The capacitor's top plate reaches the resistor's clk_slow end through a Metal5
