@@ -578,7 +578,7 @@ LATCH_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsen
                "xsense.xia": "xsense.xib"}
 N_EDGE, P_EDGE = 0.0, 3.52  # channel edges of the two rows' active
 TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
-TP_Y, MA_Y, MB_Y, TOP_Y = 7.1, 7.6, 8.1, 8.8
+MA_Y, TP_Y, MB_Y, TOP_Y = 7.1, 7.6, 8.1, 8.8
 N_TIE, P_TIE = -4.1, 6.26
 GATE_BASE = -8.8
 EDGE_Y = GATE_BASE - 1.4
@@ -698,17 +698,19 @@ def latch_half():
     link(cell, x_of("xsense.xrpa", "right"), x_of("xsense.xia", "right"), low)
 
     # TAIL NODE
-    # The halves meet over the top of the PMOS row, away from the latch.
+    # The halves meet over the top of the PMOS row, between the links of ma and mb, and each half crosses one of them.
     tp_x = x_of("xsense.xtail", "right")
     via(cell, tp_x, P_EDGE + 0.5, 1, 2)
-    stub(cell, tp_x, P_EDGE + 0.5, TP_Y, [TP_Y])
+    stub(cell, tp_x, P_EDGE + 0.5, MB_Y + 0.25, [TP_Y])
 
     # LOADS
+    # The loads reach the input gate over the PMOS row, so that no load wire runs beside the crossing of oa and ob.
     ma_points = [x_of("xsense.xda", "right"), x_of("xsense.xda", "gate"), x_of("xsense.xxa", "right")]
     for x in ma_points:
         stub(cell, x, n_pin if x != x_of("xsense.xda", "gate") else n_gate, high, [high])
-    stub(cell, x_of("xsense.xia", "gate"), high, TOP_Y, [high])
-    link(cell, min(ma_points), x_of("xsense.xia", "gate"), high)
+    link(cell, min(ma_points), max(ma_points), high)
+    stub(cell, min(ma_points), high, MB_Y)
+    stub(cell, x_of("xsense.xia", "gate"), p_gate, TOP_Y)
     stub(cell, x_of("xsense.xxa", "gate"), n_gate, MB_Y)
 
     # OUTPUT RISER
@@ -736,9 +738,9 @@ def sense_block():
     drain_n, drain_p, gate = x_of("xsense.xlna", "left"), x_of("xsense.xlpa", "right"), x_of("xsense.xlna", "gate")
     link(cell, drain_n, -gate, low, [drain_n, drain_p, -gate])
     link(cell, gate, -drain_n, high, [gate, -drain_p, -drain_n])
-    ma_x, mb_x = x_of("xsense.xia", "gate"), x_of("xsense.xxa", "gate")
-    link(cell, ma_x, -mb_x, MA_Y, [ma_x, -mb_x])
-    link(cell, mb_x, -ma_x, MB_Y, [mb_x, -ma_x])
+    ma_x, mb_x, load_x = x_of("xsense.xia", "gate"), x_of("xsense.xxa", "gate"), x_of("xsense.xxa", "right")
+    link(cell, load_x, -mb_x, MA_Y, [load_x, ma_x, -mb_x])
+    link(cell, mb_x, -load_x, MB_Y, [mb_x, -ma_x, -load_x])
     tp_x = x_of("xsense.xtail", "right")
     link(cell, tp_x, -tp_x, TP_Y)
     rst_x = x_of("xsense.xtail", "gate")
@@ -789,7 +791,7 @@ def sense_block():
     level = GATE_BASE + 0.6
     rect(cell, M2, reset.x - 0.145, reset.y - 0.145, jog + 0.145, reset.y + 0.145)
     stub(cell, jog, reset.y, level, [level])
-    link(cell, drain_p - 0.35, jog, level)
+    link(cell, -gate_pins[("xsense.xsense_b", "Y")].x - 0.77, jog, level)
     via(cell, 0, level, 3, 4)
     via(cell, 0, rst, 3, 4)
     rect(cell, M4, -0.1, level, 0.1, high + 0.4)
