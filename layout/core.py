@@ -689,7 +689,7 @@ def latch_half():
     # LATCH
     stub(cell, x_of("xsense.xlna", "gate"), n_gate, p_gate)  # ob to both gates
     stub(cell, x_of("xsense.xlna", "left"), n_pin, high)
-    stub(cell, x_of("xsense.xlpa", "right"), p_pin, low)
+    stub(cell, x_of("xsense.xlpa", "right"), p_pin, n_pin)
     for name in ("xsense.xroa", "xsense.xrpa"):
         stub(cell, x_of(name, "gate"), n_gate, rst, [rst])
     stub(cell, x_of("xsense.xtail", "gate"), p_gate, rst, [rst])
@@ -714,10 +714,10 @@ def latch_half():
     stub(cell, x_of("xsense.xxa", "gate"), n_gate, MB_Y)
 
     # OUTPUT RISER
-    # oa falls in Metal4 from the low track to its inverter, and ob does the same on the mirror side.
+    # oa falls in Metal4 to its inverter from below the low track, where no pad of it sits beside rst.
     riser = x_of("xsense.xlpa", "right")
-    via(cell, riser, low, 2, 4)
-    rect(cell, M3, riser - 0.5, low - 0.145, riser + 0.145, low + 0.145)  # Metal3 area on the mirror side
+    via(cell, riser, n_pin, 2, 4)
+    rect(cell, M3, riser - 0.5, n_pin - 0.145, riser + 0.145, n_pin + 0.145)  # Metal3 area
     return cell, points
 
 
@@ -780,7 +780,7 @@ def sense_block():
         via(cell, pin.x, pin.y, 2, 4)
         for layer in (M2, M3):
             rect(cell, layer, pin.x - sign * 0.145, pin.y - 0.145, pin.x - sign * 0.355, pin.y + 0.145)  # area
-        rect(cell, M4, min(riser, pin.x) - 0.1, pin.y, max(riser, pin.x) + 0.1, low)
+        rect(cell, M4, min(riser, pin.x) - 0.1, pin.y, max(riser, pin.x) + 0.1, N_EDGE + 0.72)
 
     # RESET
     # rst leaves the nand3 sideways to the next site, falls to a Metal3 level of its own, and rises at the axis in
