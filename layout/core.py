@@ -838,32 +838,33 @@ def sense_block():
     return cell, outside, edges[1]
 
 # LATCH DELAY
-# The resistor lies along the row. The capacitor's top plate reaches the resistor's clk_slow end through a Metal5
-# island beside the bottom plate, and the bottom plate is tied to vss from an extension at its lower left corner.
+# The resistor lies along the row with its clk_slow end right below the input of xfirei, and the clk_slow stub rises
+# straight from that end to the gate, outside the channel router. The via stack to the capacitor's top plate stands on
+# the same end, and the capacitor lies beside it, with its bottom plate tied to vss from its lower left corner.
 DELAY_RESISTOR = ("xsense.xfirer", 0.5, 13.0, "clk_b", "clk_slow")
 DELAY_CAPACITOR = ("xsense.xfirec", 3.6, 3.6, "clk_slow", "vss")
+DIRECT_NETS = {"clk_slow"}
 RESERVED = defaultdict(list)  # Metal4 pads inside a row, which no trunk may cross
 
 
-def delay_row():
+def delay_row(slow_x):
     cell = layout.create_cell("delay")
     _, width, length, first, second = DELAY_RESISTOR
     resistor = pcell("rhigh", w=f"{width}u", l=f"{length}u")
-    turn = db.DCplxTrans(1, 270, False, 0.81, 0.7)
+    turn = db.DCplxTrans(1, 270, False, slow_x + 0.28, 0.7)
     cell.insert(db.DCellInstArray(resistor.cell_index(), turn))
     ends = [turn * db.DPoint(width / 2, -0.28), turn * db.DPoint(width / 2, length + 0.28)]
     pins = []
-    for net, end in zip((first, second), ends):
+    for net, end in zip((second, first), ends):
         via(cell, end.x, end.y, 1, 2)
         pins.append(Pin(net, end.x, end.y, "up", 2))
 
     # CAPACITOR
     _, side, _, top_net, bottom_net = DELAY_CAPACITOR
     capacitor = pcell("cmim", w=f"{side}u", l=f"{side}u")
-    island_y = ends[1].y
-    x0, y0 = ends[1].x + 1.3, island_y - side / 2
+    island_x, island_y = ends[0].x, ends[0].y
+    x0, y0 = island_x - side - 1.8, island_y - side / 2
     cell.insert(db.DCellInstArray(capacitor.cell_index(), db.DCplxTrans(db.DVector(x0, y0))))
-    island_x = x0 + side + 1.8
     rect(cell, M5, island_x - 0.5, island_y - 0.5, island_x + 0.5, island_y + 0.5)
     square(cell, TV1, island_x, island_y, 0.42)
     rect(cell, TM1, x0 + 0.54, island_y - 0.82, island_x + 0.86, island_y + 0.82)
@@ -871,7 +872,6 @@ def delay_row():
     via(cell, island_x, island_y, 2, 4)
     for layer in (M3, M4):
         rect(cell, layer, island_x - 0.145, island_y - 0.3, island_x + 0.145, island_y + 0.3)  # Metal3 and Metal4 area
-    rect(cell, M2, ends[1].x, island_y - 0.1, island_x, island_y + 0.1)
 
     tie_x, tie_y = x0 - 0.1, y0 - 1.1
     rect(cell, M5, x0 - 0.6, y0 - 1.6, x0 + 0.4, y0 - 0.6)
@@ -882,7 +882,7 @@ def delay_row():
     pins.append(Pin(bottom_net, tie_x, tie_y, "down", 2))
     assert top_net == second
     RESERVED["delay"] += [(island_x, island_y), (tie_x, tie_y)]
-    return cell, pins, island_x + 1.0
+    return cell, pins, ends[1].x + 1.0
 
 
 SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtrim.xb4", "xtrim.xa4",
@@ -894,9 +894,6 @@ FIRE_ROW = [("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",),
             "xtrim.xboostc0", ("ntap",), "xtrim.xboostc1", "xtrim.xboostp", ("ntap",)]
 REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", ("tap",)]
 BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
-# The latch's delay node is a slow RC edge, so any charge from clk moves the firing time. Its tracks run between vss
-# shields.
-QUIET_NETS = {"clk_slow"}
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
@@ -926,11 +923,16 @@ def main():
 
     # ROWS
     # The PMOS row is turned upside down, so that its drains and gates meet the pair row's in one channel.
+    # The kit cells of the latch delay sit right below the nand3 that takes clk and clk_late, and the resistor's
+    # clk_slow end right below xfirei.
+    sense, fire_gates = sense_block(), gate_row("fire_gates", FIRE_GATES)
+    late = {cell.name: next(pin.x for pin in pins if pin.net == "clk_late") for cell, pins, _ in (sense, fire_gates)}
+    AXES["fire_gates"] = AXES["delay"] = late["fire_gates"] - late["sense"]
+    delay = delay_row(next(pin.x for pin in fire_gates[1] if pin.net == "clk_slow"))
     rows = [*(device_row(f"boost{index}", items) for index, items in enumerate(BOOST_ROWS)),
             device_row("reference", REFERENCE_ROW), gate_row("trim_gates", TRIM_GATES),
             device_row("switches", SWITCH_ROW), array_cell(),
-            device_row("pair", PAIR_ROW), device_row("fire", FIRE_ROW, well=True), delay_row(),
-            gate_row("fire_gates", FIRE_GATES), sense_block()]
+            device_row("pair", PAIR_ROW), device_row("fire", FIRE_ROW, well=True), delay, fire_gates, sense]
     flipped = [False] * (len(BOOST_ROWS) + 5) + [True, False, False, False]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
@@ -943,8 +945,9 @@ def main():
     # Each row sends its pins up or down into a half channel of its own, so stubs from two rows never meet.
     halves = []
     for index in range(len(rows) + 1):
-        below = [pin for pin in rows[index - 1][1] if pin.side == "up"] if index > 0 else []
-        above = [pin for pin in rows[index][1] if pin.side == "down"] if index < len(rows) else []
+        below = [pin for pin in rows[index - 1][1] if pin.side == "up" and pin.net not in DIRECT_NETS] if index else []
+        above = [pin for pin in rows[index][1] if pin.side == "down" and pin.net not in DIRECT_NETS] \
+            if index < len(rows) else []
         halves.append((below, above))
     net_halves = defaultdict(int)
     for below, above in halves:
@@ -983,20 +986,11 @@ def main():
                             shields.append((y, group, shift))
                     done |= {net, partner}
                     continue
-                quiet = [pin for pin in group_pins if pin.net == net] if net in QUIET_NETS else None
-                if quiet:
-                    y += TRACK
-                    tracks["vss"].append((y, []))
-                    shields.append((y, quiet, shift))
                 y += TRACK
                 for one in (net, partner):
                     if one == net or (partner in order and len(sides[net]) == 1 and len(sides[partner]) == 1
                                       and sides[net] != sides[partner]):
                         tracks[one].append((y, [pin for pin in group_pins if pin.net == one]))
-                if quiet:
-                    y += TRACK
-                    tracks["vss"].append((y, []))
-                    shields.append((y, quiet, shift))
             y += TRACK
         if index == len(rows):
             break
@@ -1011,6 +1005,11 @@ def main():
         for pin in pins:
             pin.x, pin.y = snap(pin.x + left), snap(pin.y + y)
         y += bottom + height + ROW_GAP
+
+    for net in DIRECT_NETS:
+        ends = [pin for _, pins, _ in rows for pin in pins if pin.net == net]
+        assert len(ends) == 2 and abs(ends[0].x - ends[1].x) < 1e-6, f"{net} is not a straight stub"
+        rect(top, M2, ends[0].x - 0.1, min(pin.y for pin in ends), ends[0].x + 0.1, max(pin.y for pin in ends))
 
     # TRUNKS
     # Each net that meets more than one half channel gets a Metal4 trunk near the middle of its pins. Trunks that
@@ -1039,18 +1038,16 @@ def main():
             trunk_x[net] = x
             spans.append((x, low, high))
 
-    # Quiet trunks come last and keep four pitches from every other trunk.
-    for net in sorted(trunks, key=lambda n: (n in QUIET_NETS, -len(tracks[n]))):
+    for net in sorted(trunks, key=lambda n: -len(tracks[n])):
         if net in trunk_x:
             continue
         ys = [track_y for track_y, _ in tracks[net]]
         low, high = min(ys) - 0.6, max(ys) + 0.6
         xs = sorted(pin.x for _, pins in tracks[net] for pin in pins)
         wanted = snap(xs[len(xs) // 2]) + 0.25
-        space = 4 * TRACK if net in QUIET_NETS else TRACK
         for step in range(400):
             x = wanted + TRACK * (step // 2 + 1) * (1 if step % 2 else -1) if step else wanted
-            if all(abs(x - other) >= space or high < other_low or low > other_high
+            if all(abs(x - other) >= TRACK or high < other_low or low > other_high
                    for other, other_low, other_high in spans):
                 break
         else:
