@@ -578,7 +578,8 @@ LATCH_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsen
                "xsense.xia": "xsense.xib"}
 N_EDGE, P_EDGE = 0.0, 3.52  # channel edges of the two rows' active
 TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
-MA_Y, TP_Y, MB_Y, TOP_Y = 7.1, 7.6, 8.1, 8.8
+TP_Y, MA_Y, MB_Y, TOP_Y = 7.1, 8.1, 8.6, 9.6
+SHIELDS_Y = (7.6, 9.1)  # vdd, below the ma link and above the mb link
 N_TIE, P_TIE = -4.1, 6.26
 GATE_BASE = -8.8
 EDGE_Y = GATE_BASE - 1.4
@@ -698,10 +699,15 @@ def latch_half():
     link(cell, x_of("xsense.xrpa", "right"), x_of("xsense.xia", "right"), low)
 
     # TAIL NODE
-    # The halves meet over the top of the PMOS row, between the links of ma and mb, and each half crosses one of them.
+    # The halves meet over the top of the PMOS row, below the crossing of ma and mb and apart from it by a vdd shield.
+    # tp jumps when the tail turns on, and 1% of unequal coupling into the input gates was already worth a wrong
+    # decision.
     tp_x = x_of("xsense.xtail", "right")
     via(cell, tp_x, P_EDGE + 0.5, 1, 2)
-    stub(cell, tp_x, P_EDGE + 0.5, MB_Y + 0.25, [TP_Y])
+    stub(cell, tp_x, P_EDGE + 0.5, TP_Y, [TP_Y])
+    shield_x = tp_x - 0.6
+    stub(cell, shield_x, P_TIE + 0.18, max(SHIELDS_Y), SHIELDS_Y)
+    via(cell, shield_x, P_TIE + 0.18, 1, 2)
 
     # LOADS
     # The loads reach the input gate over the PMOS row, so that no load wire runs beside the crossing of oa and ob.
@@ -743,6 +749,8 @@ def sense_block():
     link(cell, mb_x, -load_x, MB_Y, [mb_x, -ma_x, -load_x])
     tp_x = x_of("xsense.xtail", "right")
     link(cell, tp_x, -tp_x, TP_Y)
+    for y in SHIELDS_Y:
+        link(cell, tp_x - 0.6, -tp_x + 0.6, y)
     rst_x = x_of("xsense.xtail", "gate")
     link(cell, rst_x, -rst_x, rst)
 
