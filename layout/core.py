@@ -792,8 +792,8 @@ def sense_block():
 
     # RESET
     # rst leaves the nand3 sideways to the next site, falls to a Metal3 level of its own, and rises at the axis in
-    # Metal4 to its track. The level reaches as far past oa's riser as past ob's, and the riser goes on past the high
-    # track, so rst crosses oa and ob alike.
+    # Metal4 to its track. The level spans both output inverters, and the riser goes on past the high track, so rst
+    # crosses oa and ob alike.
     reset = gate_pins[("xsense.xrstg", "Y")]
     jog = snap(reset.x + 0.715)
     level = GATE_BASE + 0.6
