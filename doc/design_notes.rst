@@ -318,8 +318,22 @@ and the extracted pairs differ by at most 0.4 fF. Shields cut the coupling from 
 from 3.7 to 1.0 fF and from oa to ob from 5.4 to 3.2 fF. The latch now fires about 2.4 ns after
 clk at typical, but oa and ob carry about 15 fF each and do not split before clk falls, so dec
 does not move. The next step is a compact firing cell with a short clk_slow and shorter oa and ob
-wiring between the latch and its output inverters. Until then the channel's benches simulate the
-core's schematic.
+wiring between the latch and its output inverters.
+
+Two redraws followed, with the RC latch delay in place (core configuration, decision bench on the
+extracted core, 2026-12-23):
+
+- oa and ob on crossed tracks with Metal4 links at the axis, and the latch's cross-coupled devices
+  widened against their wire (0.5 to 1.5 um NMOS, 1 to 2 um PMOS). The unequal coupling of rst into
+  oa and ob had kicked ob about 6 mV more than oa, so the latch always chose oa. With the crossing,
+  8 wrong decisions remained at typical, and oa and ob still carried 14 fF through a routing channel.
+- A compact latch cell, drawn once and mirrored, with its neighbours joined by Metal1 bars. oa and
+  ob fall to 5.3 fF, pa and pb to 2.1 fF and clk_slow to 2.7 fF. Runs with groups of extracted
+  capacitors removed showed that the tp link between ma and mb caused the remaining errors at
+  typical. With that link moved, typical makes no wrong decision (2.44 ns), but fast_hot makes 8
+  and slow_cold decides 4.15 to 4.28 ns after clk, after the read.
+
+Until the core decides at every corner, the channel's benches simulate the core's schematic.
 
 Latch stalled the trim bench at a crossing
 ------------------------------------------

@@ -165,8 +165,9 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
      - Layout. The first drawn core makes wrong decisions on its extracted netlist. The firing node
        ran beside clk for 70 um, and the latch's crossing nets differed by 2 to 4 fF.
      - high
-     - The sense amplifier is drawn as one mirrored block (pairs within 0.4 fF). The firing path
-       still couples to clk, and the core's row is not met yet.
+     - The latch is a compact mirrored cell (oa and ob 5.3 fF), the latch delay an RC beside its
+       inverter, and the tp link is off ma and mb. typical decides correctly; fast_hot and slow_cold
+       do not yet.
      - core configuration, decision bench on the extracted core (rows decision_delay,
        decision_errors)
    * - F6
