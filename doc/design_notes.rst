@@ -355,15 +355,17 @@ the kit's delay gates back in the latch (2.5 CPU minutes) or with reltol 1e-4 (3
 the slow edge on clk_slow, which the kit inverter after it sees, is the likely cause. Bringing the
 gates back costs about 12.7 uW and the drawn core's match, and reltol 1e-4 doubles the CPU time,
 so neither is taken yet.
+
 With the RC latch delay and the wider latch devices, the clean-clone CI run of 2026-12-23 still
 stopped twice, the power bench at typical at 1.497 us and one trim sample at fast_hot (seed 20) at
 1.907 us. Both decks saved up to the stop show the latch resolving a near-zero input, with oa and
-ob together at about 0.5 V. Raising itl4 to 100 or gmin to 1e-9 S left both stops at exactly the
-same time. Both decks ran through with abstol 1e-10 A, with vntol 1e-5 V, with the two together,
-with reltol 5e-4 (25% more CPU) and with the trapezoidal method. The options now add abstol 1e-10
-and vntol 1e-5, which cost about 8% CPU on these decks and lie far below the convergence tolerance
-that reltol already gives at the circuit's currents and levels. The held bench and the decision
-bench at typical gave the same figures within 0.05 uV and 0.01 ns.
+ob together at about 0.5 V. Raising itl4 to 100 left both stops at exactly the same time, and so
+did gmin 1e-9 S in the power deck. Both decks ran through with abstol 1e-10 A, with vntol 1e-5 V
+and with the trapezoidal method, the trim deck with the two options together, and the power deck
+with reltol 5e-4 (25% more CPU). The options now add abstol 1e-10 and vntol 1e-5. The CPU time of
+the two decks moved by a few percent at most, and both tolerances lie far below what reltol
+already allows at the circuit's currents and levels. The held bench and the decision bench at
+typical gave the same figures within 0.05 uV and 0.01 ns.
 
 Crossings
 ---------

@@ -25,41 +25,42 @@ power-up under a SystemVerilog search, which runs in ngspice through d_cosim.
 Results
 -------
 
-The slow_cold and fast_hot figures come from the bench runs of a sign-off run
-(`signoff run signoff/morpeak.toml`) of 2026-12-23 on the schematic, which was stopped before its
-end. Its whole-channel runs at typical stopped with "timestep too small", which the shunt of
-100 GOhm now on every node mends (design notes), so their typical figures are from earlier runs or
-blank. `make test` gives the figures of the present design. The channel's benches simulate the core's schematic,
-because the drawn core does not decide correctly after extraction yet (see below).
+Unless a note says otherwise, every figure comes from the clean-clone CI run of 2026-12-23 on
+commit 9db7209 (`.ci/run`, which runs `signoff run` on both configurations). The channel's
+benches simulate the core's schematic, because the drawn core does not decide correctly at every
+corner after extraction yet (see below). Only a run that ends in SIGNOFF PASS is signed off, and
+both configurations end in SIGNOFF OPEN.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|
-| Whole channel, held against buffered peak | 2% FS | 0.98 (6) | stopped (6) | 1.42 (6) | tran, schematic | unmet at slow_cold |
-| Held-peak INL, 100 to 500 mV | 1% FS | | 0.24 | 0.54 | linearity, schematic | met |
-| Capture error over four phases, both parities | 1% FS | | 0.88 | 1.20 | linearity, schematic | unmet |
-| Change between settings, 300 mV | 3% | | 0.09 | 0.26 | settings, schematic | met |
-| Five events 300 ns apart | 1% FS | | 0.16 | 0.57 | pileup, schematic | met |
-| Residual offset after trim, 20 seeds | 0.75 mV | 0.61 to 1.27 | 0.20 to 1.01 | 0.87 to 1.27 | trim, schematic | unmet |
+| Whole channel, held against buffered peak | 2% FS | 1.25 | 0.94 | 1.55 | tran, schematic | met |
+| Held-peak INL, 100 to 500 mV | 1% FS | 0.19 | 0.28 | 0.63 | linearity, schematic | met |
+| Capture error over four phases, both parities | 1% FS | 1.03 | 0.99 | 1.41 | linearity, schematic | unmet |
+| Change between settings, 300 mV | 3% | 0.02 | 0.40 | 0.47 | settings, schematic | met |
+| Five events 300 ns apart | 1% FS | 0.25 | 0.16 | 0.55 | pileup, schematic | met |
+| Residual offset after trim, 20 seeds (mV) | 0.75 mV | -0.41 to 1.26 | -0.74 to 0.92 | 1.26 to 1.92 (13 read) | trim, schematic | unmet |
+| Untrimmed offset, sigma over the seeds (mV) | reported | 4.9 | 6.3 | 5.3 (17 read) | trim, schematic | read to about 4 mV a sample |
 | Search length | 64 clocks | 56 | 56 | 56 | trim, schematic | met |
-| Trim DAC step at the input | 0.35 to 0.65 mV | 0.472 (2) | 0.390 | 0.586 | dac, schematic | met |
-| Trim range, smaller side | 22 mV | 30.0 (2) | 24.7 | 37.2 | dac, schematic | met |
-| Held difference of the delay line | 0.15 mV | 0.013 (3) | 0.049 | 0.020 | held, schematic | met |
-| Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 (4) | | | noise, schematic | met, stretch 0.3 missed at 85 C |
-| Bias start-up, tail, buffer and DAC | 500 ns | 266 (2) | 399 | 254 | startup, schematic | met |
-| Mean power at 3.3 Mevents/s | 150 uW | 138.3 (5) | | | power, schematic | met |
-| Power-down current, clocks running | 1 uA | 0.02 (2) | | | powerdown, schematic | met |
+| Trim DAC step at the input | 0.35 to 0.65 mV | 0.472 | 0.390 | 0.586 | dac, schematic | met |
+| Trim range, smaller side | 22 mV | 30.0 | 24.7 | 37.2 | dac, schematic | met |
+| Held difference of the delay line | 0.15 mV | 0.003 | 0.052 | 0.002 | held, schematic | met |
+| Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 | 0.282 | 0.333 | noise, schematic | met, stretch 0.3 missed at typical and fast_hot |
+| Bias start-up, tail, buffer and DAC | 500 ns | 265 | 400 | 254 | startup, schematic | met |
+| Mean power at 3.3 Mevents/s | 150 uW | 145.3 | | | power, schematic | met |
+| Power-down current, clocks running | 1 uA | 0.024 | | | powerdown, schematic | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
-| Core decisions on the extracted netlist | 0 wrong | 33 | 15 | 33 | decision, extracted | unmet |
+| Core decisions, wrong (own limit 0) | 0 | 0 | 28 | 8 | decision, extracted | unmet |
+| Core decision delay (own limit) | 3.8 ns | 2.44 | over 4 | 1.46 | decision, extracted | unmet at slow_cold |
 
-Rows with a note come from
-`signoff sim` runs of the same day: (1) tran at typical; (2) the start-up and DAC runs of the bias
-tree; (3) the held bench's own runs; (4) the noise bench at typical; (5) the power bench at
-typical before the bias core took its extra 2.0 uA (transistors 77.3 uW, of which bias 2.6,
-shaper 0.1, buffer 12.8, sample-and-hold 0.2, detector 61.6, and logic 61.0 uW from the kit's
-Liberty). The core row is from `signoff run signoff/core.toml` on the layout of that day. (6) is from the clean-clone CI run of that day with gmin 1e-10 S, in which the tran bench at slow_cold stopped with "timestep too small" at 0.75 us.
+Of the 20 fast_hot trim samples, seven printed no residual: four lie beyond the +2.5 mV ramps and
+three stopped with "timestep too small". The power splits into the logic's 61.0 uW (the kit's
+Liberty) and 84.3 uW of transistors: bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and
+detector 66.1 uW. At slow_cold the extracted core decides 4.15 to 4.28 ns after
+clk, after the read, so the bench prints no delay there. The CI run took 38.6 minutes wall and
+281 CPU minutes on 8 cores.
 
-The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py`, 134 by
-215 um, and passes the kit's DRC and LVS.
+The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py` and passes
+the kit's DRC and LVS.
 
 ![Drawn comparator core](doc/core_layout.png)
 
@@ -68,8 +69,8 @@ Status
 
 Every block is a hand-written subcircuit on the kit's devices, the logic runs in ngspice through
 d_cosim, and every transistor row of the specification has its bench. The comparator core is
-drawn, DRC and LVS clean, and extracted, but its extracted latch does not yet decide within a
-clock. The rows that are not met, and the parts not built yet (the real-number model, the logic's
+drawn, DRC and LVS clean, and extracted. Its extracted latch decides correctly at typical, but not
+yet at fast_hot and slow_cold. The rows that are not met, and the parts not built yet (the real-number model, the logic's
 model bench and flow, two planted faults), stand in `signoff/pending` with their reasons, and
 `make test` prints that list.
 
