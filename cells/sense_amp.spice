@@ -8,10 +8,10 @@ xxa ma mb vss vss sg13_lv_nmos w=1.5u l=0.75u $ half the diode, gain of two with
 xxb mb ma vss vss sg13_lv_nmos w=1.5u l=0.75u $ matched to xxa
 
 * LATCH
-* The latch fires 1.0 to 1.5 ns after clk rises, so the mirrors have settled after the new sample's switch-off step.
+* The latch fires an RC delay after clk rises, so the mirrors have settled after the new sample's switch-off step.
 * Only the rising edge is delayed, and clk alone resets the latch.
-* The delay is an RC on an inverted clk: its edge crosses the next inverter's threshold at about 0.4 V/ns, with no
-* node above vdd. A starved inverter with a 7 um pull-down gave the same delay, but clk's kick through its gate lifted
+* The RC sits on an inverted clk, so its edge crosses the next inverter's threshold at 0.4 V/ns or faster, with no
+* node above vdd. A starved inverter with a 7 um pull-down gave a similar delay, but clk's kick through its gate lifted
 * the delay node to 1.7 V, and the slow edge that followed stopped whole-channel transients.
 xfireb clk_b clk vdd vss sg13g2_inv_1
 xfirer clk_b clk_slow vss rhigh w=0.5u l=13u $ 42 kOhm at typical, 56 kOhm at slow_cold; with xfirec an RC of 0.5 to 1.2 ns over the corners
