@@ -898,7 +898,7 @@ SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtr
               "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
               "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
 PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
-FIRE_ROW = [("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",),
+TRIM_PMOS_ROW = [("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",),
             "xtrim.xboostc0", ("ntap",), "xtrim.xboostc1", "xtrim.xboostp", ("ntap",)]
 REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", ("tap",)]
 BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
@@ -940,7 +940,7 @@ def main():
     rows = [*(device_row(f"boost{index}", items) for index, items in enumerate(BOOST_ROWS)),
             device_row("reference", REFERENCE_ROW), gate_row("trim_gates", TRIM_GATES),
             device_row("switches", SWITCH_ROW), array_cell(),
-            device_row("pair", PAIR_ROW), device_row("fire", FIRE_ROW, well=True), delay, fire_gates, sense]
+            device_row("pair", PAIR_ROW), device_row("trim_pmos", TRIM_PMOS_ROW, well=True), delay, fire_gates, sense]
     flipped = [False] * (len(BOOST_ROWS) + 5) + [True, False, False, False]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
