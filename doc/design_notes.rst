@@ -335,6 +335,52 @@ extracted core, 2026-12-23):
 
 Until the core decides at every corner, the channel's benches simulate the core's schematic.
 
+A fourth attempt looked for the causes on the extracted netlist of the compact latch layout. Each
+run below is the decision deck of signoff's run folder, or a short deck built from it, run with
+ngspice by hand on 2026-12-24 with parts of the extracted netlist changed:
+
+- The wiring halves the preamplifier's bandwidth. In an AC run with clk low, ma - mb falls by
+  3 dB at 160 MHz on the schematic and at 85 MHz on the extracted core at typical (145 and 75 MHz
+  at fast_hot), and da - db at 246 and 124 MHz. With every wire capacitor removed the extracted
+  netlist gives 163 and 236 MHz, so the drawn devices add nothing. da and db carried 40 and 47 fF
+  of wire, 11 fF of it from one to the other in the switch row's channel, and ma and mb 12.5 fF.
+- So the latch fires on a preamplifier that still holds part of the last step. The new sample's
+  switch-off step, read on its held node from 4.4 to 6.0 ns of the clock outside the clocks of the
+  level steps, is +1.1 to +1.4 mV at fast_hot, -0.25 to +0.68 mV at typical and -0.13 to -0.75 mV
+  at slow_cold. At fast_hot the latch fires 1.45 ns after it, when ma - mb has covered about
+  half of it, and the step's sign follows the branch parity. Firing 0.38 or 0.68 ns later (a larger delay capacitor) left 7 and 5 of the
+  8 wrong decisions at fast_hot.
+- The latch itself is offset. With ma and mb driven from sources in 0.2 mV steps up and down, the
+  extracted core flips at +0.78 mV of ma - mb at fast_hot and +0.48 to +0.62 mV at typical, the
+  schematic at 0 within the step. Setting every pair of mirrored capacitors on oa, ob, pa, pb, ma
+  and mb to their mean removes the offset; equal oa and ob capacitors alone move it to -0.7 mV.
+  The pairs differ by about 0.02 fF (oa to tp 0.006 against ob to tp 0.025 fF, oa to rst 1.597
+  against ob to rst 1.616 fF): oa crosses the axis on the track beside the NMOS row and ob on the
+  track beside the PMOS row, which holds tp. A latch this sensitive needs both crossings to see the
+  same neighbours.
+- Three changes together remove the wrong decisions at fast_hot and typical on the extracted
+  netlist: mirrored capacitors made equal, an rppd delay resistor (43.3, 47.5 and 39.5 kOhm at
+  typical, slow_cold and fast_hot, against 42.4, 56.3 and 27.9 kOhm of the rhigh one) and latch
+  input devices of 0.25 um length. Delays are 2.19 and 1.59 ns, but slow_cold still makes 15 wrong
+  decisions, each read about 0.1 ns before dec moves. There the chain from clk to dec takes
+  3.78 ns: 0.09 ns to clk_b, 1.02 ns for the RC, 0.45 ns through xfirei on the RC's slow edge,
+  0.33 ns through the nand3 to rst, 1.05 ns until oa reaches 0.5 V (it starts from -0.15 V, pulled
+  down by rst's fall) and 0.85 ns through the output latch. On the schematic core the rppd resistor
+  and shorter input devices make no wrong decision at any corner and bring most slow_cold decisions
+  from 3.55 to about 3.1 ns, but the clock after the 0.85 V step then resolves after its read, so
+  the bench's next delay reads 99. Neither change is in the cells yet.
+
+What changed in the layout: the channel router gives da, db, ma and mb a vss shield between them
+and two track pitches to each shield, and the switch row sits between the unit array, turned over,
+and the pair. da to db fell from 11.2 to 0.95 fF, da from 40.4 to 35.1 fF and db from 47.2 to
+40.9 fF of wire, and the AC bandwidths at typical rose to 140 MHz (da - db) and 90 MHz (ma - mb).
+The decisions did not change: 0, 8 and 28 wrong decisions at typical, fast_hot and slow_cold, and
+2.35 ns at typical.
+
+What is left to try: a crossing of oa and ob in which each has the other's neighbours, the rppd
+delay resistor with a firing chain about 0.5 ns faster at slow_cold, and less wire on ma and mb
+(5.8 fF of their 12.6 fF lies between them).
+
 Latch stalled the trim bench at a crossing
 ------------------------------------------
 
@@ -370,10 +416,10 @@ typical gave the same figures within 0.05 uV and 0.01 ns.
 Crossings
 ---------
 
-Each block's shortest bench ran once on the schematic (`signoff sim` with the three crossing
-corners added to a copy of the configuration, 2026-12-23). The start-up and DAC figures are from
-the bias and DAC runs of the same day. The table predates the RC latch delay and the wider latch
-devices, so its decision and trim rows describe the former latch and have not been run again.
+Each block's shortest bench ran once on the schematic, with the RC latch delay and the wider latch
+devices (`signoff sim` with the three crossing corners added to a copy of the configuration,
+2026-12-24; the trim bench without mismatch, `--samples 0`). The core in these runs is its
+schematic, as in every bench of the channel's configuration.
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +430,7 @@ devices, so its decision and trim rows describe the former latch and have not be
      - ff, 1.32 V, 85 C, res/cap wcs
    * - shaper, peaking short / long (ns)
      - 81.4 / 161.8
-     - 82.6 / 163.8
+     - 82.6 / 163.6
      - 120.8 / 241.2
    * - shaper, change between settings (%)
      - 0.13
@@ -399,35 +445,36 @@ devices, so its decision and trim rows describe the former latch and have not be
      - 0
      - 0
    * - decision, delay (ns)
-     - over 4 in one clock
-     - 2.13
-     - 1.55
+     - 3.01
+     - 1.63
+     - 1.62
    * - dac, LSB / range (mV)
      - 0.390 / 24.7
      - 0.556 / 35.3
      - 0.586 / 37.2
    * - held, held difference (mV)
-     - 0.034
-     - 0.002
-     - 0.006
+     - 0.037
+     - 0.003
+     - 0.003
    * - startup, slowest 2% (ns)
      - 392
-     - 355
+     - 356
      - 269
    * - noise, held rms (mV)
      - 0.299
      - 0.333
      - 0.318
    * - powerdown, supply current (uA)
-     - 0.001
+     - 0.002
      - 0.51
      - 0.58
    * - trim, residual without mismatch (mV)
-     - stopped (timestep too small)
-     - 0.87
-     - 1.27
+     - 0.58
+     - 1.26
+     - 1.26
 
-No block stops working at a crossing, apart from the trim bench's stop above. The residual misses
-the offset row as it does at the three corners, and the decision delay at the slow crossing misses
-the core's own row as at slow_cold. Both stand on the pending list with their rows, so no
-configuration of crossings was added.
+Every bench ran through at every crossing; the trim bench at ss with bcs passives, which had
+stopped under the former 1 TOhm shunt, now runs through. The residual misses the offset row at the
+two ff crossings as it does at fast_hot, and it stands on the pending list with that row. Every
+other figure meets the row it stands for, so no configuration of crossings was added. The shaper's
+peaking times have no row of their own; with wcs passives they move to 121 and 241 ns.

@@ -166,8 +166,11 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
        ran beside clk for 70 um, and the latch's crossing nets differed by 2 to 4 fF.
      - high
      - The latch is a compact mirrored cell (oa and ob 5.3 fF), the latch delay an RC beside its
-       inverter, and the tp link is off ma and mb. typical decides correctly; fast_hot and slow_cold
-       do not yet.
+       inverter, the tp link is off ma and mb, and da, db, ma and mb run between vss shields. typical
+       decides correctly; fast_hot and slow_cold do not yet. The remaining causes are the wire on
+       the preamplifier's nodes, which halves its bandwidth, a latch offset of +0.78 mV from 0.02 fF
+       differences between the oa and ob crossings, and a firing chain about 0.5 ns too slow at
+       slow_cold (design notes).
      - core configuration, decision bench on the extracted core (rows decision_delay,
        decision_errors)
    * - F6

@@ -903,6 +903,7 @@ TRIM_PMOS_ROW = [("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",
 REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", ("tap",)]
 BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
+QUIET_NETS = {"da", "db", "ma", "mb"}  # the preamplifier's nodes, whose capacitance sets its settling
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
               "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
@@ -932,16 +933,17 @@ def main():
     # ROWS
     # The PMOS row is turned upside down, so that its drains and gates meet the pair row's in one channel.
     # The kit cells of the latch delay sit right below the nand3 that takes clk and clk_late, and the resistor's
-    # clk_slow end right below xfirei.
+    # clk_slow end right below xfirei. The switch row lies between the unit array, turned over so that its sink
+    # tracks face the switches, and the pair, so da and db reach the pair through one channel.
     sense, fire_gates = sense_block(), gate_row("fire_gates", FIRE_GATES)
     late = {cell.name: next(pin.x for pin in pins if pin.net == "clk_late") for cell, pins, _ in (sense, fire_gates)}
     AXES["fire_gates"] = AXES["delay"] = late["fire_gates"] - late["sense"]
     delay = delay_row(next(pin.x for pin in fire_gates[1] if pin.net == "clk_slow"))
     rows = [*(device_row(f"boost{index}", items) for index, items in enumerate(BOOST_ROWS)),
             device_row("reference", REFERENCE_ROW), gate_row("trim_gates", TRIM_GATES),
-            device_row("switches", SWITCH_ROW), array_cell(),
+            array_cell(), device_row("switches", SWITCH_ROW),
             device_row("pair", PAIR_ROW), device_row("trim_pmos", TRIM_PMOS_ROW, well=True), delay, fire_gates, sense]
-    flipped = [False] * (len(BOOST_ROWS) + 5) + [True, False, False, False]
+    flipped = [False] * (len(BOOST_ROWS) + 2) + [True, False, False, True, False, False, False]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
         if flip:
@@ -983,22 +985,27 @@ def main():
                     continue
                 crossing = partner in order and not (len(sides[net]) == 1 and len(sides[partner]) == 1
                                                      and sides[net] != sides[partner])
+                quiet = net in QUIET_NETS
                 if crossing:
-                    # Matched nets that both cross the axis run side by side between two vss shields, so each
-                    # sees the same neighbours.
+                    # Matched nets that both cross the axis run between vss shields, so each sees the same
+                    # neighbours. The preamplifier's nets get a shield between them too, and two pitches to each
+                    # shield, so their wires add little capacitance and none from one side to the other.
                     group = [pin for pin in group_pins if pin.net in (net, partner)]
-                    for one in ("vss", net, partner, "vss"):
-                        y += TRACK
+                    sequence = ("vss", net, "vss", partner, "vss") if quiet else ("vss", net, partner, "vss")
+                    for one in sequence:
+                        y += 2 * TRACK if quiet and one != sequence[0] else TRACK
                         tracks[one].append((y, [pin for pin in group_pins if pin.net == one] if one != "vss" else []))
                         if one == "vss":
                             shields.append((y, group, shift))
                     done |= {net, partner}
                     continue
-                y += TRACK
+                y += 2 * TRACK if quiet else TRACK
                 for one in (net, partner):
                     if one == net or (partner in order and len(sides[net]) == 1 and len(sides[partner]) == 1
                                       and sides[net] != sides[partner]):
                         tracks[one].append((y, [pin for pin in group_pins if pin.net == one]))
+                if quiet:
+                    y += TRACK
             y += TRACK
         if index == len(rows):
             break

@@ -49,14 +49,16 @@ both configurations end in SIGNOFF OPEN.
 | Mean power at 3.3 Mevents/s | 150 uW | 145.3 | | | power, schematic | met |
 | Power-down current, clocks running | 1 uA | 0.024 | | | powerdown, schematic | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
-| Core decisions, wrong (own limit 0) | 0 | 0 | 28 | 8 | decision, extracted | unmet |
-| Core decision delay (own limit) | 3.8 ns | 2.44 | over 4 | 1.46 | decision, extracted | unmet at slow_cold |
+| Core decisions, wrong (own limit 0) | 0 | 0 | 29 | 8 | decision, extracted | unmet |
+| Core decision delay (own limit) | 3.8 ns | 2.36 | over 4 | 1.48 | decision, extracted | unmet at slow_cold |
 
 Of the 20 fast_hot trim samples, seven printed no residual: four lie beyond the +2.5 mV ramps and
 three stopped with "timestep too small". The power splits into the logic's 61.0 uW (the kit's
 Liberty) and 84.3 uW of transistors: bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and
-detector 66.1 uW. At slow_cold the extracted core decides 4.15 to 4.28 ns after
-clk, after the read, so the bench prints no delay there. The CI run took 38.6 minutes wall and
+detector 66.1 uW. The two core rows come from `signoff sim` of the decision bench on the core as
+drawn now, with shielded preamplifier nets (2026-12-24); the CI run above gave 0, 28 and 8 wrong
+decisions and 2.44 and 1.46 ns on the former routing. At slow_cold the extracted core decides up
+to 4.23 ns after clk, after the read, so the bench prints no delay there. The CI run took 38.6 minutes wall and
 281 CPU minutes on 8 cores.
 
 The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py` and passes
