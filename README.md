@@ -25,8 +25,8 @@ power-up under a SystemVerilog search, which runs in ngspice through d_cosim.
 Results
 -------
 
-Unless a note says otherwise, every figure comes from the clean-clone CI run of 2026-12-23 on
-commit 9db7209 (`.ci/run`, which runs `signoff run` on both configurations). The channel's
+Unless a note says otherwise, every figure comes from the clean-clone CI run of 2026-12-24 on
+commit 8b4f9dc (`.ci/run`, which runs `signoff run` on both configurations). The channel's
 benches simulate the core's schematic, because the drawn core does not decide correctly at every
 corner after extraction yet (see below). Only a run that ends in SIGNOFF PASS is signed off, and
 both configurations end in SIGNOFF OPEN.
@@ -55,11 +55,9 @@ both configurations end in SIGNOFF OPEN.
 Of the 20 fast_hot trim samples, seven printed no residual: four lie beyond the +2.5 mV ramps and
 three stopped with "timestep too small". The power splits into the logic's 61.0 uW (the kit's
 Liberty) and 84.3 uW of transistors: bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and
-detector 66.1 uW. The two core rows come from `signoff sim` of the decision bench on the core as
-drawn now, with shielded preamplifier nets (2026-12-24); the CI run above gave 0, 28 and 8 wrong
-decisions and 2.44 and 1.46 ns on the former routing. At slow_cold the extracted core decides up
-to 4.23 ns after clk, after the read, so the bench prints no delay there. The CI run took 38.6 minutes wall and
-281 CPU minutes on 8 cores.
+detector 66.1 uW. At slow_cold the extracted core decides up to 4.23 ns after clk, after the
+read, so the bench prints no delay there. The CI run took 46.7 minutes wall and
+298 CPU minutes on 8 cores, with other simulations sharing the cores.
 
 The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py` and passes
 the kit's DRC and LVS.
