@@ -16,7 +16,7 @@ LOGIC_TESTS := $(ROOT)/tests/logic
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: logic test-logic logic-reset logic-synth logic-power clean-logic
+.PHONY: logic test-logic logic-reset logic-synth logic-power flow sta clean-logic
 
 # LOGIC
 logic: $(LOGIC_SO)
@@ -56,6 +56,14 @@ $(LOGIC_NET): $(LOGIC_RTL) $(ROOT)/flow/logic_synth.ys
 logic-power: $(LOGIC_NET)
 	bash $(ROOT)/flow/logic_power.sh
 
+# The flow bench of the sign-off runs this target and reads its three figures.
+flow:
+	bash $(ROOT)/flow/logic_flow.sh
+
+# The routed netlist is timed at each corner, and the flow runs first only when there is none.
+sta:
+	bash $(ROOT)/flow/logic_flow.sh sta
+
 clean-logic:
 	rm -rf $(LOGIC_BUILD)
 
@@ -67,7 +75,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/morpeak.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
 
-.PHONY: all tran cal sim unit test layout pex model sta
+.PHONY: all tran cal sim unit test layout pex model
 
 all: logic logic-synth layout-gds
 
@@ -118,6 +126,3 @@ layout-plot:
 
 model:
 	@echo "make model: the real-number model does not exist yet" >&2; exit 1
-
-sta:
-	@echo "make sta: the logic has no routed netlist to time yet" >&2; exit 1

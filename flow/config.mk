@@ -1,0 +1,30 @@
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME     = morpeak_logic
+export DESIGN_NICKNAME = morpeak_logic
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/morpeak_logic.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/morpeak_logic.sdc
+
+# CORNERS
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export LIB_FILES      = $(SLOW_LIB_FILES)
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.60
+export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
+
+# CLOCK TREE
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# REPAIR
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.05
