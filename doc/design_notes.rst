@@ -413,6 +413,22 @@ the two decks moved by a few percent at most, and both tolerances lie far below 
 already allows at the circuit's currents and levels. The held bench and the decision bench at
 typical gave the same figures within 0.05 uV and 0.01 ns.
 
+Decision input misses setup in the routed logic
+-----------------------------------------------
+
+The logic goes through the kit's stock OpenROAD flow (flow/logic_flow.sh), and each of the slow
+and fast Liberty corners is timed in a session of its own with a 5% derate. Hold (0.121 ns) and
+detailed routing (no violation) are met, but setup misses by 0.202 ns at the slow corner (flow
+bench, `signoff sim` of 2026-12-24). Every failing path starts at dec_n. The SDC lets dec_n
+settle 3.85 ns after clk rises (the core's 3.8 ns decision delay and one kit inverter), and the
+logic reads it when clk falls 4 ns after rising. The input buffer, the XNOR with the branch
+toggle, two more gates and the 0.21 ns setup then need about 0.2 ns more than the 0.59 ns of
+clock-tree latency gives back. Leaving out the port buffers made it worse (-0.252 ns, because
+dec_n then drives five gates), and mapping against a tighter target gave the same netlist. The
+fix is in the logic: dec_n should reach a flip-flop through one gate, with the branch parity
+applied after it, which moves every decision by one clock and so needs the search and the
+event path checked again. Until then the row stands on the pending list.
+
 Crossings
 ---------
 

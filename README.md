@@ -49,6 +49,9 @@ both configurations end in SIGNOFF OPEN.
 | Mean power at 3.3 Mevents/s | 150 uW | 145.3 | | | power, schematic | met |
 | Power-down current, clocks running | 1 uA | 0.024 | | | powerdown, schematic | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
+| Logic setup slack, slow and fast corners, 5% derate | 0 ns | -0.202 | | | flow, routed | unmet |
+| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.121 | | | flow, routed | met |
+| Logic detailed-routing violations | 0 | 0 | | | flow, routed | met |
 | Core decisions, wrong (own limit 0) | 0 | 0 | 29 | 8 | decision, extracted | unmet |
 | Core decision delay (own limit) | 3.8 ns | 2.36 | over 4 | 1.48 | decision, extracted | unmet at slow_cold |
 
@@ -70,15 +73,17 @@ Status
 Every block is a hand-written subcircuit on the kit's devices, the logic runs in ngspice through
 d_cosim, and every transistor row of the specification has its bench. The comparator core is
 drawn, DRC and LVS clean, and extracted. Its extracted latch decides correctly at typical, but not
-yet at fast_hot and slow_cold. The rows that are not met, and the parts not built yet (the real-number model, the logic's
-model bench and flow, two planted faults), stand in `signoff/pending` with their reasons, and
-`make test` prints that list.
+yet at fast_hot and slow_cold. The logic goes through the kit's stock OpenROAD flow, which
+meets hold and routing but misses setup by 0.2 ns on the decision input. The rows that are not
+met, and the parts not built yet (the real-number model, the logic's model bench, two planted
+faults), stand in `signoff/pending` with their reasons, and `make test` prints that list.
 
 Getting started
 ---------------
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with Verilator and its
-vlnggen script, Icarus Verilog, Yosys, OpenSTA, and `signoff`, the sign-off command that judges
+vlnggen script, Icarus Verilog, Yosys, OpenSTA, OpenROAD with the stock flow under `FLOW_HOME`,
+and `signoff`, the sign-off command that judges
 every figure against the specification. Only a run that ends in SIGNOFF PASS is signed off.
 
 ```
@@ -88,8 +93,10 @@ make test                    # builds everything, runs the unit tests and signof
 
 `make cal` runs the start-up trim bench, `make sim BENCH=NAME CORNER=NAME` runs any bench at
 one corner. `make layout` draws the core and runs signoff's DRC and LVS on it, and `make pex`
-extracts it and runs the decision bench on the extracted core at `CORNER`. `make model` and
-`make sta` stop with a message, since the real-number model and the logic's flow do not exist yet.
+extracts it and runs the decision bench on the extracted core at `CORNER`. `make flow` takes the
+logic through the stock flow and prints its slack and routing figures, and `make sta` prints the
+routed logic's timing reports at the slow and fast corners. `make model` stops with a message,
+since the real-number model does not exist yet.
 
 Ports
 -----
