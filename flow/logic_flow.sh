@@ -60,36 +60,5 @@ if [ "${1:-}" = sta ]; then
 fi
 
 # FIGURES
-python3 - "$build/sta/slow.rpt" "$build/sta/fast.rpt" "$logs/5_2_route.json" << 'EOF' || fail "figures could not be read"
-import json
-import math
-import re
-import sys
-
-setup = []
-hold = []
-for path in sys.argv[1:3]:
-    text = open(path).read()
-    problems = [line for line in text.splitlines() if re.match(r"\s*(Warning|Error)", line)]
-    if problems:
-        sys.exit(f"{path}: " + "; ".join(problems))
-    if not re.search(r"^unclocked_registers = 0$", text, re.M):
-        sys.exit(f"{path}: registers without a clock")
-    max_slack = re.findall(r"^worst slack max (\S+)$", text, re.M)
-    min_slack = re.findall(r"^worst slack min (\S+)$", text, re.M)
-    if len(max_slack) != 1 or len(min_slack) != 1:
-        sys.exit(f"{path}: no single worst slack")
-    setup.append(float(max_slack[0]))
-    hold.append(float(min_slack[0]))
-    if not all(math.isfinite(slack) for slack in setup + hold):
-        sys.exit(f"{path}: no timed path")
-
-metrics = json.load(open(sys.argv[3]))
-violations = metrics["detailedroute__route__drc_errors"]
-if not isinstance(violations, int):
-    sys.exit(f"{sys.argv[3]}: no violation count")
-
-print(f"setup_slack_ns = {min(setup):.3f}")
-print(f"hold_slack_ns = {min(hold):.3f}")
-print(f"route_violations = {violations}")
-EOF
+python3 "$root/flow/flow_figures.py" "$build/sta/slow.rpt" "$build/sta/fast.rpt" "$logs/5_2_route.json" \
+  || fail "figures could not be read"
