@@ -26,7 +26,7 @@ Results
 -------
 
 Unless a note says otherwise, every figure comes from the clean-clone CI run of 2026-12-24 on
-commit 8b4f9dc (`.ci/run`, which runs `signoff run` on both configurations). The channel's
+commit 1d2d765 (`.ci/run`, which runs `signoff run` on both configurations). The channel's
 benches simulate the core's schematic, because the drawn core does not decide correctly at every
 corner after extraction yet (see below). Only a run that ends in SIGNOFF PASS is signed off, and
 both configurations end in SIGNOFF OPEN.
@@ -59,8 +59,8 @@ Of the 20 fast_hot trim samples, seven printed no residual: four lie beyond the 
 three stopped with "timestep too small". The power splits into the logic's 61.0 uW (the kit's
 Liberty) and 84.3 uW of transistors: bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and
 detector 66.1 uW. At slow_cold the extracted core decides up to 4.23 ns after clk, after the
-read, so the bench prints no delay there. The CI run took 46.7 minutes wall and
-298 CPU minutes on 8 cores, with other simulations sharing the cores.
+read, so the bench prints no delay there. The CI run took 39.7 minutes wall and
+288 CPU minutes on 8 cores.
 
 The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py` and passes
 the kit's DRC and LVS.
