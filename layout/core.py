@@ -943,7 +943,7 @@ def main():
             device_row("reference", REFERENCE_ROW), gate_row("trim_gates", TRIM_GATES),
             array_cell(), device_row("switches", SWITCH_ROW),
             device_row("pair", PAIR_ROW), device_row("trim_pmos", TRIM_PMOS_ROW, well=True), delay, fire_gates, sense]
-    flipped = [False] * (len(BOOST_ROWS) + 2) + [True, False, False, True, False, False, False]
+    flipped = [cell.name in ("xtrim_units", "trim_pmos") for cell, _, _ in rows]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
         if flip:
