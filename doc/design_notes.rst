@@ -381,6 +381,42 @@ What is left to try: a crossing of oa and ob in which each has the other's neigh
 delay resistor with a firing chain about 0.5 ns faster at slow_cold, and less wire on ma and mb
 (5.8 fF of their 12.6 fF lies between them).
 
+A fifth look, on 2026-12-24, ran the decision deck on the extracted netlist of the shielded
+layout with every pair of mirrored capacitors set to its mean, latch input devices of 0.25 um and
+an rppd delay resistor (w = 0.5 um, b = 7) of three lengths. Each run is a copy of the deck run by
+hand at one corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rppd length
+     - slow_cold, wrong and worst delay
+     - fast_hot, wrong and worst delay
+   * - 10 um
+     - 15, after the read
+     - 0, 1.59 ns (earlier run)
+   * - 8 um
+     - 2, one after the read
+     - 0, 1.44 ns
+   * - 7 um
+     - 1, 3.54 ns
+     - 1, 1.36 ns
+   * - 6 um
+     - 1, 3.44 ns
+     - not run
+
+No length serves both corners, because the resistor's corners go the wrong way for this circuit.
+The preamplifier is slower at fast_hot than at typical (75 against 85 MHz) and the firing chain
+is slowest at slow_cold, while rppd is 17% lower at fast_hot than at slow_cold. The slow_cold miss
+that every length keeps is the first checked clock after the 200 mV level step. There ga - gb has
+settled at -0.2 mV by 5.4 ns of the clock, but da - db still moves from -0.58 to +0.21 mV until
+9 ns, and ma - mb, still +2.2 mV at 5.4 ns, crosses zero only at about 7.6 ns, after the latch
+has fired. The pole on da and db sets that recovery, and da and db carry 35 and 41 fF of wire,
+which joins the pair's drains, the trim DAC's steering switches and the core's ports. The next
+step is in the core's floorplan (the steering switches and the ports beside the pair, so that the
+mirror inputs carry little more than their own devices) or a mirror current that is larger in
+proportion. Neither was tried.
+
 Latch stalled the trim bench at a crossing
 ------------------------------------------
 
