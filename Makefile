@@ -15,8 +15,9 @@ LOGIC_NET   := $(LOGIC_BUILD)/morpeak_logic.v
 LOGIC_TESTS := $(ROOT)/tests/logic
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LOGIC_REFERENCE ?= main
 
-.PHONY: logic test-logic logic-reset logic-synth logic-power flow sta clean-logic
+.PHONY: logic test-logic logic-reset logic-equiv logic-synth logic-power flow sta clean-logic
 
 # LOGIC
 logic: $(LOGIC_SO)
@@ -43,6 +44,10 @@ logic-reset:
 	mkdir -p $(LOGIC_BUILD)/tests
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(LOGIC_TESTS) -o $(LOGIC_BUILD)/tests/tb_reset.vvp $(LOGIC_TESTS)/tb_reset.sv $(LOGIC_RTL)
 	$(VVP) -n $(LOGIC_BUILD)/tests/tb_reset.vvp
+
+# The logic must behave exactly as the logic of LOGIC_REFERENCE, a branch or commit.
+logic-equiv:
+	bash $(ROOT)/tests/logic/logic_equiv.sh $(LOGIC_REFERENCE)
 
 logic-synth: $(LOGIC_NET)
 

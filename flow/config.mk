@@ -21,6 +21,12 @@ export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 
+# PORT BUFFERS
+# tog must reach the phi1 NOR within 0.8 ns of the phi2 fall, and an output buffer took 0.12 ns of
+# that, so only the inputs are buffered. They start as buf_8, because the resizer grew the default
+# buf_1 on dec_n into a buf_16, whose input loads the channel's inverter (16 ps less slack).
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sg13g2_buf_8
+
 # CLOCK TREE
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

@@ -19,11 +19,8 @@ module morpeak_logic (
   localparam int SETTLE_CLOCKS = 50;
   localparam int TRIM_BITS = 7;
 
-  logic dec;
   logic reset;
   logic cal_last;
-
-  assign dec = ~dec_n;
 
   // CLOCK GATES
   // Each gate holds its clock high while idle. An enable that changes while phi2 is low gives a rising
@@ -73,12 +70,10 @@ module morpeak_logic (
   logic [2:0] bit_index;
   logic [2:0] step;
   logic [1:0] votes;
-  logic [1:0] vote_sum;
   logic       keep;
   logic       decided;
 
-  assign vote_sum  = votes + {1'b0, dec};
-  assign cal_last  = searching && step == 3'd7 && bit_index == 3'd0;
+  assign cal_last = searching && step == 3'd7 && bit_index == 3'd0;
 
   always_ff @(negedge sar_clock or posedge reset)
     if (reset) begin
@@ -86,9 +81,6 @@ module morpeak_logic (
       settle_count <= '0;
       bit_index    <= 3'(TRIM_BITS - 1);
       step         <= '0;
-      votes        <= '0;
-      keep         <= 1'b0;
-      decided      <= 1'b0;
       code         <= 7'b1000000;
       cal_done     <= 1'b0;
     end else if (!searching) begin
@@ -96,29 +88,71 @@ module morpeak_logic (
       if (settle_count == 6'(SETTLE_CLOCKS - 1)) searching <= 1'b1;
     end else begin
       step <= step + 3'd1;
-      case (step)
-        // The compare just after a code change saw an unsettled DAC, so step 0 ignores it.
-        3'd0: ;
-        3'd1: votes <= {1'b0, dec};
-        3'd2: votes <= vote_sum;
-        3'd3: begin
-          keep    <= vote_sum[1];
-          decided <= vote_sum == 2'd0 || vote_sum == 2'd3;
+      if (step == 3'd7) begin
+        code[bit_index] <= keep;
+        if (bit_index == 3'd0) begin
+          cal_done <= 1'b1;
+        end else begin
+          code[bit_index - 3'd1] <= 1'b1;
+          bit_index              <= bit_index - 3'd1;
         end
-        3'd4: if (!decided) votes <= {1'b0, dec};
-        3'd5: if (!decided) votes <= vote_sum;
-        3'd6: if (!decided) keep <= vote_sum[1];
-        3'd7: begin
-          code[bit_index] <= keep;
-          if (bit_index == 3'd0) begin
-            cal_done <= 1'b1;
-          end else begin
-            code[bit_index - 3'd1] <= 1'b1;
-            bit_index              <= bit_index - 3'd1;
+      end
+    end
+
+  // VOTES
+  // dec_n settles too late for more than one gate before the edge that reads it. Every flip-flop that
+  // takes the decision therefore has its next state worked out for both values beforehand, and dec_n
+  // picks one in a decision mux just in front of the flip-flop.
+  for (genvar decision = 0; decision < 2; decision++) begin : vote_next
+    logic [1:0] vote_sum;
+    logic [1:0] votes_next;
+    logic       keep_next;
+    logic       decided_next;
+
+    assign vote_sum = votes + 2'(decision);
+
+    always_comb begin
+      votes_next   = votes;
+      keep_next    = keep;
+      decided_next = decided;
+      if (searching)
+        case (step)
+          // The compare just after a code change saw an unsettled DAC, so step 0 ignores it.
+          3'd0: ;
+          3'd1: votes_next = 2'(decision);
+          3'd2: votes_next = vote_sum;
+          3'd3: begin
+            keep_next    = vote_sum >= 2'd2;
+            decided_next = vote_sum == 2'd0 || vote_sum == 2'd3;
           end
-        end
-        default: ;
-      endcase
+          3'd4: if (!decided) votes_next = 2'(decision);
+          3'd5: if (!decided) votes_next = vote_sum;
+          3'd6: if (!decided) keep_next = vote_sum >= 2'd2;
+          default: ;
+        endcase
+    end
+  end
+
+  logic [1:0] votes_d;
+  logic       keep_d;
+  logic       decided_d;
+
+  morpeak_decision_mux vote_mux [3:0] (
+    .dec_n    (dec_n),
+    .if_set   ({vote_next[1].votes_next, vote_next[1].keep_next, vote_next[1].decided_next}),
+    .if_clear ({vote_next[0].votes_next, vote_next[0].keep_next, vote_next[0].decided_next}),
+    .next     ({votes_d, keep_d, decided_d})
+  );
+
+  always_ff @(negedge sar_clock or posedge reset)
+    if (reset) begin
+      votes   <= '0;
+      keep    <= 1'b0;
+      decided <= 1'b0;
+    end else begin
+      votes   <= votes_d;
+      keep    <= keep_d;
+      decided <= decided_d;
     end
 
   // READOUT RESET AND SETTING SYNCHRONISERS
@@ -165,12 +199,48 @@ module morpeak_logic (
     else if (clamp_held) sel_long_sh <= sel_sync;
 
   // PEAK DETECTION
-  logic rising;
   logic armed;
   logic one_rising;  // one rising decision seen while idle
 
-  // tog still holds the branch that sampled for the compare being read
-  assign rising = tog ? dec : ~dec;
+  // Next state for both values of the decision, as for the votes
+  for (genvar decision = 0; decision < 2; decision++) begin : peak_next
+    logic rising;
+    logic armed_next;
+    logic trk_next;
+    logic one_rising_next;
+
+    // tog still holds the branch that sampled for the compare being read
+    assign rising = tog ? 1'(decision) : ~1'(decision);
+
+    always_comb begin
+      armed_next      = armed;
+      trk_next        = trk;
+      one_rising_next = one_rising;
+      if (!cal_done || rst_sync) begin
+        armed_next      = cal_done | cal_last;
+        trk_next        = 1'b1;
+        one_rising_next = 1'b0;
+      end else if (armed) begin
+        one_rising_next = rising & ~one_rising;
+        armed_next      = ~(rising & one_rising);
+      end else if (trk) begin
+        if (!rising) trk_next = 1'b0;
+      end
+    end
+  end
+
+  logic armed_d;
+  logic trk_d_n;
+  logic one_rising_d;
+
+  // The kit has no flip-flop with an asynchronous set, so synthesis keeps trk inverted in a reset one.
+  // Its mux gives the inverted next state, which leaves no inverter between the mux and the flip-flop.
+  morpeak_decision_mux peak_mux [2:0] (
+    .dec_n    (dec_n),
+    .if_set   ({peak_next[1].armed_next, ~peak_next[1].trk_next, peak_next[1].one_rising_next}),
+    .if_clear ({peak_next[0].armed_next, ~peak_next[0].trk_next, peak_next[0].one_rising_next}),
+    .next     ({armed_d, trk_d_n, one_rising_d})
+  );
 
   always_ff @(negedge event_clock or posedge reset)
     if (reset) begin
@@ -178,22 +248,30 @@ module morpeak_logic (
       trk        <= 1'b1;
       flag       <= 1'b0;
       one_rising <= 1'b0;
-    end else if (!cal_done || rst_sync) begin
-      armed      <= cal_done | cal_last;
-      trk        <= 1'b1;
-      flag       <= 1'b0;
-      one_rising <= 1'b0;
-    end else if (armed) begin
-      one_rising <= rising & ~one_rising;
-      armed      <= ~(rising & one_rising);
-    end else if (trk) begin
-      if (!rising) trk <= 1'b0;
     end else begin
-      flag <= 1'b1;
+      armed      <= armed_d;
+      trk        <= ~trk_d_n;
+      one_rising <= one_rising_d;
+      if (!cal_done || rst_sync) flag <= 1'b0;
+      else if (!armed && !trk)   flag <= 1'b1;
     end
 
   // The arming current would spoil the offset measured under rst, so the clamp gates it off, at once
   // when rst rises. armed and ~clamp only rise together at the clamp's release, so the gate cannot glitch.
   assign arm = armed & ~clamp;
+
+endmodule
+
+// The decision's last gate before a flip-flop. Synthesis keeps the module whole, because logic merged
+// into it would put dec_n behind more gates again.
+(* keep_hierarchy *)
+module morpeak_decision_mux (
+  input  logic dec_n,
+  input  logic if_set,    // next state when the decision is 1
+  input  logic if_clear,  // next state when the decision is 0
+  output logic next
+);
+
+  assign next = dec_n ? if_clear : if_set;
 
 endmodule
