@@ -429,6 +429,64 @@ fix is in the logic: dec_n should reach a flip-flop through one gate, with the b
 applied after it, which moves every decision by one clock and so needs the search and the
 event path checked again. Until then the row stands on the pending list.
 
+Decision input misses setup, mended
+-----------------------------------
+
+Each flip-flop that takes the decision (votes, keep and decided in the search, armed, trk and
+one_rising in peak detection) now has its next state worked out for both values of the decision
+from signals that settle a clock earlier, and dec_n chooses between the two in a mux just in front
+of the flip-flop. The branch toggle's XNOR is part of the precomputed states, so no decision moves
+by a clock. The seven muxes are a small module of their own that synthesis keeps whole, because ABC
+merges them back into the logic before them otherwise. The kit has no flip-flop with an asynchronous
+set, so trk is held inverted in a reset one, and its mux is given the inverted states to leave no
+inverter behind it.
+
+Two changes in the flow were needed as well:
+
+- Only the inputs are buffered. The output buffer on tog took 0.12 ns of the 0.8 ns it has from the
+  phi2 fall to the phi1 NOR.
+- The input buffers start as buf_8. From the kit's default cell the resizer grew dec_n's buffer
+  into a buf_16, which loads the channel's inverter more and left 0.027 ns, and while the outputs
+  were still buffered it built a buf_2 and a buf_8 in series (-0.022 ns).
+
+Every critical path in the routed netlist is now dec_n, its port buffer and one mux2 (0.26 ns from
+the select at the slow corner). The flow bench (`signoff sim` of 2026-12-24 on fbdac7c) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - setup slack, slow corner (ns)
+     - -0.202
+     - 0.043
+   * - setup slack, fast corner (ns)
+     - 0.012
+     - 0.120
+   * - tog to the phi1 NOR, slow corner (ns)
+     - -0.081
+     - 0.064
+   * - hold slack (ns)
+     - 0.121
+     - 0.123
+   * - detailed-routing violations
+     - 0
+     - 0
+
+The behaviour is unchanged. `make logic-equiv` proves with SymbiYosys that the logic and the logic
+of main give the same outputs and hold the same registers at every step, from any common start and
+for every input sequence, with pd, rst and every asynchronous set and reset included. k-induction
+closes within three steps in under a second. The proof runs on the solver's own time step, and each
+flip-flop's output moves one step after its clock edge or asynchronous load, because sar_clock and
+event_clock are gated by flip-flops that they clock. Since it asserts equal registers, the proof
+also rejects a change that only moves state no output shows. The 201 checks of `make test-logic`
+and the reset test pass.
+
+The logic's power at the power bench's activity rose from 61.0 to 63.1 uW (typical Liberty),
+because dec_n now switches seven mux selects and both next states are worked out. The power bench
+at typical gives 147.3 uW against the 150 uW row (`signoff sim` of 2026-12-24, 145.3 uW before).
+
 Crossings
 ---------
 
