@@ -437,9 +437,9 @@ one_rising in peak detection) now has its next state worked out for both values 
 from signals that settle a clock earlier, and dec_n chooses between the two in a mux just in front
 of the flip-flop. The branch toggle's XNOR is part of the precomputed states, so no decision moves
 by a clock. The seven muxes are a small module of their own that synthesis keeps whole, because ABC
-merges them back into the logic before them otherwise. The kit has no flip-flop with an asynchronous
-set, so trk is held inverted in a reset one, and its mux is given the inverted states to leave no
-inverter behind it.
+merges them back into the logic before them otherwise (flattened, dec_n met the XNOR with tog
+again). The kit has no flip-flop with an asynchronous set, so trk is held inverted in a reset one,
+and its mux is given the inverted states to leave no inverter behind it.
 
 Two changes in the flow were needed as well:
 
@@ -475,17 +475,17 @@ the select at the slow corner). The flow bench (`signoff sim` of 2026-12-24 on f
      - 0
 
 The behaviour is unchanged. `make logic-equiv` proves with SymbiYosys that the logic and the logic
-of main give the same outputs and hold the same registers at every step, from any common start and
-for every input sequence, with pd, rst and every asynchronous set and reset included. k-induction
-closes within three steps in under a second. The proof runs on the solver's own time step, and each
-flip-flop's output moves one step after its clock edge or asynchronous load, because sar_clock and
-event_clock are gated by flip-flops that they clock. Since it asserts equal registers, the proof
-also rejects a change that only moves state no output shows. The 201 checks of `make test-logic`
-and the reset test pass.
+it replaces (main at 7efd1f5) give the same outputs and hold the same registers at every step, from
+any common start and for every input sequence, with pd, rst and every asynchronous set and reset
+included. k-induction closes within three steps in under a second. The proof runs on the solver's
+own time step, and each flip-flop's output moves one step after its clock edge or asynchronous load,
+because sar_clock and event_clock are gated by flip-flops that they clock. Since it asserts equal
+registers, the proof also rejects a change that only moves state no output shows. The 201 checks of
+`make test-logic` and the reset test pass.
 
-The logic's power at the power bench's activity rose from 61.0 to 63.1 uW (typical Liberty),
-because dec_n now switches seven mux selects and both next states are worked out. The power bench
-at typical gives 147.3 uW against the 150 uW row (`signoff sim` of 2026-12-24, 145.3 uW before).
+The logic's power at the power bench's activity rose from 61.0 to 63.1 uW (typical Liberty), because
+dec_n now switches seven mux selects and both next states are worked out. The power bench at typical
+gives 147.3 uW against the 150 uW row (`signoff sim` of 2026-12-24, 145.3 uW in the CI run before).
 
 Crossings
 ---------
