@@ -58,7 +58,7 @@ $(LOGIC_NET): $(LOGIC_RTL) $(ROOT)/flow/logic_synth.ys
 	ln -sf $(LOGIC_LIB) $(LOGIC_BUILD)/sg13g2_stdcell_typ.lib
 	cd $(ROOT) && TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -s flow/logic_synth.ys
 
-logic-power: $(LOGIC_NET)
+logic-power:
 	bash $(ROOT)/flow/logic_power.sh
 
 # The flow bench of the sign-off runs this target and reads its three figures.

@@ -140,8 +140,8 @@ of up to 1.4 mV (fast_hot). The trim cannot remove b, because it changes sign wi
 A-minus-B terms, and the search's three votes take two of one parity, so a large b set the code to
 that parity's threshold. The mirrors are now 10u/0.25u (same W/L, twice as fast), and the latch
 fires about 1.5 ns after clk through three kit delay gates. A block run with both inputs at one
-level gives |b| below 0.17 mV at typical, 0.13 mV at slow_cold and 0.44 mV at fast_hot, and the
-tran bench then holds every event at all three corners.
+level gives a bias b of magnitude below 0.17 mV at typical, 0.13 mV at slow_cold and 0.44 mV at
+fast_hot, and the tran bench then holds every event at all three corners.
 
 Sample-and-hold too slow at slow_cold
 -------------------------------------
@@ -588,3 +588,29 @@ stopped under the former 1 TOhm shunt, now runs through. The residual misses the
 two ff crossings as it does at fast_hot, and it stands on the pending list with that row. Every
 other figure meets the row it stands for, so no configuration of crossings was added. The shaper's
 peaking times have no row of their own; with wcs passives they move to 121 and 241 ns.
+
+Logic power from the routed netlist
+-----------------------------------
+
+The power bench first took the logic's power from the Yosys netlist, with ideal clocks and no
+wire, which gave 61.0 uW and later 63.1 uW. The logic now comes from the stock flow's routed
+netlist with its SPEF, run through the same activity simulation and OpenSTA, in a flow run of the
+power script's own so that the flow bench never replaces the files under it. That gives 125.0 uW
+with the stock clock tree (flow/logic_power.sh by hand, 2026-12-24), and the mean power misses the
+row by a wide margin.
+
+- The tree holds 18 buffers for 38 flip-flops, because the tool builds a root and two branches for
+  each of the five clock nets (phi2, its register copy and the three gated clocks), with at most
+  eight sinks a leaf. Clustering 40 sinks within 200 um left the same tree (123.2 uW, before the
+  setup change of the logic).
+- Clock buffers of buf_1 in place of buf_4 give 99.3 uW and keep setup and hold met (0.036 and
+  0.112 ns). The flow now uses them.
+- Of the 99.3 uW, the eight flip-flops clocked on every cycle (tog, clamp, the two rst
+  synchroniser stages, trk, flag, armed and one_rising) draw 46 uW, the clock tree 30 uW and the
+  rest of the gates 19 uW, of which 5.4 uW is one input buffer.
+
+The power bench then reads 183.6 uW at typical (`signoff sim` of the power bench, 2026-12-24,
+schematic with the logic from the routed netlist), against 150 uW. Meeting it needs fewer
+flip-flops on the free-running clock (the rst synchroniser and the clamp could run on a clock
+that stops while rst and the clamp are low), a lower-power flip-flop, or less current in the
+detector's kit gates. None was tried yet.

@@ -182,3 +182,12 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
        the latch after about 0.5 ns at fast_hot, where the trim residual grew; an rppd resistor is
        the next step.
      - tran bench at slow_cold (row function), trim bench over 20 seeds (offset rows)
+   * - F7
+     - The logic's power came from its synthesised netlist, with ideal clocks and no wire. Taken
+       from the routed netlist with its wire capacitance, it is 99.3 uW against 63.1 uW, and the
+       mean power 183.6 uW against 150 uW.
+     - high
+     - Open. The stock clock tree uses buf_1 (125.0 uW with the stock buf_4). The eight flip-flops
+       clocked on every cycle draw 46 uW and the tree 30 uW, so the logic needs fewer flip-flops
+       on the free-running clock before the row can be met (design notes).
+     - power bench, logic from the routed netlist (row power)

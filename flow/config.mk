@@ -28,8 +28,11 @@ export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 export BUFFER_PORTS_ARGS = -inputs -buffer_cell sg13g2_buf_8
 
 # CLOCK TREE
+# The tree runs at 100 MHz whatever the events, and its leaves drive a few flip-flops each, so
+# buf_1 serves; the stock list's buf_4 cost about 26 uW more at the power bench's activity.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_1
 
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.1

@@ -7,7 +7,9 @@ build=$root/build/logic
 pdk_root=${PDK_ROOT:-/opt/pdk}
 stdcell=$pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell
 liberty=$stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-netlist=$build/morpeak_logic.v
+routed=$build/flow/results/ihp-sg13g2/morpeak_logic/base
+netlist=$routed/6_final.v
+parasitics=$routed/6_final.spef
 
 fail() {
   echo "logic_power.sh: $*" >&2
@@ -20,11 +22,14 @@ for tool in sta iverilog vvp python3; do
 done
 [ -f "$liberty" ] || fail "Liberty not found: $liberty"
 [ -f "$stdcell/verilog/sg13g2_stdcell.v" ] || fail "cell models not found in $stdcell/verilog"
-if [ ! -f "$netlist" ]; then
-  make -C "$root" logic-synth >&2 || fail "synthesis failed"
-fi
-[ -f "$netlist" ] || fail "netlist not found: $netlist"
+
+# The routed netlist and its wire capacitance come from a flow run of its own, so that the flow
+# bench, which may run at the same time, never replaces them under this script.
 mkdir -p "$build/power"
+FLOW_BUILD=$build/flow bash "$root/flow/logic_flow.sh" > "$build/power/flow.log" 2>&1 \
+  || fail "the flow failed (see $build/power/flow.log)"
+[ -f "$netlist" ] || fail "netlist not found: $netlist"
+[ -f "$parasitics" ] || fail "parasitics not found: $parasitics"
 
 # CELL MODELS
 # Icarus cannot parse the kit's specify blocks, and without them the delayed_ copies of the pins
@@ -51,7 +56,7 @@ open(sys.argv[2], "w").write(text)
 EOF
 
 # ACTIVITY
-# The synthesised netlist runs the power bench's events, so every net has its own toggle count.
+# The routed netlist runs the power bench's events, so every net has its own toggle count.
 iverilog -g2012 -Wno-timescale -I "$root/tests/logic" -o "$build/power/activity.vvp" \
   "$root/tests/logic/power_activity.sv" "$netlist" \
   "$build/power/sg13g2_stdcell_functional.v" "$stdcell/verilog/sg13g2_udp.v" \
@@ -66,21 +71,51 @@ cat > "$build/power/power.tcl" << EOF
 read_liberty $liberty
 read_verilog $netlist
 link_design morpeak_logic
+read_spef $parasitics
 create_clock -name phi2 -period 10 -waveform {5.5 9.5} [get_ports phi2]
 
 # The search clock gate is held by cal_done in this run, so the clock must not reach the search
 # flip-flops. set_case_analysis on the gate crashes report_power in this sta, so its phi2 arc is
-# disabled instead.
-set done_cells {}
-foreach cell [get_cells -of_objects [get_pins -of_objects [get_nets cal_done] -filter "direction == input"]] {
-  lappend done_cells [get_full_name \$cell]
+# disabled instead. The clock tree and the port buffers sit between the gate and both signals.
+proc is_buffer {cell} {
+  return [string match "sg13g2_buf_*" [get_property [get_lib_cells -of_objects \$cell] name]]
 }
+
+proc buffered {net} {
+  set driver [get_pins -quiet -of_objects \$net -filter "direction == output"]
+  while {[llength \$driver] == 1 && [is_buffer [get_cells -of_objects \$driver]]} {
+    set net [get_nets -of_objects [get_pins -of_objects [get_cells -of_objects \$driver] -filter "direction == input"]]
+    set driver [get_pins -quiet -of_objects \$net -filter "direction == output"]
+  }
+  set found {}
+  set queue [list \$net]
+  while {[llength \$queue] > 0} {
+    set net [lindex \$queue 0]
+    set queue [lrange \$queue 1 end]
+    lappend found [get_full_name \$net]
+    foreach pin [get_pins -quiet -of_objects \$net -filter "direction == input"] {
+      set cell [get_cells -of_objects \$pin]
+      if {[is_buffer \$cell]} {
+        lappend queue [get_nets -of_objects [get_pins -of_objects \$cell -filter "direction == output"]]
+      }
+    }
+  }
+  return \$found
+}
+
+set done_nets [buffered [get_nets cal_done]]
+set clock_nets [buffered [get_nets phi2]]
 set gated 0
-foreach pin [get_pins -of_objects [get_nets phi2] -filter "direction == input"] {
-  set cell [get_cells -of_objects \$pin]
-  if {[lsearch -exact \$done_cells [get_full_name \$cell]] >= 0} {
-    set_disable_timing -from [get_property \$pin lib_pin_name] \$cell
-    incr gated
+foreach name \$clock_nets {
+  foreach pin [get_pins -quiet -of_objects [get_nets \$name] -filter "direction == input"] {
+    set cell [get_cells -of_objects \$pin]
+    if {[is_buffer \$cell]} continue
+    foreach other [get_pins -of_objects \$cell -filter "direction == input"] {
+      if {[lsearch -exact \$done_nets [get_full_name [get_nets -of_objects \$other]]] >= 0} {
+        set_disable_timing -from [get_property \$pin lib_pin_name] \$cell
+        incr gated
+      }
+    }
   }
 }
 if {\$gated != 1} {
