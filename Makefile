@@ -16,7 +16,7 @@ LOGIC_TESTS := $(ROOT)/tests/logic
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: logic test-logic logic-reset logic-synth logic-power flow sta clean-logic
+.PHONY: logic test-logic logic-reset logic-bench test-model-params logic-synth logic-power flow sta clean-logic
 
 # LOGIC
 logic: $(LOGIC_SO)
@@ -43,6 +43,31 @@ logic-reset:
 	mkdir -p $(LOGIC_BUILD)/tests
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(LOGIC_TESTS) -o $(LOGIC_BUILD)/tests/tb_reset.vvp $(LOGIC_TESTS)/tb_reset.sv $(LOGIC_RTL)
 	$(VVP) -n $(LOGIC_BUILD)/tests/tb_reset.vvp
+
+# The logic bench of the sign-off runs this target and reads its failures line.
+MODEL_RTL    := $(ROOT)/model/morpeak_channel.sv
+MODEL_PARAMS ?= $(ROOT)/model/typical.params
+MODEL_BENCH  := $(LOGIC_BUILD)/tests/tb_model
+
+logic-bench:
+	mkdir -p $(LOGIC_BUILD)/tests
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(MODEL_BENCH).vvp $(LOGIC_TESTS)/tb_model.sv $(MODEL_RTL) $(LOGIC_RTL)
+	status=0; $(VVP) -n $(MODEL_BENCH).vvp +params=$(MODEL_PARAMS) > $(MODEL_BENCH).log || status=$$?; \
+	cat $(MODEL_BENCH).log; test $$status -eq 0
+	grep -q '^failures = [0-9]' $(MODEL_BENCH).log
+
+# Each malformed parameter file must stop the model before the bench starts.
+test-model-params: logic-bench
+	mkdir -p $(LOGIC_BUILD)/tests/params
+	grep -v '^noise_mv' $(MODEL_PARAMS) > $(LOGIC_BUILD)/tests/params/missing.params
+	{ cat $(MODEL_PARAMS); echo 'noise_rms_mv 0.3'; } > $(LOGIC_BUILD)/tests/params/unknown.params
+	{ cat $(MODEL_PARAMS); echo 'offset_mv 1.0'; } > $(LOGIC_BUILD)/tests/params/twice.params
+	sed 's/^\(dac_lsb_mv *[0-9.]*\)/\1 mV/' $(MODEL_PARAMS) > $(LOGIC_BUILD)/tests/params/unparsed.params
+	sed 's/^\(arming_mv *\)[0-9.]*/\1two/' $(MODEL_PARAMS) > $(LOGIC_BUILD)/tests/params/garbled.params
+	for name in missing unknown twice unparsed garbled absent; do \
+		if $(VVP) -n $(MODEL_BENCH).vvp +params=$(LOGIC_BUILD)/tests/params/$$name.params 2>&1 | grep -q 'FATAL.*morpeak_channel:'; \
+		then echo "parameter file $$name: stopped"; else echo "parameter file $$name: not stopped"; exit 1; fi; \
+	done
 
 logic-synth: $(LOGIC_NET)
 
@@ -93,7 +118,7 @@ unit:
 	cd $(ROOT) && $(PYTHON) -m pytest -q tests
 
 # Every configuration is run to its verdict before the status is taken, so one failure hides no other.
-test: all unit test-logic
+test: all unit test-logic test-model-params
 	@cd $(ROOT) && status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $${config#$(ROOT)/} || status=1; \

@@ -240,11 +240,12 @@ module morpeak_channel (
     settle_hold();
   end
 
-  // trk's fall leaves a step on the storage capacitor that depends on the level held.
+  // trk's fall holds buf with a step that depends on the level. The held step is defined against buf
+  // itself, so the tracking lag is not added to it.
   always @(trk) if (loaded) begin
     settle_hold();
     if (tracking && trk === 1'b0)
-      hold = hold + hold_step_v + hold_step_per_v * (buffered - buffer_level_v);
+      hold = buffered + hold_step_v + hold_step_per_v * (buffered - buffer_level_v);
     tracking = trk !== 1'b0;
   end
 
