@@ -449,6 +449,19 @@ the two decks moved by a few percent at most, and both tolerances lie far below 
 already allows at the circuit's currents and levels. The held bench and the decision bench at
 typical gave the same figures within 0.05 uV and 0.01 ns.
 
+Centring current was a quarter LSB
+----------------------------------
+
+A code step moves one unit of the steering DAC from da to db, so the LSB of the difference is two
+units. The centring current was half a unit on db alone, which is a quarter LSB, not the half
+that the search's one-sided residual needs. The model's comparator, written term by term from the
+cell, showed it. The earlier check that steered the current to the other side moved the mean by
+0.14 mV, which fits a quarter LSB and was read wrongly then. The centring sink is now one unit
+finger (0.3 um by 20 um) with switches of a unit's width. DRC and LVS pass on the redrawn core. In
+the trim bench without mismatch at typical (`signoff sim`, 2026-12-24, schematic) the worst
+parity's residual moved from -0.74 to -1.08 mV, because this sample already ended below zero.
+Most mismatch samples ended above zero, and the same shift moves them towards it.
+
 Decision input misses setup in the routed logic
 -----------------------------------------------
 
