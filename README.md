@@ -46,11 +46,11 @@ both configurations end in SIGNOFF OPEN.
 | Held difference of the delay line | 0.15 mV | 0.003 | 0.052 | 0.002 | held, schematic | met |
 | Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 | 0.282 | 0.333 | noise, schematic | met, stretch 0.3 missed at typical and fast_hot |
 | Bias start-up, tail, buffer and DAC | 500 ns | 265 | 400 | 254 | startup, schematic | met |
-| Mean power at 3.3 Mevents/s | 150 uW | 145.3 | | | power, schematic | met |
+| Mean power at 3.3 Mevents/s | 150 uW | 183.6 | | | power, schematic with the routed logic | unmet |
 | Power-down current, clocks running | 1 uA | 0.024 | | | powerdown, schematic | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
-| Logic setup slack, slow and fast corners, 5% derate | 0 ns | -0.202 | | | flow, routed | unmet |
-| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.121 | | | flow, routed | met |
+| Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.036 | | | flow, routed | met |
+| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.112 | | | flow, routed | met |
 | Logic detailed-routing violations | 0 | 0 | | | flow, routed | met |
 | Core decisions, wrong (own limit 0) | 0 | 0 | 29 | 8 | decision, extracted | unmet |
 | Core decision delay (own limit) | 3.8 ns | 2.36 | over 4 | 1.48 | decision, extracted | unmet at slow_cold |

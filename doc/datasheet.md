@@ -1,0 +1,150 @@
+morpeak datasheet
+=================
+
+morpeak is the shaping and peak-capture slice of one photon-counting CT channel on IHP SG13G2,
+at 1.2 V. A charge-amplifier step enters a reset-cancelled CR-RC shaper with 100 ns or 200 ns
+peaking. A PMOS source follower drives a tracking sample-and-hold and a two-branch sampled-current
+delay line, and a current-mode latched sense amplifier compares each 10 ns sample with the one
+before. The first falling decision after two rising ones holds the peak on the storage capacitor
+and raises flag a clock later. At every power-up the logic trims the sense amplifier's offset with
+a 7-bit current DAC, in a successive-approximation search that ends within 64 clocks.
+
+```
+            rst, sel_long                      phi1: sample   phi2: compare
+                 |                                    |
+ in --2k--> [shaper] --sh--> [buffer] --buf--+--> [sample_hold] --hold--> readout mux
+            CR-RC, clamps    PMOS SF         |        ^ trk
+                                             +--> [delay_line] --ga,gb--> [core] --dec--+
+                                                  switches, 100 fF  <--da,db--  gm pair |
+                                                  PMOS mirrors      --ma,mb-->  sense amp
+                                                                                trim DAC |
+ [bias] --vbp,vbn--> buffer, core              code[6:0], arm ^                         |
+  constant gm, start-up, pd                                   +---- [logic] <-----------+
+                                                 trk, clamp, sample A/B, flag, cal_done
+```
+
+Figures
+-------
+
+Every figure below names the run that made it and whether it comes from the schematic, the
+extracted core or the model. Unless a line says otherwise, the run is the clean-clone CI run of
+2026-12-24 on commit 1d2d765 (`.ci/run`, `signoff run` on both configurations). In that run the
+channel's benches simulate the core's schematic, and the decision bench alone simulates the
+extracted core. Margin is the distance to the limit at the worst corner; a negative margin is a
+miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in SIGNOFF OPEN.
+
+| Row | Limit | typical | slow_cold | fast_hot | Margin | View |
+|---|---|---|---|---|---|---|
+| Whole channel from power-up, held against buffered peak | 2% FS | 1.25 | 0.94 | 1.55 | 0.45 | schematic |
+| Held-peak INL, 100 to 500 mV, short setting | 1% FS | 0.19 | 0.28 | 0.63 | 0.37 | schematic |
+| Capture error over four event phases, both parities | 1% FS | 1.03 | 0.99 | 1.41 | -0.41 | schematic |
+| Change between the settings at 300 mV | 3% | 0.02 | 0.40 | 0.47 | 2.53 | schematic |
+| Five 300 mV events 300 ns apart | 1% FS | 0.25 | 0.16 | 0.55 | 0.45 | schematic |
+| Residual offset after trim, 20 seeds (mV) | 0.75 mV | -0.41 to 1.26 | -0.74 to 0.92 | 1.26 to 1.92 | -1.17 | schematic core |
+| Untrimmed offset, sigma over the seeds (mV) | reported | 4.9 | 6.3 | 5.3 | | schematic core |
+| Search length (clocks) | 64 | 56 | 56 | 56 | 8 | schematic |
+| Trim DAC step at the input (mV) | 0.35 to 0.65 | 0.472 | 0.390 | 0.586 | 0.040 | schematic |
+| Trim range, smaller side (mV) | 22 | 30.0 | 24.7 | 37.2 | 2.7 | schematic |
+| Held-output noise, .noise plus kT/C (mV rms) | 0.5 | 0.303 | 0.282 | 0.333 | 0.167 | schematic |
+| Held-output noise, stretch (mV rms) | 0.3 | 0.303 | 0.282 | 0.333 | -0.033 | schematic |
+| Bias start-up to 2% (ns) | 500 | 265 | 400 | 254 | 100 | schematic |
+| Mean power at 3.3 Mevents/s (uW) | 150 | 145.3 | | | 4.7 | schematic, logic from Liberty |
+| Power-down current, clocks running (uA) | 1 | 0.024 | | | 0.976 | schematic |
+| Core decisions, wrong | 0 | 0 | 29 | 8 | -29 | extracted core |
+| Core decision delay (ns) | 3.8 | 2.36 | over 4 | 1.48 | miss | extracted core |
+| Model against transistors, held peak | 0.5% FS | MODEL_ERROR | | | MODEL_MARGIN | model against schematic |
+| Logic bench around the model, failures | 0 | LOGIC_FAILURES | | | | model and RTL |
+| Logic outputs unknown after reset | 0 | 0 | | | | RTL in Icarus |
+| Logic setup slack, 5% derate (ns) | 0 | SETUP_SLACK | | | | routed logic, slow and fast Liberty |
+| Logic hold slack, 5% derate (ns) | 0 | 0.121 | | | 0.121 | routed logic, slow and fast Liberty |
+| Logic routing violations | 0 | 0 | | | | routed logic |
+
+The corners are tt at 1.2 V and 27 C (typical), ss at 1.08 V and 0 C with the worst-case
+resistors and capacitors (slow_cold), and ff at 1.32 V and 85 C with the best-case ones
+(fast_hot). Seven of the 20 fast_hot trim samples printed no residual: four lie beyond the
+bench's +2.5 mV ramps and three stopped with "timestep too small" while the latch resolved a
+near-zero input. The extracted core decides after the read at slow_cold, so its delay row has no
+figure there. The design notes give the causes of every miss.
+
+![Held peak and INL against step](plot_linearity.png)
+
+![Capture error against event phase](plot_phase.png)
+
+![Trim residual over seeds and corners](plot_trim.png)
+
+Power
+-----
+
+The power bench runs 3.3 Mevents/s at the short setting and reads each analog block through its
+own supply branch. The logic's part comes from the kit's typical Liberty with the activity of a
+simulation of the RTL (flow/logic_power.sh), without the routed wire capacitance.
+
+| Block | Mean power (uW) |
+|---|---|
+| bias | 5.0 |
+| shaper | 0.1 |
+| buffer | 12.9 |
+| sample-and-hold | 0.2 |
+| delay line and core (detector) | 66.1 |
+| logic | 61.0 |
+| all | 145.3 |
+
+![Power by block](plot_power.png)
+
+Ports and operating conditions
+------------------------------
+
+| Port | Direction | Function |
+|---|---|---|
+| in | input | charge-amplifier step, baseline 0.3 V, through 2 kOhm with 5 ns edges |
+| hold | output | held peak, valid while flag is high |
+| flag | output | a peak is held |
+| cal_done | output | the start-up trim has finished |
+| phi1, phi2 | input | two-phase 100 MHz clock, phi1 high 0.5 to 4.5 ns, phi2 high 5.5 to 9.5 ns |
+| rst | input | readout reset, 60 ns, clamps the shaper and returns the hold to tracking |
+| sel_long | input | 200 ns peaking when high, taken over only while the clamps are on |
+| pd | input | power-down, also the logic's reset |
+| vdd, vss | supply | 1.08 to 1.32 V, 0 to 85 C |
+
+Full scale is the held peak of a 500 mV step. The readout multiplexer loads hold with one PMOS
+gate (5 um by 1 um), as the benches do.
+
+Timing
+------
+
+**Start-up.** pd must stay high until vdd is within its range, because the channel has no
+power-on reset of its own. After pd falls, the release passes two flip-flops on the clock, the
+bias settles (400 ns to 2% at slow_cold, startup bench), and the logic waits 50 clocks with the
+shaper clamped. The search then sets the 7 bits in 56 clocks, and cal_done rises about 1.08 us
+after pd's fall (trim bench, typical). An event that arrives during the search leaves the trim
+alone, because the shaper stays clamped and a bit whose three votes split is decided again.
+
+**An event.** Each branch of the delay line samples buf on phi1 every other clock, so the two
+branches hold samples 10 ns apart. On phi2 the sense amplifier compares the new sample with the
+old one, and the logic reads the decision when phi2 falls. Two consecutive rising decisions
+with the arming current on arm the channel. The first falling decision then clears trk before the
+next phi1, so the storage capacitor keeps buf at that moment, and flag rises one clock later.
+The readout samples hold while flag is high, then rst, held 60 ns, clamps the shaper, returns
+the sample-and-hold to tracking and disarms. The next event starts from zero initial conditions.
+
+Modes
+-----
+
+| Mode | Entered by | Behaviour |
+|---|---|---|
+| short setting | sel_long low | 100 ns peaking |
+| long setting | sel_long high | 200 ns peaking at the same gain; a change reaches the shaper only under the clamps (rst or calibration) |
+| calibration | pd falling | bias wait, then the trim search; the shaper is clamped and flag stays low |
+| power-down | pd high | every bias off, both clocks blocked before any gate toggles, logic reset; 0.024 uA at typical with the clocks running |
+
+Layout
+------
+
+The comparator core (gm_pair, sense_amp and trim_dac) is drawn in common centroid by
+layout/core.py and passes the kit's DRC and LVS (core configuration). Its extracted netlist is
+simulated by the decision bench only, and the channel's benches still hold the core's schematic.
+
+![Drawn comparator core](core_layout.png)
+
+The plots on this page are drawn by doc/plots.py from the spec folder that `signoff run` leaves
+(`build/venv/bin/python doc/plots.py build/signoff/morpeak/spec`, with matplotlib).
