@@ -156,3 +156,47 @@ layout-plot:
 
 model:
 	@echo "make model: the real-number model does not exist yet" >&2; exit 1
+
+# RECORDS
+# Records too long for CI run the model in Icarus on one core each and write their own sections of
+# doc/model_records.rst and their plots. A record fails only when its run fails, and a compile error
+# is written into its section too.
+RECORDS_DIR     := $(ROOT)/records
+RECORDS_BUILD   := $(BUILD)/records
+RECORDS_PYTHON  ?= $(BUILD)/venv/bin/python3
+RECORD_NAMES    := linearity capture pileup trim
+PILEUP_SEED     ?= 1
+PILEUP_ARRIVALS ?= 10000
+TRIM_SIGMA_MV   ?= 4.9
+TRIM_SEED       ?= 1
+TRIM_DRAWS      ?= 300
+RECORD_PARAMS   := $(patsubst $(ROOT)/%,%,$(abspath $(MODEL_PARAMS)))
+
+RECORD_ARGS_pileup := +seed=$(PILEUP_SEED) +arrivals=$(PILEUP_ARRIVALS)
+RECORD_VARS_pileup := PILEUP_SEED=$(PILEUP_SEED) PILEUP_ARRIVALS=$(PILEUP_ARRIVALS)
+RECORD_ARGS_trim   := +seed=$(TRIM_SEED) +draws=$(TRIM_DRAWS) +sigma_mv=$(TRIM_SIGMA_MV)
+RECORD_VARS_trim   := TRIM_SIGMA_MV=$(TRIM_SIGMA_MV) TRIM_SEED=$(TRIM_SEED) TRIM_DRAWS=$(TRIM_DRAWS)
+
+.PHONY: records $(addprefix record-,$(RECORD_NAMES))
+
+# Every record runs to its end before the status is taken, so one failure hides no other.
+records:
+	@status=0; \
+	for name in $(RECORD_NAMES); do $(MAKE) --no-print-directory record-$$name || status=1; done; \
+	exit $$status
+
+$(addprefix record-,$(RECORD_NAMES)): record-%:
+	@$(RECORDS_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
+		echo "records: $(RECORDS_PYTHON) has no matplotlib; make it with" \
+			"python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy pytest" >&2; exit 1; }
+	@mkdir -p $(RECORDS_BUILD)
+	@cd $(ROOT) && start=$$(date +%s); status=0; \
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(RECORDS_DIR) -o $(RECORDS_BUILD)/$*.vvp $(RECORDS_DIR)/$*.sv \
+		$(MODEL_RTL) $(LOGIC_RTL) > $(RECORDS_BUILD)/$*.log 2>&1 || status=$$?; \
+	if [ $$status -eq 0 ]; then \
+		$(VVP) -n $(RECORDS_BUILD)/$*.vvp +params=$(MODEL_PARAMS) $(RECORD_ARGS_$*) >> $(RECORDS_BUILD)/$*.log 2>&1 \
+			|| status=$$?; \
+	fi; \
+	$(RECORDS_PYTHON) records/records.py $* $(RECORDS_BUILD)/$*.log --params $(MODEL_PARAMS) \
+		--command "$(strip make record-$* MODEL_PARAMS=$(RECORD_PARAMS) $(RECORD_VARS_$*))" \
+		--status $$status --seconds $$(( $$(date +%s) - start )) --plot doc/record_$*.png

@@ -95,8 +95,12 @@ make test                    # builds everything, runs the unit tests and signof
 one corner. `make layout` draws the core and runs signoff's DRC and LVS on it, and `make pex`
 extracts it and runs the decision bench on the extracted core at `CORNER`. `make flow` takes the
 logic through the stock flow and prints its slack and routing figures, and `make sta` prints the
-routed logic's timing reports at the slow and fast corners. `make model` stops with a message,
-since the real-number model does not exist yet.
+routed logic's timing reports at the slow and fast corners. `make records` runs the records too
+long for CI on the real-number model in Icarus (`make record-linearity`, `record-capture`,
+`record-pileup` and `record-trim` one at a time, with `MODEL_PARAMS` for another parameter file)
+and writes them with their plots into `doc/model_records.rst`. They need matplotlib in
+`build/venv` (`python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy pytest`).
+`make model` stops with a message, since the real-number model does not exist yet.
 
 Ports
 -----
@@ -127,5 +131,6 @@ Layout of the repository
 | signoff | the channel's configuration with the locked limits, the core's configuration, and the pending list |
 | layout | the core's layout script and its picture script |
 | flow | synthesis and power scripts of the logic |
+| records | the model records' testbenches and the script that writes their figures and plots |
 | tests | unit tests of the post scripts, logic testbenches, test inputs and planted faults |
-| doc | design review, design notes and the core's layout picture |
+| doc | design review, design notes, model records and the core's layout picture |
