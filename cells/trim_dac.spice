@@ -68,13 +68,13 @@ xarmsa da arm_a narm vss sg13_lv_nmos w=2.5u l=0.13u $ ten units' worth of the b
 xarmsb db arm_b narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
 xarmsv vdd arm_n narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
 
-* CENTRING UNIT
-* Turns on when the search ends, on the side of the next code up. A code step moves one unit from da to db,
-* so one unit on db alone is half an LSB of the difference, and the residual lies within half an LSB.
+* HALF UNIT
+* Turns on when the search ends, on the side of the next code up. Half a unit on db alone is a quarter LSB
+* of the steered difference. A whole unit, which would centre the residual, lost slow 100 mV events at slow_cold.
 * Off, it flows to vdd like the arming current, so its sink stays saturated.
 xhalfn half_n half vdd vss sg13g2_inv_1
-xuhalf nhalf vbu vss vss sg13_lv_nmos w=0.3u l=20u $ one unit finger
-xhalfb db half nhalf vss sg13_lv_nmos w=0.25u l=0.13u $ as xb0
-xhalfv vdd half_n nhalf vss sg13_lv_nmos w=0.25u l=0.13u $ as xb0
+xuhalf nhalf vbu vss vss sg13_lv_nmos w=0.3u l=40u $ half a unit finger: same width, twice the length
+xhalfb db half nhalf vss sg13_lv_nmos w=0.15u l=0.13u $ narrowest switch the kit draws, a little over half a unit's width
+xhalfv vdd half_n nhalf vss sg13_lv_nmos w=0.15u l=0.13u $ as xhalfb
 
 .ends trim_dac

@@ -449,18 +449,28 @@ the two decks moved by a few percent at most, and both tolerances lie far below 
 already allows at the circuit's currents and levels. The held bench and the decision bench at
 typical gave the same figures within 0.05 uV and 0.01 ns.
 
-Centring current was a quarter LSB
-----------------------------------
+Centring current is a quarter LSB
+---------------------------------
 
 A code step moves one unit of the steering DAC from da to db, so the LSB of the difference is two
-units. The centring current was half a unit on db alone, which is a quarter LSB, not the half
-that the search's one-sided residual needs. The model's comparator, written term by term from the
-cell, showed it. The earlier check that steered the current to the other side moved the mean by
-0.14 mV, which fits a quarter LSB and was read wrongly then. The centring sink is now one unit
-finger (0.3 um by 20 um) with switches of a unit's width. DRC and LVS pass on the redrawn core. In
-the trim bench without mismatch at typical (`signoff sim`, 2026-12-24, schematic) the worst
-parity's residual moved from -0.74 to -1.08 mV, because this sample already ended below zero.
-Most mismatch samples ended above zero, and the same shift moves them towards it.
+units. The centring current is half a unit on db alone, which is a quarter LSB, not the half that
+the search's one-sided residual needs. The model's comparator, written term by term from the cell,
+showed it. The earlier check that steered the current to the other side moved the mean by
+0.14 mV, which fits a quarter LSB and was read wrongly then.
+
+A whole unit (0.3 um by 20 um, with switches of a unit's width) was tried, with DRC and LVS clean
+on the redrawn core. Without mismatch at typical the worst parity's residual moved from -0.74 to
+-1.08 mV (trim bench, `signoff sim`, 2026-12-24), since that sample already ended below zero. In
+the clean-clone CI run of 2026-12-24 on 29b6c7b the tran bench then lost its 100 mV event at the
+long setting at slow_cold: trk never fell, so flag stayed low and the function row read 100. The
+model shows why. The parity bias makes the new sample read high on both parities, so after the
+search the easier parity needs a fall of about 0.18 mV in one clock before it decides, and a slow
+pulse falls by less than that near its peak (a 40 mV short step by at most 0.169 mV a clock, and
+steps below about 90 mV at the long setting likewise). The extra quarter LSB took away the margin
+that the one-sided residual had given that parity. The half unit is back, so small and slow
+events are still held only while the residual leaves one parity an easy fall. A robust hold would need
+a parity bias that no longer favours the new sample, which is the same fault that keeps the offset
+row open.
 
 Decision input misses setup in the routed logic
 -----------------------------------------------

@@ -75,9 +75,9 @@ DEVICES = {
     "xtrim.xarmsa": ("nmos", 2.5, 0.13, 1, "da", "arm_a", "narm"),
     "xtrim.xarmsb": ("nmos", 2.5, 0.13, 1, "db", "arm_b", "narm"),
     "xtrim.xarmsv": ("nmos", 2.5, 0.13, 1, "vdd", "arm_n", "narm"),
-    "xtrim.xuhalf": ("nmos", 0.3, 20, 1, "nhalf", "vbu", "vss"),
-    "xtrim.xhalfb": ("nmos", 0.25, 0.13, 1, "db", "half", "nhalf"),
-    "xtrim.xhalfv": ("nmos", 0.25, 0.13, 1, "vdd", "half_n", "nhalf"),
+    "xtrim.xuhalf": ("nmos", 0.3, 40, 1, "nhalf", "vbu", "vss"),
+    "xtrim.xhalfb": ("nmos", 0.15, 0.13, 1, "db", "half", "nhalf"),
+    "xtrim.xhalfv": ("nmos", 0.15, 0.13, 1, "vdd", "half_n", "nhalf"),
 }
 
 # The boost diode (67.2/5 um, 105 fingers) is drawn as parallel pieces, one row each, and its mirror (7.5/2 um,

@@ -72,6 +72,31 @@ figure there. The design notes give the causes of every miss.
 
 ![Trim residual over seeds and corners](plot_trim.png)
 
+Model
+-----
+
+The real-number model (model/morpeak_channel.sv) follows equation 1 of the shaper paper for
+both settings, adds the buffer's gain and level, the sample-and-hold's step and droop, and the
+sampled comparison with the offset, the parity bias, the trim DAC, the centring and arming
+currents, the decision noise and the decision delay, and runs the RTL itself as its logic. Its
+parameters come from block simulations at the same corner (model bench, `make model`).
+
+MODEL_SECTION
+
+The records too long for CI run on the model with model/typical.params, and are kept with their
+date and command in doc/model_records.rst (`make records`, 2026-12-24):
+
+| Record | Result | Row |
+|---|---|---|
+| Held peak, 20 to 600 mV in 10 mV steps | INL over 100 to 500 mV 0.69% FS short, 0.68% FS long; 20 and 30 mV steps missed at the long setting | met |
+| Capture error, every 0.5 ns phase, both parities, 100, 300 and 500 mV | worst 1.62% FS; 61 of 120 events beyond 1% FS, the small ones held high | missed |
+| Pile-up, 10 000 Poisson arrivals at 3.3 Mevents/s | 518 missed and 321 late flags, no false flag; 49 of 2611 lone readouts beyond 1% FS | missed |
+| Trim residual, 300 draws at 4.9 mV sigma | 237 within 0.75 mV, worst 1.26 mV | missed |
+
+![Capture error over every phase, model](record_capture.png)
+
+![Trim residual over 300 draws, model](record_trim.png)
+
 Power
 -----
 
