@@ -26,10 +26,13 @@ Results
 -------
 
 Unless a note says otherwise, every figure comes from the clean-clone CI run of 2026-12-24 on
-commit 1d2d765 (`.ci/run`, which runs `signoff run` on both configurations). The channel's
-benches simulate the core's schematic, because the drawn core does not decide correctly at every
-corner after extraction yet (see below). Only a run that ends in SIGNOFF PASS is signed off, and
-both configurations end in SIGNOFF OPEN.
+commit 1d2d765 (`.ci/run`, which runs `signoff run` on both configurations); the circuits of
+those rows are the same now. The power, the logic's figures and the model come from the runs
+named beside them. The channel's benches simulate the core's schematic, because the drawn core
+does not decide correctly at every corner after extraction yet (see below). Only a run that ends
+in SIGNOFF PASS is signed off, and both configurations end in SIGNOFF OPEN. The datasheet
+(doc/datasheet.md) gives the same figures with their margins, the power by block, the timing and
+the modes.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|
@@ -46,21 +49,26 @@ both configurations end in SIGNOFF OPEN.
 | Held difference of the delay line | 0.15 mV | 0.003 | 0.052 | 0.002 | held, schematic | met |
 | Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 | 0.282 | 0.333 | noise, schematic | met, stretch 0.3 missed at typical and fast_hot |
 | Bias start-up, tail, buffer and DAC | 500 ns | 265 | 400 | 254 | startup, schematic | met |
-| Mean power at 3.3 Mevents/s | 150 uW | 183.6 | | | power, schematic with the routed logic | unmet |
+| Mean power at 3.3 Mevents/s | 150 uW | 183.6 | | | power, schematic with the routed logic (signoff sim) | unmet |
 | Power-down current, clocks running | 1 uA | 0.024 | | | powerdown, schematic | met |
+| Model against transistors, held peak | 0.5% FS | MODEL_ERROR | | | model, model against schematic | MODEL_STATUS |
+| Logic bench around the model, failures | 0 | 0 | | | logic, model and RTL (CI on 29b6c7b) | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
-| Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.036 | | | flow, routed | met |
-| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.112 | | | flow, routed | met |
+| Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.036 | | | flow, routed (CI on 29b6c7b) | met |
+| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.112 | | | flow, routed (CI on 29b6c7b) | met |
 | Logic detailed-routing violations | 0 | 0 | | | flow, routed | met |
 | Core decisions, wrong (own limit 0) | 0 | 0 | 29 | 8 | decision, extracted | unmet |
 | Core decision delay (own limit) | 3.8 ns | 2.36 | over 4 | 1.48 | decision, extracted | unmet at slow_cold |
 
 Of the 20 fast_hot trim samples, seven printed no residual: four lie beyond the +2.5 mV ramps and
-three stopped with "timestep too small". The power splits into the logic's 61.0 uW (the kit's
-Liberty) and 84.3 uW of transistors: bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and
-detector 66.1 uW. At slow_cold the extracted core decides up to 4.23 ns after clk, after the
-read, so the bench prints no delay there. The CI run took 39.7 minutes wall and
-288 CPU minutes on 8 cores.
+three stopped with "timestep too small". The power comes from the power bench (`signoff sim` of
+2026-12-24, schematic), with the logic's part from the routed netlist and its wire: logic 99.3 uW
+and transistors 84.3 uW (bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and detector
+66.1 uW). On the synthesised netlist with ideal clocks the logic took 63.1 uW and the row was
+met; the clock tree and the eight flip-flops clocked on every cycle now miss it (design notes).
+The logic's slack and routing come from the clean-clone CI run of 2026-12-24 on 29b6c7b, whose
+logic is the logic of now. At slow_cold the extracted core decides up to 4.23 ns after clk,
+after the read, so the bench prints no delay there.
 
 The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py` and passes
 the kit's DRC and LVS.
@@ -73,10 +81,13 @@ Status
 Every block is a hand-written subcircuit on the kit's devices, the logic runs in ngspice through
 d_cosim, and every transistor row of the specification has its bench. The comparator core is
 drawn, DRC and LVS clean, and extracted. Its extracted latch decides correctly at typical, but not
-yet at fast_hot and slow_cold. The logic goes through the kit's stock OpenROAD flow, which
-meets hold and routing but misses setup by 0.2 ns on the decision input. The rows that are not
-met, and the parts not built yet (the real-number model, the logic's model bench, two planted
-faults), stand in `signoff/pending` with their reasons, and `make test` prints that list.
+yet at fast_hot and slow_cold. The logic goes through the kit's stock OpenROAD flow with setup,
+hold and routing met, and `make logic-equiv` proves it equivalent to a reference commit. The
+real-number model runs the RTL itself, takes its parameters from block simulations at the corner
+(`make model`), carries the self-checking logic bench (`make logic-bench`) and the records too
+long for CI (doc/model_records.rst). Four faults are planted: one in the trim DAC, one in the
+shaper, one in the core's layout and one in the logic. The rows that are not met stand in
+`signoff/pending` with their figures and attempts, and `make test` prints that list.
 
 Getting started
 ---------------
@@ -100,7 +111,9 @@ long for CI on the real-number model in Icarus (`make record-linearity`, `record
 `record-pileup` and `record-trim` one at a time, with `MODEL_PARAMS` for another parameter file)
 and writes them with their plots into `doc/model_records.rst`. They need matplotlib in
 `build/venv` (`python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy pytest`).
-`make model` stops with a message, since the real-number model does not exist yet.
+`make model` runs the model bench at `CORNER` (block decks, the fit, and the model against a
+short transistor run of the channel), `make logic-bench` the logic bench around the model, and
+`make logic-equiv LOGIC_REFERENCE=REV` the equivalence proof of the logic against another commit.
 
 Ports
 -----
@@ -130,7 +143,8 @@ Layout of the repository
 | benches | ngspice decks, their post scripts, and `channel_tb.inc` (clocks, strobes, loads) |
 | signoff | the channel's configuration with the locked limits, the core's configuration, and the pending list |
 | layout | the core's layout script and its picture script |
-| flow | synthesis and power scripts of the logic |
+| flow | the stock flow's configuration and script, the timing and power scripts of the logic |
+| model | the real-number model, its typical parameters and its fit |
 | records | the model records' testbenches and the script that writes their figures and plots |
 | tests | unit tests of the post scripts, logic testbenches, test inputs and planted faults |
-| doc | design review, design notes, model records and the core's layout picture |
+| doc | datasheet with its plots and their script, design review, design notes, model records and the core's layout picture |

@@ -48,15 +48,15 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 | Held-output noise, .noise plus kT/C (mV rms) | 0.5 | 0.303 | 0.282 | 0.333 | 0.167 | schematic |
 | Held-output noise, stretch (mV rms) | 0.3 | 0.303 | 0.282 | 0.333 | -0.033 | schematic |
 | Bias start-up to 2% (ns) | 500 | 265 | 400 | 254 | 100 | schematic |
-| Mean power at 3.3 Mevents/s (uW) | 150 | 145.3 | | | 4.7 | schematic, logic from Liberty |
+| Mean power at 3.3 Mevents/s (uW) | 150 | 183.6 | | | -33.6 | schematic, logic from the routed netlist (signoff sim) |
 | Power-down current, clocks running (uA) | 1 | 0.024 | | | 0.976 | schematic |
 | Core decisions, wrong | 0 | 0 | 29 | 8 | -29 | extracted core |
 | Core decision delay (ns) | 3.8 | 2.36 | over 4 | 1.48 | miss | extracted core |
 | Model against transistors, held peak | 0.5% FS | MODEL_ERROR | | | MODEL_MARGIN | model against schematic |
-| Logic bench around the model, failures | 0 | LOGIC_FAILURES | | | | model and RTL |
+| Logic bench around the model, failures | 0 | 0 | | | | model and RTL (CI on 29b6c7b) |
 | Logic outputs unknown after reset | 0 | 0 | | | | RTL in Icarus |
-| Logic setup slack, 5% derate (ns) | 0 | SETUP_SLACK | | | | routed logic, slow and fast Liberty |
-| Logic hold slack, 5% derate (ns) | 0 | 0.121 | | | 0.121 | routed logic, slow and fast Liberty |
+| Logic setup slack, 5% derate (ns) | 0 | 0.036 | | | 0.036 | routed logic, slow and fast Liberty (CI on 29b6c7b) |
+| Logic hold slack, 5% derate (ns) | 0 | 0.112 | | | 0.112 | routed logic, slow and fast Liberty (CI on 29b6c7b) |
 | Logic routing violations | 0 | 0 | | | | routed logic |
 
 The corners are tt at 1.2 V and 27 C (typical), ss at 1.08 V and 0 C with the worst-case
@@ -101,8 +101,11 @@ Power
 -----
 
 The power bench runs 3.3 Mevents/s at the short setting and reads each analog block through its
-own supply branch. The logic's part comes from the kit's typical Liberty with the activity of a
-simulation of the RTL (flow/logic_power.sh), without the routed wire capacitance.
+own supply branch (`signoff sim` of the power bench, 2026-12-24, schematic). The logic's part
+comes from OpenSTA on the stock flow's routed netlist with its SPEF and the kit's typical Liberty,
+at the activity of a gate-level simulation of the same events (flow/logic_power.sh). The row is
+missed: the clock tree and the eight flip-flops clocked on every cycle take most of the logic's
+part, which was 63.1 uW on the synthesised netlist with ideal clocks.
 
 | Block | Mean power (uW) |
 |---|---|
@@ -111,8 +114,8 @@ simulation of the RTL (flow/logic_power.sh), without the routed wire capacitance
 | buffer | 12.9 |
 | sample-and-hold | 0.2 |
 | delay line and core (detector) | 66.1 |
-| logic | 61.0 |
-| all | 145.3 |
+| logic, routed | 99.3 |
+| all | 183.6 |
 
 ![Power by block](plot_power.png)
 
