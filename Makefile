@@ -122,7 +122,6 @@ pex: layout-gds
 layout-plot:
 	cd $(ROOT) && $(PYTHON_EXE) layout/plot.py
 
-# NOT BUILT YET
-
-model:
-	@echo "make model: the real-number model does not exist yet" >&2; exit 1
+# MODEL
+model: logic
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
