@@ -125,3 +125,18 @@ layout-plot:
 # MODEL
 model: logic
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# MODEL RECORDS
+# The untrimmed sigma is the trim bench's at typical, from the clean-clone CI run of 2026-12-24 on 1d2d765.
+MODEL_PARAMS       ?= model/typical_fit.params
+UNTRIMMED_SIGMA_MV ?= 4.9
+
+.PHONY: records record-linearity record-phases record-pileup record-trim
+
+records: record-linearity record-phases record-pileup record-trim
+
+record-linearity record-phases record-pileup:
+	cd $(ROOT) && $(PYTHON) model/records.py $(@:record-%=%) $(MODEL_PARAMS)
+
+record-trim:
+	cd $(ROOT) && $(PYTHON) model/records.py trim $(MODEL_PARAMS) $(UNTRIMMED_SIGMA_MV)

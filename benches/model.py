@@ -33,8 +33,8 @@ SELECT_AFTER_NS = 215.0
 END_AFTER_NS = 80.0
 
 
-def stop_ns():
-    start, _, setting = EVENTS[-1]
+def stop_ns(events=EVENTS):
+    start, _, setting = events[-1]
     return start + READOUT_NS[setting] + END_AFTER_NS
 
 
@@ -43,19 +43,25 @@ def corners_of(points):
     return " ".join(f"{time:g}n {value:.6g}" for time, value in points)
 
 
-def stimulus():
-    """The input's corners (ns, V), and each strobe's corners (ns, 0 or 1 for low or high)."""
+def stimulus(events=EVENTS):
+    """The input's corners (ns, V), and each strobe's corners (ns, 0 or 1 for low or high). sel_long rises
+    under the rst before the first long event, or is high from the start if every event is long."""
     given = [(0.0, BASELINE_V)]
     rst = [(0.0, 0.0)]
-    for start, step, setting in EVENTS:
+    for start, step, setting in events:
         readout = start + READOUT_NS[setting]
         given += [(start, BASELINE_V), (start + EDGE_NS, BASELINE_V + step),
                   (readout + INPUT_BACK_NS, BASELINE_V + step), (readout + INPUT_BACK_NS + EDGE_NS, BASELINE_V)]
         rst += [(readout + RST_START_NS, 0.0), (readout + RST_START_NS + EDGE_NS, 1.0),
                 (readout + RST_START_NS + 60.0, 1.0), (readout + RST_START_NS + 65.0, 0.0)]
-    change = next(start for start, _, setting in EVENTS if setting == "long")
-    previous = max(start for start, _, setting in EVENTS if start < change)
-    select = [(0.0, 0.0), (previous + SELECT_AFTER_NS, 0.0), (previous + SELECT_AFTER_NS + EDGE_NS, 1.0)]
+    change = next((start for start, _, setting in events if setting == "long"), None)
+    earlier = [start for start, _, setting in events if change is not None and start < change]
+    if change is None:
+        select = [(0.0, 0.0)]
+    elif not earlier:
+        select = [(0.0, 1.0)]
+    else:
+        select = [(0.0, 0.0), (max(earlier) + SELECT_AFTER_NS, 0.0), (max(earlier) + SELECT_AFTER_NS + EDGE_NS, 1.0)]
     pd = [(0.0, 1.0), (PD_FALL_NS, 1.0), (PD_FALL_NS + EDGE_NS, 0.0)]
     return given, {"rst": rst, "sel_long": select, "pd": pd}
 
@@ -69,12 +75,12 @@ def half_swing(points):
     return found
 
 
-def replay_lines():
-    given, strobes = stimulus()
+def replay_lines(events=EVENTS):
+    given, strobes = stimulus(events)
     crossings = sorted((time, name, level) for name, points in strobes.items() for time, level in half_swing(points))
     lines = [f"{name} {time:.4f} {level}" for time, name, level in crossings]
     lines += [f"in {time:.4f} {volts:.6f}" for time, volts in given]
-    return lines + [f"stop {stop_ns():.4f}"]
+    return lines + [f"stop {stop_ns(events):.4f}"]
 
 
 STROBE_NODES = {"pd": "pd_s", "rst": "rst_s", "sel_long": "sel_s"}  # fed through channel_tb.inc
@@ -168,32 +174,34 @@ def spice(folder, name, text):
         raise BadInput(f"ngspice failed on {name}.sp" + (f": {found[0].strip()}" if found else f" with status {done.returncode}"))
 
 
-def icarus(root, folder, params):
-    with open(os.path.join(folder, "replay.txt"), "w") as file:
-        file.write("\n".join(replay_lines()) + "\n")
+def icarus(root, folder, params, lines, name="model", build=True):
+    """Replay the stimulus lines on the model; the record goes to NAME.txt and the log to NAME.log."""
+    with open(os.path.join(folder, f"{name}_stimulus.txt"), "w") as file:
+        file.write("\n".join(lines) + "\n")
     sources = [os.path.join(root, *parts) for parts in (("benches", "model", "replay.sv"), ("model", "morpeak_channel.sv"), ("rtl", "morpeak_logic.sv"))]
-    steps = (["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", "replay.vvp", *sources],
-             ["vvp", "-n", "replay.vvp", f"+params={params}", "+stimulus=replay.txt", "+record=model.txt"])
-    with open(os.path.join(folder, "model.log"), "w") as log:
+    steps = [["vvp", "-n", "replay.vvp", f"+params={params}", f"+stimulus={name}_stimulus.txt", f"+record={name}.txt"]]
+    if build:
+        steps.insert(0, ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", "replay.vvp", *sources])
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
         for command in steps:
             done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             if done.returncode != 0:
-                raise BadInput(f"{command[0]} failed with status {done.returncode}; see model.log")
-    if re.search(r"(?im)fatal|error", read(folder, "model.log")):
-        raise BadInput("the model stopped with an error; see model.log")
+                raise BadInput(f"{command[0]} failed with status {done.returncode}; see {name}.log")
+    if re.search(r"(?im)fatal|error", read(folder, f"{name}.log")):
+        raise BadInput(f"the model stopped with an error; see {name}.log")
 
 
 # HELD PEAKS
-def held_peaks(table):
+def held_peaks(table, events=EVENTS):
     """Per event: the held level above the first event's baseline, and whether flag was high at the
     readout and low before the event, measured as the channel benches measure them."""
     times = [time * 1e9 for time in table["time"]]
     hold, flag = table["hold"], table["flag"]
-    first = EVENTS[0][0]
+    first = events[0][0]
     baseline = mean_between(times, hold, first - 40.0, first - 2.0)
     early = max(value for time, value in zip(times, flag) if PD_FALL_NS + 10.0 <= time <= first - 2.0)
     found = []
-    for start, step, setting in EVENTS:
+    for start, step, setting in events:
         readout = start + READOUT_NS[setting]
         before = max(value for time, value in zip(times, flag) if start - 40.0 <= time <= start)
         flagged = value_at(times, flag, readout) > 0.5 and before < 0.5 and early < 0.5
@@ -243,7 +251,7 @@ def main():
         # ngspice's devices are silent in transient, so the model meets the transistors without its noise.
         noiseless = os.path.join(folder, "noiseless.params")
         write(noiseless, found | {"noise_mv": 0.0}, f"fitted by the model bench at {corner}, schematic, noise off for the comparison")
-        icarus(root, folder, noiseless)
+        icarus(root, folder, noiseless, replay_lines())
         spice(folder, "channel", channel_deck(root, header, netlist))
         transistors, model = (held_peaks(read_table(read(folder, name), ("hold", "flag"))) for name in ("channel.txt", "model.txt"))
         errors = agreement(transistors, model)

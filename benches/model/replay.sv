@@ -80,16 +80,19 @@ module model_replay;
     if (stop_ns <= 0.0 || input_times.size() < 2) $fatal(1, "model_replay: %s gives no stop time or no input", path);
   endtask
 
+  // The corners are walked in time order, so each lookup starts from the last one.
+  int corner = 1;
+
   function automatic real input_at(input real time_ns);
-    for (int i = 1; i < input_times.size(); i++)
-      if (time_ns < input_times[i])
-        return input_volts[i - 1] + (input_volts[i] - input_volts[i - 1]) * (time_ns - input_times[i - 1]) / (input_times[i] - input_times[i - 1]);
-    return input_volts[input_volts.size() - 1];
+    while (corner < input_times.size() && time_ns >= input_times[corner]) corner++;
+    if (corner >= input_times.size()) return input_volts[input_volts.size() - 1];
+    return input_volts[corner - 1] + (input_volts[corner] - input_volts[corner - 1]) * (time_ns - input_times[corner - 1]) / (input_times[corner] - input_times[corner - 1]);
   endfunction
 
   // RECORD
   string record_path;
   int    record;
+  real   next_in;
 
   initial begin
     read_stimulus();
@@ -111,12 +114,13 @@ module model_replay;
         in_v = input_at(0.0);
         while ($realtime < stop_ns) begin
           #(INPUT_STEP_NS);
-          if (input_at($realtime) != in_v) in_v = input_at($realtime);
+          next_in = input_at($realtime);
+          if (next_in != in_v) in_v = next_in;
         end
       end
       begin
         while ($realtime <= stop_ns) begin
-          $fdisplay(record, "%.4e %.6e %0d", $realtime * 1.0e-9, hold, flag === 1'b1);
+          $fdisplay(record, "%.8e %.6e %0d", $realtime * 1.0e-9, hold, flag === 1'b1);
           #(RECORD_NS);
         end
       end

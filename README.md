@@ -95,8 +95,10 @@ make test                    # builds everything, runs the unit tests and signof
 one corner. `make layout` draws the core and runs signoff's DRC and LVS on it, and `make pex`
 extracts it and runs the decision bench on the extracted core at `CORNER`. `make flow` takes the
 logic through the stock flow and prints its slack and routing figures, and `make sta` prints the
-routed logic's timing reports at the slow and fast corners. `make model` stops with a message,
-since the real-number model does not exist yet.
+routed logic's timing reports at the slow and fast corners. `make model` runs the model bench at
+`CORNER`: it fits the real-number model's parameters to block runs and compares the model's held
+peaks with a short transistor run of the channel. `make records` runs the records that are too long
+for CI on the model alone and writes them into `doc/model_records.rst`.
 
 Ports
 -----
