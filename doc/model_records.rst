@@ -15,13 +15,14 @@ Held-peak linearity
 -------------------
 
 Written by records/records.py from a run on 2026-12-24 of ``make record-linearity
-MODEL_PARAMS=model/typical.params`` (1 s in Icarus), parameter file ``model/typical.params``.
+MODEL_PARAMS=model/typical_fit.params`` (1 s in Icarus), parameter file
+``model/typical_fit.params``.
 
 The run had no failure.
 
 Steps from 20 to 600 mV, 10 mV apart, are run one at a time at each setting. Each starts at phase 0
 of the clock, with branch A taking the first sample, and is read out 200 ns after the step (400 ns
-at the long setting). The channel is calibrated once at power-up (code 59), and the decision noise
+at the long setting). The channel is calibrated once at power-up (code 63), and the decision noise
 of the parameter file is on. Held levels count from the held baseline before the first event, and
 full scale is each setting's own held peak at 500 mV. A step whose flag is low at the readout is
 missed.
@@ -31,78 +32,78 @@ Every step is shown against that line, and the flagged steps of the whole range 
 line of their own. The long setting is shown beside the short one, though the row holds the short
 one only.
 
-=========================================  ======  ======  =====  ===
-Figure                                      Short    Long  Limit  Row
-=========================================  ======  ======  =====  ===
-full scale, held at 500 mV (mV)            201.90  204.14
-slope of the line, 100 to 500 mV           0.3971  0.4008
-INL, 100 to 500 mV (% FS)                   0.694   0.675    1.0  met
-INL of the flagged steps, own line (% FS)   0.641   0.645
-missed steps (mV)                            none  20, 30
-=========================================  ======  ======  =====  ===
+=========================================  ======  ==========  =====  ===
+Figure                                      Short        Long  Limit  Row
+=========================================  ======  ==========  =====  ===
+full scale, held at 500 mV (mV)            202.22      203.46
+slope of the line, 100 to 500 mV           0.3983      0.4010
+INL, 100 to 500 mV (% FS)                   0.512       0.361    1.0  met
+INL of the flagged steps, own line (% FS)   0.597       0.436
+missed steps (mV)                              20  20, 30, 40
+=========================================  ======  ==========  =====  ===
 
 =========  ===============  ======================  ==============  =====================
 Step (mV)  Short held (mV)  Short from line (% FS)  Long held (mV)  Long from line (% FS)
 =========  ===============  ======================  ==============  =====================
-20                   11.40                  -0.027          missed                      -
-30                   15.50                   0.033          missed                      -
-40                   19.42                   0.010           19.19                 -0.083
-50                   23.52                   0.072           23.53                  0.075
-60                   27.53                   0.091           27.40                  0.009
-70                   31.25                  -0.033           31.30                 -0.045
-80                   35.55                   0.130           35.46                  0.033
-90                   39.18                  -0.035           39.36                 -0.019
-100                  43.15                  -0.036           43.59                  0.086
-110                  47.58                   0.188           47.34                 -0.037
-120                  51.59                   0.208           51.33                 -0.047
-130                  55.60                   0.227           55.46                  0.012
-140                  59.03                  -0.040           59.13                 -0.155
-150                  63.00                  -0.041           63.67                  0.105
-160                  66.97                  -0.042           67.08                 -0.186
-170                  70.93                  -0.043           71.69                  0.110
-180                  74.90                  -0.045           75.46                 -0.008
-190                  78.87                  -0.046           79.01                 -0.234
-200                  82.20                  -0.365           83.73                  0.118
-210                  87.68                   0.383           87.46                 -0.021
-220                  90.07                  -0.399           91.74                  0.112
-230                  94.01                  -0.416           95.46                 -0.029
-240                  99.71                   0.441           99.76                  0.116
-250                 102.68                  -0.052          103.80                  0.132
-260                 106.65                  -0.053          106.84                 -0.344
-270                 110.62                  -0.054          111.83                  0.137
-280                 113.69                  -0.501          115.84                  0.140
-290                 118.56                  -0.057          118.77                 -0.391
-300                 122.53                  -0.058          123.87                  0.145
-310                 126.49                  -0.059          127.88                  0.148
-320                 130.46                  -0.060          131.86                  0.133
-330                 135.28                   0.359          135.91                  0.153
-340                 139.27                   0.370          139.46                 -0.074
-350                 142.37                  -0.063          143.94                  0.158
-360                 146.34                  -0.064          147.76                  0.066
-370                 151.84                   0.694          151.97                  0.164
-380                 154.27                  -0.066          155.45                 -0.091
-390                 158.24                  -0.067          159.99                  0.169
-400                 162.21                  -0.069          163.45                 -0.099
-410                 166.18                  -0.070          166.48                 -0.580
-420                 170.15                  -0.071          172.03                  0.177
-430                 174.12                  -0.072          175.45                 -0.111
-440                 178.09                  -0.073          180.06                  0.182
-450                 183.21                   0.498          184.07                  0.185
-460                 186.02                  -0.075          187.45                 -0.123
-470                 189.99                  -0.076          190.33                 -0.675
-480                 193.96                  -0.077          196.11                  0.193
-490                 197.93                  -0.078          199.86                  0.066
-500                 201.90                  -0.079          204.14                  0.198
-510                 207.18                   0.568          207.45                 -0.144
-520                 209.83                  -0.082          211.45                 -0.148
-530                 213.80                  -0.083          214.87                 -0.435
-540                 217.77                  -0.084          220.20                  0.209
-550                 223.15                   0.614          224.21                  0.212
-560                 225.71                  -0.086          227.45                 -0.165
-570                 231.14                   0.638          231.45                 -0.169
-580                 233.65                  -0.088          235.45                 -0.173
-590                 239.13                   0.661          240.26                  0.222
-600                 241.58                  -0.090          243.45                 -0.181
+20                  missed                       -          missed                      -
+30                   15.05                   0.137          missed                      -
+40                   19.08                   0.162          missed                      -
+50                   23.08                   0.170           23.14                  0.082
+60                   27.08                   0.178           26.76                 -0.113
+70                   31.08                   0.186           31.18                  0.092
+80                   35.07                   0.194           35.18                  0.087
+90                   38.70                   0.016           38.59                 -0.208
+100                  41.95                  -0.345           42.98                 -0.024
+110                  46.89                   0.130           46.49                 -0.271
+120                  50.57                  -0.022           51.23                  0.092
+130                  55.07                   0.234           55.25                  0.093
+140                  59.07                   0.242           59.08                  0.005
+150                  62.44                  -0.060           63.26                  0.092
+160                  66.40                  -0.073           67.08                 -0.005
+170                  70.79                   0.130           71.08                 -0.010
+180                  74.31                  -0.099           75.31                  0.099
+190                  79.06                   0.282           79.23                  0.053
+200                  82.74                   0.130           83.34                  0.102
+210                  86.72                   0.130           87.35                  0.103
+220                  90.70                   0.130           91.07                 -0.036
+230                  94.09                  -0.162           95.37                  0.105
+240                  98.05                  -0.175           99.37                  0.100
+250                 102.65                   0.130          103.07                 -0.052
+260                 105.96                  -0.201          106.81                 -0.188
+270                 110.62                   0.130          110.46                 -0.361
+280                 114.60                   0.130          115.44                  0.112
+290                 118.58                   0.130          119.07                 -0.072
+300                 121.79                  -0.252          123.46                  0.114
+310                 126.55                   0.130          127.07                 -0.083
+320                 130.53                   0.130          131.49                  0.116
+330                 133.66                  -0.290          134.73                 -0.260
+340                 137.62                  -0.303          139.51                  0.119
+350                 142.48                   0.130          143.52                  0.120
+360                 145.53                  -0.328          147.60                  0.152
+370                 149.49                  -0.341          150.69                 -0.300
+380                 153.45                  -0.354          155.56                  0.124
+390                 157.40                  -0.366          159.07                 -0.124
+400                 161.36                  -0.379          163.59                  0.126
+410                 167.03                   0.457          166.64                 -0.341
+420                 170.36                   0.130          171.59                  0.117
+430                 174.34                   0.130          175.40                  0.022
+440                 178.32                   0.130          179.41                  0.021
+450                 181.15                  -0.443          183.06                 -0.155
+460                 186.29                   0.129          187.66                  0.133
+470                 190.27                   0.129          191.06                 -0.165
+480                 195.03                   0.512          195.69                  0.136
+490                 198.23                   0.129          199.78                  0.178
+500                 202.22                   0.129          203.46                  0.013
+510                 204.89                  -0.519          207.06                 -0.186
+520                 210.18                   0.129          210.53                 -0.454
+530                 214.16                   0.129          215.48                  0.009
+540                 218.15                   0.129          219.49                  0.008
+550                 222.13                   0.129          222.49                 -0.484
+560                 226.11                   0.129          227.50                  0.006
+570                 230.09                   0.129          231.06                 -0.217
+580                 234.08                   0.129          235.81                  0.148
+590                 238.06                   0.129          239.82                  0.149
+600                 240.50                  -0.634          243.53                  0.000
 =========  ===============  ======================  ==============  =====================
 
 .. image:: record_linearity.png
@@ -112,7 +113,8 @@ Capture error over the event phase
 ----------------------------------
 
 Written by records/records.py from a run on 2026-12-24 of ``make record-capture
-MODEL_PARAMS=model/typical.params`` (under 1 s in Icarus), parameter file ``model/typical.params``.
+MODEL_PARAMS=model/typical_fit.params`` (1 s in Icarus), parameter file
+``model/typical_fit.params``.
 
 The run had no failure.
 
@@ -121,21 +123,21 @@ which covers each phase of the 10 ns clock with either branch taking the first s
 the step's time within the clock, counted from 0.5 ns before phi1 rises, as in the transistor
 benches. The capture error is the held peak less the model's own buffered peak, both from their
 baselines before the first event, in % of full scale, the held peak of a 500 mV step at phase 0 with
-branch A first (201.90 mV). A missed flag counts 100% FS. The decision noise of the parameter file
+branch A first (202.22 mV). A missed flag counts 100% FS. The decision noise of the parameter file
 is on.
 
-The worst error is 1.623% FS (100 mV, phase 6.0 ns, branch B first), so the capture row's 1% FS is
-missed. 61 of 120 events lie beyond it, and 0 were missed.
+The worst error is 1.442% FS (100 mV, phase 4.5 ns, branch A first), so the capture row's 1% FS is
+missed. 46 of 120 events lie beyond it, and 0 were missed.
 
 =========  ============  ============  ===========  ======
 Step (mV)  First branch  Worst (% FS)  Mean (% FS)  Events
 =========  ============  ============  ===========  ======
-100                   A         1.621        1.450      20
-100                   B         1.623        1.364      20
-300                   A         1.429        1.045      20
-300                   B         1.289        0.923      20
-500                   A         1.156        0.472      20
-500                   B         0.961        0.654      20
+100                   A         1.442        1.271      20
+100                   B         1.440        1.168      20
+300                   A         1.194        0.872      20
+300                   B         1.236        0.879      20
+500                   A         1.017        0.514      20
+500                   B         0.824        0.554      20
 =========  ============  ============  ===========  ======
 
 Each event's error in % FS, by phase:
@@ -143,26 +145,26 @@ Each event's error in % FS, by phase:
 ==========  =========  =========  =========  =========  =========  =========
 Phase (ns)  100 mV, A  100 mV, B  300 mV, A  300 mV, B  500 mV, A  500 mV, B
 ==========  =========  =========  =========  =========  =========  =========
-0.0             1.405      0.467      1.395      1.161      0.155      0.791
-0.5             1.612      1.537      0.802      0.802      0.817      0.817
-1.0             1.419      1.542      0.823      0.823      0.227      0.843
-1.5             1.426      1.547      0.844      1.207      0.262      0.262
-2.0             1.552      1.602      0.865      0.404      0.297      0.892
-2.5             1.440      1.557      1.422      1.236      0.332      0.332
-3.0             1.122      1.594      0.907      0.453      0.366      0.938
-3.5             1.621      1.304      1.429      0.927      0.400      0.961
-4.0             1.460      1.313      0.947      1.276      0.433      0.433
-4.5             1.467      1.321      0.966      1.289      0.465      0.465
-5.0             1.578      1.473      0.985      0.985      0.498      0.498
-5.5             1.582      1.167      1.312      1.005     -0.187      0.529
-6.0             1.344      1.623      1.324      1.023      0.560      0.560
-6.5             1.590      1.185      1.334      1.042      1.079      0.591
-7.0             1.593      1.622      0.645      1.060      0.621      0.621
-7.5             1.596      1.504      0.668      0.172      1.112      0.651
-8.0             1.375      1.510      1.363      1.095      0.680      0.680
-8.5             1.038      0.843      1.372      0.225      0.044      0.709
-9.0             1.390      1.521      0.736      1.129      1.156      0.737
-9.5             1.398      1.057      0.758      1.145      0.119      0.764
+0.0             1.427      0.667      0.989      0.989      0.632      0.632
+0.5             1.227      1.440      0.629      1.236      0.658      0.658
+1.0             1.431      0.891      1.020      1.020      0.683      0.683
+1.5             1.433      1.084      1.035      1.035      0.708      0.708
+2.0             1.435      1.248      0.693      0.693      0.139      0.733
+2.5             1.437      1.255      0.714      0.714      0.757      0.757
+3.0             0.929      1.376      0.735      0.277      0.207      0.780
+3.5             1.269      0.939      0.755      1.091      0.241      0.241
+4.0             1.441      1.126      1.105      0.775      0.274      0.824
+4.5             1.442      0.761      0.794      0.352      0.307      0.307
+5.0             0.771      1.288      0.376      0.814      0.339      0.339
+5.5             1.397      1.295      0.833      0.833      0.885      0.371
+6.0             0.791      0.986      1.153      1.153      0.402      0.402
+6.5             1.405      1.307      1.164      0.870      0.432      0.432
+7.0             1.174      1.313      0.471      1.174      0.463      0.463
+7.5             1.182      1.319      0.905      0.905      0.492      0.492
+8.0             1.190      1.325      1.194      0.518      0.521      0.521
+8.5             1.197      1.197      0.940      0.940      0.550      0.550
+9.0             1.421      1.336      0.957      1.212      0.578      0.578
+9.5             1.424      1.212      0.973      0.973      1.017      0.605
 ==========  =========  =========  =========  =========  =========  =========
 
 .. image:: record_capture.png
@@ -172,8 +174,8 @@ Pile-up on Poisson arrivals
 ---------------------------
 
 Written by records/records.py from a run on 2026-12-24 of ``make record-pileup
-MODEL_PARAMS=model/typical.params PILEUP_SEED=1 PILEUP_ARRIVALS=10000`` (44 s in Icarus), parameter
-file ``model/typical.params``.
+MODEL_PARAMS=model/typical_fit.params PILEUP_SEED=1 PILEUP_ARRIVALS=10000`` (44 s in Icarus),
+parameter file ``model/typical_fit.params``.
 
 The run had no failure.
 
@@ -185,7 +187,7 @@ bench does for each of its events. An arrival inside a frame adds its step to th
 readout of its own.
 
 Each frame's held peak is compared with an isolated event of the same amplitude at the same clock
-phase and first branch, run before the train, in % of full scale (201.90 mV, the isolated 500 mV
+phase and first branch, run before the train, in % of full scale (202.22 mV, the isolated 500 mV
 event at phase 0). The decision noise of the parameter file is on throughout, the references
 included.
 
@@ -195,11 +197,11 @@ Count                                                      Value
 arrivals                                                   10000
 mean rate (Mevents/s)                                      3.278
 frames, each opened by an arrival that found none open      5306
-arrivals in a frame before its hold                         2306
-arrivals in a frame after its hold, before its readout      1210
+arrivals in a frame before its hold                         2618
+arrivals in a frame after its hold, before its readout       898
 arrivals under rst, after a readout                         1178
-missed flags, low at the readout                             518
-late flags, rising after the readout                         321
+missed flags, low at the readout                             929
+late flags, rising after the readout                         561
 false flags, outside every frame or high at its start          0
 isolated references missed                              0 of 200
 ======================================================  ========
@@ -207,13 +209,13 @@ isolated references missed                              0 of 200
 =====================================  ======  ============  ====  ============  ============
 Frames with                            Frames  Missed flags  Read  Worst (% FS)  Within 1% FS
 =====================================  ======  ============  ====  ============  ============
-alone until the readout                  2611             0  2611        -1.442          2562
-a later arrival after the hold            839             0   839        -1.399           822
-a later arrival before the hold          1589           348  1241       273.336            31
-a step while the clamps were still on     267           170    97       209.284            11
+alone until the readout                  2611             0  2611        -1.235          2603
+a later arrival after the hold            663             0   663         1.082           660
+a later arrival before the hold          1765           741  1024       271.537            22
+a step while the clamps were still on     267           188    79       111.338             9
 =====================================  ======  ============  ====  ============  ============
 
-Against the pile-up row's 1% FS, the frames alone until their readout are missed, with 49 of 2611
+Against the pile-up row's 1% FS, the frames alone until their readout are missed, with 8 of 2611
 beyond it. Without the noise such a frame would repeat its reference exactly, because the clamps
 start every event from zero and the reference has the same phase, so these differences come from the
 noise moving a hold by a clock. The row's own train, five events 300 ns apart, starts each event
@@ -226,14 +228,14 @@ Trim residual over drawn offsets
 --------------------------------
 
 Written by records/records.py from a run on 2026-12-24 of ``make record-trim
-MODEL_PARAMS=model/typical.params TRIM_SIGMA_MV=4.9 TRIM_SEED=1 TRIM_DRAWS=300`` (6 s in Icarus),
-parameter file ``model/typical.params``.
+MODEL_PARAMS=model/typical_fit.params TRIM_SIGMA_MV=4.9 TRIM_SEED=1 TRIM_DRAWS=300`` (5 s in
+Icarus), parameter file ``model/typical_fit.params``.
 
 The run had no failure.
 
 Each of 300 draws gives the model an untrimmed offset from a normal distribution of sigma 4.90 mV
 (seed 1), then powers it up and lets the search run with the decision noise of the parameter file
-(0.288 mV rms). The sigma is the untrimmed figure of the transistor trim bench, which reads each
+(0.267 mV rms). The sigma is the untrimmed figure of the transistor trim bench, which reads each
 sample to about 4 mV either way, so it somewhat overstates the mismatch.
 
 After cal_done, rst holds the clamps, and the bench ramps branch A's sample from -2.5 to +2.5 mV
@@ -251,19 +253,19 @@ Figure                                                      Value
 ==================================================  =============
 draws                                                         300
 draws read                                                    300
-draws within 0.75 mV                                          237
-worst residual (mV)                                         1.258
-95th percentile of the residual (mV)                        0.925
-A new, mean and sigma (mV)                           0.564, 0.266
-B new, mean and sigma (mV)                          -0.102, 0.267
+draws within 0.75 mV                                          293
+worst residual (mV)                                         0.925
+95th percentile of the residual (mV)                        0.592
+A new, mean and sigma (mV)                           0.329, 0.232
+B new, mean and sigma (mV)                          -0.053, 0.225
 sigma of the drawn offsets (mV)                             5.177
-codes                                                    35 to 93
+codes                                                    36 to 93
 largest reading against the model's own terms (mV)          0.166
-draws within 0.75 mV by the model's own terms                 232
-worst residual by the model's own terms (mV)                1.358
+draws within 0.75 mV by the model's own terms                 293
+worst residual by the model's own terms (mV)                0.973
 ==================================================  =============
 
-The row is missed: 63 of 300 draws lie beyond 0.75 mV.
+The row is missed: 7 of 300 draws lie beyond 0.75 mV.
 
 .. image:: record_trim.png
    :alt: Trim residual over drawn offsets, plot drawn by records/records.py

@@ -51,7 +51,7 @@ the modes.
 | Bias start-up, tail, buffer and DAC | 500 ns | 265 | 400 | 254 | startup, schematic | met |
 | Mean power at 3.3 Mevents/s | 150 uW | 183.6 | | | power, schematic with the routed logic (signoff sim) | unmet |
 | Power-down current, clocks running | 1 uA | 0.024 | | | powerdown, schematic | met |
-| Model against transistors, held peak | 0.5% FS | MODEL_ERROR | | | model, model against schematic | MODEL_STATUS |
+| Model against transistors, held peak | 0.5% FS | 0.40 | | | model, model against schematic (signoff sim) | met |
 | Logic bench around the model, failures | 0 | 0 | | | logic, model and RTL (CI on 29b6c7b) | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
 | Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.036 | | | flow, routed (CI on 29b6c7b) | met |

@@ -52,7 +52,7 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 | Power-down current, clocks running (uA) | 1 | 0.024 | | | 0.976 | schematic |
 | Core decisions, wrong | 0 | 0 | 29 | 8 | -29 | extracted core |
 | Core decision delay (ns) | 3.8 | 2.36 | over 4 | 1.48 | miss | extracted core |
-| Model against transistors, held peak | 0.5% FS | MODEL_ERROR | | | MODEL_MARGIN | model against schematic |
+| Model against transistors, held peak | 0.5% FS | 0.40 | | | 0.10 | model against schematic (model bench, signoff sim) |
 | Logic bench around the model, failures | 0 | 0 | | | | model and RTL (CI on 29b6c7b) |
 | Logic outputs unknown after reset | 0 | 0 | | | | RTL in Icarus |
 | Logic setup slack, 5% derate (ns) | 0 | 0.036 | | | 0.036 | routed logic, slow and fast Liberty (CI on 29b6c7b) |
@@ -81,17 +81,45 @@ sampled comparison with the offset, the parity bias, the trim DAC, the centring 
 currents, the decision noise and the decision delay, and runs the RTL itself as its logic. Its
 parameters come from block simulations at the same corner (model bench, `make model`).
 
-MODEL_SECTION
+At typical the model bench fits the shaper's three time constants and gain at each setting to a
+simulated step response of shaper and buffer (0.14 and 0.05 mV rms of fit error at the short and
+long settings), and takes the rest from short decks of the DAC, the core and the
+sample-and-hold. On five events of a short transistor run of the channel (100 to 500 mV, both
+settings) its held peaks agree within 0.40% FS, against 0.5% FS, and both search to code 63
+(`signoff sim` of the model bench, 2026-12-24, model against the schematic).
 
-The records too long for CI run on the model with model/typical.params, and are kept with their
-date and command in doc/model_records.rst (`make records`, 2026-12-24):
+| Parameter | Short | Long |
+|---|---|---|
+| R1C1 (ns) | 463.8 | 940.0 |
+| R2C2 (ns) | 53.5 | 107.8 |
+| R2C1 (ns) | 104.0 | 143.7 |
+| gain on equation 1 | 0.756 | 0.852 |
+
+| Parameter | Fitted at typical |
+|---|---|
+| buffer gain | 0.963 |
+| buffer level | 541.9 mV |
+| tracking time constant | 0.49 ns |
+| held step at the baseline | 3.09 mV, less 4.0 mV per volt above it |
+| droop | -3.8 uV/us |
+| offset, untrimmed | -0.25 mV |
+| parity bias | 0.20 mV |
+| DAC step | 0.473 mV |
+| centring current | 0.128 mV |
+| arming current | 2.24 mV |
+| decision delay | 1.91 ns |
+| decision noise | 0.27 mV rms |
+
+The records too long for CI run on the model with the parameters that the model bench fitted at
+typical (model/typical_fit.params), and are kept with their date and command in
+doc/model_records.rst (`make records MODEL_PARAMS=model/typical_fit.params`, 2026-12-24):
 
 | Record | Result | Row |
 |---|---|---|
-| Held peak, 20 to 600 mV in 10 mV steps | INL over 100 to 500 mV 0.69% FS short, 0.68% FS long; 20 and 30 mV steps missed at the long setting | met |
-| Capture error, every 0.5 ns phase, both parities, 100, 300 and 500 mV | worst 1.62% FS; 61 of 120 events beyond 1% FS, the small ones held high | missed |
-| Pile-up, 10 000 Poisson arrivals at 3.3 Mevents/s | 518 missed and 321 late flags, no false flag; 49 of 2611 lone readouts beyond 1% FS | missed |
-| Trim residual, 300 draws at 4.9 mV sigma | 237 within 0.75 mV, worst 1.26 mV | missed |
+| Held peak, 20 to 600 mV in 10 mV steps | INL over 100 to 500 mV 0.51% FS short, 0.36% FS long; 20 mV missed at the short setting, 20 to 40 mV at the long one | met |
+| Capture error, every 0.5 ns phase, both parities, 100, 300 and 500 mV | worst 1.44% FS; 46 of 120 events beyond 1% FS, the small ones held high | missed |
+| Pile-up, 10 000 Poisson arrivals at 3.3 Mevents/s | 929 missed and 561 late flags, no false flag; 8 of 2611 lone readouts beyond 1% FS, worst -1.24% FS | missed |
+| Trim residual, 300 draws at 4.9 mV sigma | 293 within 0.75 mV, worst 0.93 mV | missed |
 
 ![Capture error over every phase, model](record_capture.png)
 
