@@ -191,3 +191,12 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
        clocked on every cycle draw 46 uW and the tree 30 uW, so the logic needs fewer flip-flops
        on the free-running clock before the row can be met (design notes).
      - power bench, logic from the routed netlist (row power)
+   * - F8
+     - The model's comparator, written term by term from the trim DAC, shows that the centring
+       current is a quarter LSB, not the half LSB that centres the search's residual.
+     - medium
+     - A whole unit was tried and lost the slow 100 mV event at slow_cold, because the parity bias
+       favours the new sample and the residual had left one parity an easy fall. The half unit
+       stays, and the offset row stays open with that attempt (design notes).
+     - clean-clone CI run of 2026-12-24 on 29b6c7b (rows function and offset_trimmed); the model's
+       records of capture and trim
