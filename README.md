@@ -25,14 +25,12 @@ power-up under a SystemVerilog search, which runs in ngspice through d_cosim.
 Results
 -------
 
-Unless a note says otherwise, every figure comes from the clean-clone CI run of 2026-12-24 on
-commit 1d2d765 (`.ci/run`, which runs `signoff run` on both configurations); the circuits of
-those rows are the same now. The power, the logic's figures and the model come from the runs
-named beside them. The channel's benches simulate the core's schematic, because the drawn core
-does not decide correctly at every corner after extraction yet (see below). Only a run that ends
-in SIGNOFF PASS is signed off, and both configurations end in SIGNOFF OPEN. The datasheet
-(doc/datasheet.md) gives the same figures with their margins, the power by block, the timing and
-the modes.
+Every figure comes from the clean-clone CI run of 2026-12-24 on commit 6e63e21 (`.ci/run`, which
+runs `signoff run` on both configurations). The channel's benches simulate the core's schematic,
+because the drawn core does not decide correctly at every corner after extraction yet (see
+below). Only a run that ends in SIGNOFF PASS is signed off, and both configurations end in
+SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives the same figures with their margins, the
+power by block, the timing and the modes.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|
@@ -49,26 +47,25 @@ the modes.
 | Held difference of the delay line | 0.15 mV | 0.003 | 0.052 | 0.002 | held, schematic | met |
 | Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 | 0.282 | 0.333 | noise, schematic | met, stretch 0.3 missed at typical and fast_hot |
 | Bias start-up, tail, buffer and DAC | 500 ns | 265 | 400 | 254 | startup, schematic | met |
-| Mean power at 3.3 Mevents/s | 150 uW | 183.6 | | | power, schematic with the routed logic (signoff sim) | unmet |
+| Mean power at 3.3 Mevents/s | 150 uW | 183.6 | | | power, schematic with the routed logic | unmet |
 | Power-down current, clocks running | 1 uA | 0.024 | | | powerdown, schematic | met |
-| Model against transistors, held peak | 0.5% FS | 0.40 | | | model, model against schematic (signoff sim) | met |
-| Logic bench around the model, failures | 0 | 0 | | | logic, model and RTL (CI on 29b6c7b) | met |
+| Model against transistors, held peak | 0.5% FS | 0.38 | | | model, model against schematic | met |
+| Logic bench around the model, failures | 0 | 0 | | | logic, model and RTL | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
-| Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.036 | | | flow, routed (CI on 29b6c7b) | met |
-| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.112 | | | flow, routed (CI on 29b6c7b) | met |
+| Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.036 | | | flow, routed | met |
+| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.112 | | | flow, routed | met |
 | Logic detailed-routing violations | 0 | 0 | | | flow, routed | met |
 | Core decisions, wrong (own limit 0) | 0 | 0 | 29 | 8 | decision, extracted | unmet |
 | Core decision delay (own limit) | 3.8 ns | 2.36 | over 4 | 1.48 | decision, extracted | unmet at slow_cold |
 
 Of the 20 fast_hot trim samples, seven printed no residual: four lie beyond the +2.5 mV ramps and
-three stopped with "timestep too small". The power comes from the power bench (`signoff sim` of
-2026-12-24, schematic), with the logic's part from the routed netlist and its wire: logic 99.3 uW
-and transistors 84.3 uW (bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and detector
-66.1 uW). On the synthesised netlist with ideal clocks the logic took 63.1 uW and the row was
-met; the clock tree and the eight flip-flops clocked on every cycle now miss it (design notes).
-The logic's slack and routing come from the clean-clone CI run of 2026-12-24 on 29b6c7b, whose
-logic is the logic of now. At slow_cold the extracted core decides up to 4.23 ns after clk,
-after the read, so the bench prints no delay there.
+three stopped with "timestep too small". The power's logic part comes from the routed netlist and
+its wire: logic 99.3 uW and transistors 84.3 uW (bias 5.0, shaper 0.1, buffer 12.9,
+sample-and-hold 0.2 and detector 66.1 uW). On the synthesised netlist with ideal clocks the logic
+took 63.1 uW and the row was met; the clock tree and the eight flip-flops clocked on every cycle
+now miss it (design notes). At slow_cold the extracted core decides up to 4.23 ns after clk,
+after the read, so the bench prints no delay there. The CI run took 69.4 minutes wall and 332 CPU
+minutes on 8 cores, with other simulations sharing the cores.
 
 The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py` and passes
 the kit's DRC and LVS.

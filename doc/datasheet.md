@@ -26,12 +26,12 @@ a 7-bit current DAC, in a successive-approximation search that ends within 64 cl
 Figures
 -------
 
-Every figure below names the run that made it and whether it comes from the schematic, the
-extracted core or the model. Unless a line says otherwise, the run is the clean-clone CI run of
-2026-12-24 on commit 1d2d765 (`.ci/run`, `signoff run` on both configurations). In that run the
-channel's benches simulate the core's schematic, and the decision bench alone simulates the
-extracted core. Margin is the distance to the limit at the worst corner; a negative margin is a
-miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in SIGNOFF OPEN.
+Every figure below comes from the clean-clone CI run of 2026-12-24 on commit 6e63e21 (`.ci/run`,
+`signoff run` on both configurations) unless its line names another run, and says whether it
+comes from the schematic, the extracted core or the model. In that run the channel's benches
+simulate the core's schematic, and the decision bench alone simulates the extracted core. Margin
+is the distance to the limit at the worst corner; a negative margin is a miss. Only a run that
+ends in SIGNOFF PASS is signed off, and that run ended in SIGNOFF OPEN.
 
 | Row | Limit | typical | slow_cold | fast_hot | Margin | View |
 |---|---|---|---|---|---|---|
@@ -48,15 +48,15 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 | Held-output noise, .noise plus kT/C (mV rms) | 0.5 | 0.303 | 0.282 | 0.333 | 0.167 | schematic |
 | Held-output noise, stretch (mV rms) | 0.3 | 0.303 | 0.282 | 0.333 | -0.033 | schematic |
 | Bias start-up to 2% (ns) | 500 | 265 | 400 | 254 | 100 | schematic |
-| Mean power at 3.3 Mevents/s (uW) | 150 | 183.6 | | | -33.6 | schematic, logic from the routed netlist (signoff sim) |
+| Mean power at 3.3 Mevents/s (uW) | 150 | 183.6 | | | -33.6 | schematic, logic from the routed netlist |
 | Power-down current, clocks running (uA) | 1 | 0.024 | | | 0.976 | schematic |
 | Core decisions, wrong | 0 | 0 | 29 | 8 | -29 | extracted core |
 | Core decision delay (ns) | 3.8 | 2.36 | over 4 | 1.48 | miss | extracted core |
-| Model against transistors, held peak | 0.5% FS | 0.40 | | | 0.10 | model against schematic (model bench, signoff sim) |
-| Logic bench around the model, failures | 0 | 0 | | | | model and RTL (CI on 29b6c7b) |
+| Model against transistors, held peak | 0.5% FS | 0.38 | | | 0.12 | model against schematic |
+| Logic bench around the model, failures | 0 | 0 | | | | model and RTL |
 | Logic outputs unknown after reset | 0 | 0 | | | | RTL in Icarus |
-| Logic setup slack, 5% derate (ns) | 0 | 0.036 | | | 0.036 | routed logic, slow and fast Liberty (CI on 29b6c7b) |
-| Logic hold slack, 5% derate (ns) | 0 | 0.112 | | | 0.112 | routed logic, slow and fast Liberty (CI on 29b6c7b) |
+| Logic setup slack, 5% derate (ns) | 0 | 0.036 | | | 0.036 | routed logic, slow and fast Liberty |
+| Logic hold slack, 5% derate (ns) | 0 | 0.112 | | | 0.112 | routed logic, slow and fast Liberty |
 | Logic routing violations | 0 | 0 | | | | routed logic |
 
 The corners are tt at 1.2 V and 27 C (typical), ss at 1.08 V and 0 C with the worst-case
@@ -79,14 +79,15 @@ The real-number model (model/morpeak_channel.sv) follows equation 1 of the shape
 both settings, adds the buffer's gain and level, the sample-and-hold's step and droop, and the
 sampled comparison with the offset, the parity bias, the trim DAC, the centring and arming
 currents, the decision noise and the decision delay, and runs the RTL itself as its logic. Its
-parameters come from block simulations at the same corner (model bench, `make model`).
+parameters come from block simulations at the same corner (model bench, `make model`), and the
+parameters below were fitted at typical in the CI run.
 
 At typical the model bench fits the shaper's three time constants and gain at each setting to a
 simulated step response of shaper and buffer (0.14 and 0.05 mV rms of fit error at the short and
 long settings), and takes the rest from short decks of the DAC, the core and the
 sample-and-hold. On five events of a short transistor run of the channel (100 to 500 mV, both
-settings) its held peaks agree within 0.40% FS, against 0.5% FS, and both search to code 63
-(`signoff sim` of the model bench, 2026-12-24, model against the schematic).
+settings) its held peaks agree within 0.38% FS, against 0.5% FS, and both search to code 63
+(model bench, model against the schematic).
 
 | Parameter | Short | Long |
 |---|---|---|
@@ -129,7 +130,7 @@ Power
 -----
 
 The power bench runs 3.3 Mevents/s at the short setting and reads each analog block through its
-own supply branch (`signoff sim` of the power bench, 2026-12-24, schematic). The logic's part
+own supply branch (schematic). The logic's part
 comes from OpenSTA on the stock flow's routed netlist with its SPEF and the kit's typical Liberty,
 at the activity of a gate-level simulation of the same events (flow/logic_power.sh). The row is
 missed: the clock tree and the eight flip-flops clocked on every cycle take most of the logic's
@@ -172,8 +173,9 @@ Timing
 power-on reset of its own. After pd falls, the release passes two flip-flops on the clock, the
 bias settles (400 ns to 2% at slow_cold, startup bench), and the logic waits 50 clocks with the
 shaper clamped. The search then sets the 7 bits in 56 clocks, and cal_done rises about 1.08 us
-after pd's fall (trim bench, typical). An event that arrives during the search leaves the trim
-alone, because the shaper stays clamped and a bit whose three votes split is decided again.
+after pd's fall (trim bench, typical). The shaper stays clamped through the search and a bit whose
+three votes split is decided again, so an event during the search leaves the code alone (logic
+bench around the model).
 
 **An event.** Each branch of the delay line samples buf on phi1 every other clock, so the two
 branches hold samples 10 ns apart. On phi2 the sense amplifier compares the new sample with the
@@ -202,5 +204,6 @@ simulated by the decision bench only, and the channel's benches still hold the c
 
 ![Drawn comparator core](core_layout.png)
 
-The plots on this page are drawn by doc/plots.py from the spec folder that `signoff run` leaves
-(`build/venv/bin/python doc/plots.py build/signoff/morpeak/spec`, with matplotlib).
+The plots of the transistor benches on this page were drawn by doc/plots.py from the spec folder of
+that CI run (`build/venv/bin/python doc/plots.py build/signoff/morpeak/spec`, with matplotlib), and
+the model's plots by records/records.py.
