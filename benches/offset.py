@@ -1,10 +1,10 @@
 """Comparator offsets of the trim bench, read on both branch parities from the decisions on its input ramps."""
 
-import bisect
 import math
 import os
 import sys
 
+import tables
 from events import BadInput, parse
 
 CLOCK = 10e-9
@@ -18,7 +18,7 @@ SAMPLE = 4.6e-9
 # The first clocks of a ramp still see the step to its start.
 SKIP_CLOCKS = 2
 
-COLUMNS = ("time", "decision", "toggle", "difference")
+COLUMNS = ("decision", "toggle", "difference")
 
 
 def need(values, name):
@@ -29,37 +29,11 @@ def need(values, name):
 
 # DECISION TABLE
 def read_table(text):
-    """wrdata with one time column and vector names: a header line, then one row a time point."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0]] != list(COLUMNS):
-        raise BadInput(f"the decision table does not start with the columns {' '.join(COLUMNS)}")
-    table = {name: [] for name in COLUMNS}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(COLUMNS):
-            raise BadInput(f"line {number} of the decision table has {len(row)} fields")
-        try:
-            numbers = [float(field) for field in row]
-        except ValueError:
-            raise BadInput(f"line {number} of the decision table is not numeric") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise BadInput(f"line {number} of the decision table is not finite")
-        for name, value in zip(COLUMNS, numbers):
-            table[name].append(value)
-    times = table["time"]
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BadInput("the decision table's times do not rise")
-    return table
+    return tables.read_table(text, COLUMNS, "decision table")
 
 
 def value_at(table, name, time):
-    times = table["time"]
-    if not times[0] <= time <= times[-1]:
-        raise BadInput(f"{name} is not recorded at {time:.4g} s")
-    index = bisect.bisect_left(times, time)
-    if times[index] == time:
-        return table[name][index]
-    share = (time - times[index - 1]) / (times[index] - times[index - 1])
-    return table[name][index - 1] + share * (table[name][index] - table[name][index - 1])
+    return tables.value_at(table["time"], table[name], time, name)
 
 
 # THRESHOLDS

@@ -1,6 +1,5 @@
 """Parameters of the real-number channel model, fitted to the output of the block decks of the model bench."""
 
-import bisect
 import math
 import os
 import re
@@ -8,42 +7,17 @@ import statistics
 import sys
 
 
-class BadInput(Exception):
-    pass
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import tables  # noqa: E402
+from events import BadInput  # noqa: E402
 
 
 # TABLES
 def read_table(text, columns):
-    """wrdata with one time column and vector names: a header line, then one row a time point."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0]] != ["time", *columns]:
-        raise BadInput(f"the table does not start with the columns time {' '.join(columns)}")
-    table = {name: [] for name in ("time", *columns)}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(columns) + 1:
-            raise BadInput(f"line {number} of the table has {len(row)} fields")
-        try:
-            numbers = [float(field) for field in row]
-        except ValueError:
-            raise BadInput(f"line {number} of the table is not numeric") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise BadInput(f"line {number} of the table is not finite")
-        for name, value in zip(table, numbers):
-            table[name].append(value)
-    times = table["time"]
-    if len(times) < 10 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BadInput("the table's times do not rise, or it is too short")
-    return table
+    return tables.read_table(text, columns, shortest=10)
 
 
-def value_at(times, values, time):
-    if not times[0] <= time <= times[-1]:
-        raise BadInput(f"no value recorded at {time:.4g} s")
-    index = bisect.bisect_left(times, time)
-    if times[index] == time:
-        return values[index]
-    share = (time - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
+value_at = tables.value_at
 
 
 def mean_between(times, values, start, stop):
