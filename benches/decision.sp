@@ -72,7 +72,7 @@ xw_inb inb vss cparasitic c=15f
 
 * DEVICE UNDER TEST
 xdelay ina inb ga gb da db ma mb sa sb vdd vss delay_line
-xcore ga gb da db ma mb clk code6 code_lo code_lo code_lo code_lo code_lo code_lo arm side code_lo vbn dec pd vdd vss core
+xcore ga gb da db ma mb clk code6 code_lo code_lo code_lo code_lo code_lo code_lo arm side code_lo code_lo vbn dec pd vdd vss core
 xdecn dec_n dec vdd vss sg13g2_inv_1
 
 * Every node is held at t = 0 (both switches open), so the held nodes get a start point.

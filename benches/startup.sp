@@ -21,7 +21,7 @@ xw_buf_pd buf_pd vss cparasitic c=30f
 * The DAC sits at code 1000000 with half low, as during the search, so its unit reference is boosted.
 * da and db are held 0.4 V below the supply, where the pair's mirror diodes keep them.
 xpdinv_pd pd_n_pd pd vdd_pd vss sg13g2_inv_1
-xdac_pd da_pd db_pd vdd_pd vss vss vss vss vss vss vss vss vss vbn_pd pd pd_n_pd vdd_pd vss trim_dac
+xdac_pd da_pd db_pd vdd_pd vss vss vss vss vss vss vss vss vss vss vbn_pd pd pd_n_pd vdd_pd vss trim_dac
 vda_pd da_pd 0 {vdd - 0.4}
 vdb_pd db_pd 0 {vdd - 0.4}
 
@@ -37,7 +37,7 @@ xw_buf_ramp buf_ramp vss cparasitic c=30f
 
 * da and db follow the supply 0.4 V below it.
 xpdinv_ramp pd_n_ramp vss vdd_ramp vss sg13g2_inv_1
-xdac_ramp da_ramp db_ramp vdd_ramp vss vss vss vss vss vss vss vss vss vbn_ramp vss pd_n_ramp vdd_ramp vss trim_dac
+xdac_ramp da_ramp db_ramp vdd_ramp vss vss vss vss vss vss vss vss vss vss vbn_ramp vss pd_n_ramp vdd_ramp vss trim_dac
 bda_ramp da_ramp 0 v = max(v(vdd_ramp) - 0.4, 0)
 bdb_ramp db_ramp 0 v = max(v(vdd_ramp) - 0.4, 0)
 

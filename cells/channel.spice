@@ -29,7 +29,7 @@ xclamp clamp_a clamp_l vdd vss sg13g2_buf_2
 
 xdelay ina inb ga gb da db ma mb sa sb vdd vss delay_line
 xcore ga gb da db ma mb clk code6_l code5_l code4_l code3_l code2_l code1_l code0_l
-+ arm_l tog_n cal_done vbn dec pd vdd vss core
++ arm_l tog_n cal_done cal_done vbn dec pd vdd vss core
 
 * WIRE LOADS
 xw_clk clk vss cparasitic c=10f

@@ -76,7 +76,7 @@ xc0 code_lo low vdd vss sg13g2_buf_1
 
 * DEVICE UNDER TEST
 xdelay buf buf ga gb da db ma mb sa sb vdd vss delay_line
-xcore ga gb da db ma mb clk code6 code_lo code_lo code_lo code_lo code_lo code_lo code_lo tog_n code_lo vbn dec pd vdd vss core
+xcore ga gb da db ma mb clk code6 code_lo code_lo code_lo code_lo code_lo code_lo code_lo tog_n code_lo code_lo vbn dec pd vdd vss core
 
 * Both switches stay open while pd is high, so the held nodes get a start point.
 .nodeset v(ga)=0 v(gb)=0

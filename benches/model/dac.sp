@@ -47,7 +47,7 @@ xb0 code0 c0_s vdd vss sg13g2_buf_1
 xdelay ina inb ga gb da db ma_l mb_l sa sb vdd vss delay_line
 vpa ma_l ma 0
 vpb mb_l mb 0
-xcore ga gb da db ma mb clk code6 code5 code4 code3 code2 code1 code0 arm side half vbn dec pd vdd vss core
+xcore ga gb da db ma mb clk code6 code5 code4 code3 code2 code1 code0 arm side half half vbn dec pd vdd vss core
 
 .control
 set num_threads=1
