@@ -26,10 +26,10 @@ xpdb gb sb_p gb inb sg13_lv_pmos w=0.45u l=0.13u $ as xpda
 xcb gb vss cap_cmim w=8.1u l=8.1u $ as xca
 
 * MIRRORS
-* Short mirrors settle the new sample's switch-off step within about 1 ns, because the latch sees any part still settling as a new-against-old bias.
-xda da da vdd vdd sg13_lv_pmos w=10u l=0.25u ng=4 $ W/L of 40 for low V_SG keeps the pair saturated at ga = 0.88 V, 1.08 V; short L for settling
-xdb db db vdd vdd sg13_lv_pmos w=10u l=0.25u ng=4 $ matched to xda
-xma ma da vdd vdd sg13_lv_pmos w=10u l=0.25u ng=4 $ 1:1 copy to the sense amplifier
-xmb mb db vdd vdd sg13_lv_pmos w=10u l=0.25u ng=4 $ 1:1 copy to the sense amplifier
+* Short mirrors settle the new sample's switch-off step quickly, because the latch sees any part still settling as a new-against-old bias.
+xda da da vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=4 $ W/L of 40 for low V_SG keeps the pair saturated at ga = 0.88 V, 1.08 V; half the gate area of 10u/0.25u for a faster da
+xdb db db vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=4 $ matched to xda
+xma ma da vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=4 $ 1:1 copy to the sense amplifier
+xmb mb db vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=4 $ 1:1 copy to the sense amplifier
 
 .ends delay_line

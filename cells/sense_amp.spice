@@ -1,26 +1,25 @@
 .subckt sense_amp ma mb clk dec pd_n vdd vss
 
 * PREAMPLIFIER LOAD
-* The loads never let ma or mb swing, so the mirror copies stay saturated and no decision kicks da or db.
-xda ma ma vss vss sg13_lv_nmos w=3u l=0.75u $ diode load, holds ma near 0.3 V
-xdb mb mb vss vss sg13_lv_nmos w=3u l=0.75u $ matched to xda
-xxa ma mb vss vss sg13_lv_nmos w=1.5u l=0.75u $ half the diode, gain of two with settling near 1 ns
-xxb mb ma vss vss sg13_lv_nmos w=1.5u l=0.75u $ matched to xxa
+* One diode a side and no positive feedback, so ma - mb has a single fast pole (about 0.4 ns) and the new
+* sample's switch-off step has settled well before the latch fires. The loads never let ma or mb swing, so
+* the mirror copies stay saturated and no decision kicks da or db.
+xda ma ma vss vss sg13_lv_nmos w=2u l=0.25u $ short, so its gate adds little to ma; holds ma near 0.4 V, gain of about 1.1 from the pair's input
+xdb mb mb vss vss sg13_lv_nmos w=2u l=0.25u $ matched to xda
 
 * LATCH
-* The latch fires an RC delay after clk rises, so the mirrors have settled after the new sample's switch-off step.
-* Only the rising edge is delayed, and clk alone resets the latch.
-* The RC sits on an inverted clk, so its edge crosses the next inverter's threshold at 0.4 V/ns or faster, with no
-* node above vdd. A starved inverter with a 7 um pull-down gave a similar delay, but clk's kick through its gate lifted
-* the delay node to 1.7 V, and the slow edge that followed stopped whole-channel transients.
+* The latch fires an RC delay after clk rises, about 2 ns after the new sample's switch opens (timing budget in
+* the design notes). The resistor is rppd, whose spread follows the constant-gm bias that sets the preamplifier's
+* speed, so a slow preamplifier also gets a longer wait. Only the rising edge is delayed, and clk alone resets
+* the latch. The RC sits on an inverted clk, so its edge crosses the next inverter's threshold with no node above vdd.
 xfireb clk_b clk vdd vss sg13g2_inv_1
-xfirer clk_b clk_slow vss rhigh w=0.5u l=13u $ 42 kOhm at typical, 56 kOhm at slow_cold; with xfirec an RC of 0.5 to 1.2 ns over the corners
-xfirec clk_slow vss cap_cmim w=3.6u l=3.6u $ 20 fF, four times the wire and gate load of clk_slow, and 2.9 uW at 100 MHz
+xfirer clk_b clk_slow vss rppd w=0.5u l=40u $ about 20 kOhm, plus or minus 10% over the corners
+xfirec clk_slow vss cap_cmim w=5.1u l=5.1u $ 40 fF, far above the wire and gate load of clk_slow; RC of 0.82 ns at typical
 xfirei clk_late clk_slow vdd vss sg13g2_inv_1
 xrstg rst clk_late clk pd_n vdd vss sg13g2_nand3_1
-xtail tp rst vdd vdd sg13_lv_pmos w=2u l=0.13u $ clocked tail, switch only
-xia pa ma tp vdd sg13_lv_pmos w=2u l=0.5u $ PMOS inputs suit the 0.3 V input level; 1 um2 for matching
-xib pb mb tp vdd sg13_lv_pmos w=2u l=0.5u $ matched to xia
+xtail tp rst vdd vdd sg13_lv_pmos w=3u l=0.13u $ clocked tail, switch only; wide enough not to starve the inputs at slow_cold
+xia pa ma tp vdd sg13_lv_pmos w=3u l=0.25u $ PMOS inputs suit the 0.4 V input level; short for current at slow_cold, where 2u/0.5u took 1.8 ns to regenerate; wider (6 um) lets the kickback on ma flip fast_hot decisions
+xib pb mb tp vdd sg13_lv_pmos w=3u l=0.25u $ matched to xia
 xlpa oa ob pa vdd sg13_lv_pmos w=2u l=0.13u $ minimum length for fast regeneration, wide against the wire load of oa and ob
 xlpb ob oa pb vdd sg13_lv_pmos w=2u l=0.13u $ matched to xlpa
 xlna oa ob vss vss sg13_lv_nmos w=1.5u l=0.13u $ minimum length for fast regeneration, wide against the wire load of oa and ob

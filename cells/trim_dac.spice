@@ -41,21 +41,23 @@ xi0 c0n code0 vdd vss sg13g2_inv_1
 xj0 c0p c0n vdd vss sg13g2_inv_1
 
 * STEERING
-* Bit high sinks from db, low from da. Widths follow the bit's current, so every sink sees one drain voltage.
-xb6 db c6p n6 vss sg13_lv_nmos w=16u l=0.13u ng=8 $ 64 units at 0.25 um a unit
-xa6 da c6n n6 vss sg13_lv_nmos w=16u l=0.13u ng=8 $ as xb6
-xb5 db c5p n5 vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 32 units
-xa5 da c5n n5 vss sg13_lv_nmos w=8u l=0.13u ng=4 $ as xb5
-xb4 db c4p n4 vss sg13_lv_nmos w=4u l=0.13u ng=2 $ 16 units
-xa4 da c4n n4 vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as xb4
-xb3 db c3p n3 vss sg13_lv_nmos w=2u l=0.13u $ 8 units
-xa3 da c3n n3 vss sg13_lv_nmos w=2u l=0.13u $ as xb3
-xb2 db c2p n2 vss sg13_lv_nmos w=1u l=0.13u $ 4 units
-xa2 da c2n n2 vss sg13_lv_nmos w=1u l=0.13u $ as xb2
-xb1 db c1p n1 vss sg13_lv_nmos w=0.5u l=0.13u $ 2 units
-xa1 da c1n n1 vss sg13_lv_nmos w=0.5u l=0.13u $ as xb1
-xb0 db c0p n0 vss sg13_lv_nmos w=0.25u l=0.13u $ one unit
-xa0 da c0n n0 vss sg13_lv_nmos w=0.25u l=0.13u $ as xb0
+* Bit high sinks from db, low from da. The switches carry at most 1.7 uA, so they are sized for their drain
+* capacitance on da and db, which sets the preamplifier's pole, not for one drain voltage: the 20 um sinks
+* hardly see the difference.
+xb6 db c6p n6 vss sg13_lv_nmos w=2u l=0.13u $ 64 units
+xa6 da c6n n6 vss sg13_lv_nmos w=2u l=0.13u $ as xb6
+xb5 db c5p n5 vss sg13_lv_nmos w=1u l=0.13u $ 32 units
+xa5 da c5n n5 vss sg13_lv_nmos w=1u l=0.13u $ as xb5
+xb4 db c4p n4 vss sg13_lv_nmos w=0.5u l=0.13u $ 16 units
+xa4 da c4n n4 vss sg13_lv_nmos w=0.5u l=0.13u $ as xb4
+xb3 db c3p n3 vss sg13_lv_nmos w=0.3u l=0.13u $ 8 units
+xa3 da c3n n3 vss sg13_lv_nmos w=0.3u l=0.13u $ as xb3
+xb2 db c2p n2 vss sg13_lv_nmos w=0.15u l=0.13u $ 4 units, narrowest switch
+xa2 da c2n n2 vss sg13_lv_nmos w=0.15u l=0.13u $ as xb2
+xb1 db c1p n1 vss sg13_lv_nmos w=0.15u l=0.13u $ 2 units, narrowest switch
+xa1 da c1n n1 vss sg13_lv_nmos w=0.15u l=0.13u $ as xb1
+xb0 db c0p n0 vss sg13_lv_nmos w=0.15u l=0.13u $ one unit, narrowest switch
+xa0 da c0n n0 vss sg13_lv_nmos w=0.15u l=0.13u $ as xb0
 
 * ARMING CURRENT
 * Off, it flows to vdd, so the sink stays saturated and switching on makes no step on da or db.
@@ -64,9 +66,9 @@ xarmn arm_n arm vdd vss sg13g2_inv_1
 xarma arm_a arm arm_side vdd vss sg13g2_and2_1
 xarmb arm_b arm side_n vdd vss sg13g2_and2_1
 xuarm narm vbu vss vss sg13_lv_nmos w=3u l=20u ng=10 $ 10 unit fingers, 2.5 mV at the pair's input
-xarmsa da arm_a narm vss sg13_lv_nmos w=2.5u l=0.13u $ ten units' worth of the bit switches' width
-xarmsb db arm_b narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
-xarmsv vdd arm_n narm vss sg13_lv_nmos w=2.5u l=0.13u $ as xarmsa
+xarmsa da arm_a narm vss sg13_lv_nmos w=0.3u l=0.13u $ ten units, light on da
+xarmsb db arm_b narm vss sg13_lv_nmos w=0.3u l=0.13u $ as xarmsa
+xarmsv vdd arm_n narm vss sg13_lv_nmos w=0.3u l=0.13u $ as xarmsa
 
 * HALF UNIT
 * Turns on when the search ends, on the side of the next code up. Half a unit on db alone is a quarter LSB
