@@ -29,7 +29,7 @@ xclamp clamp_a clamp_l vdd vss sg13g2_buf_2
 
 xdelay ina inb ga gb da db ma mb sa sb vdd vss delay_line
 xcore ga gb da db ma mb clk code6_l code5_l code4_l code3_l code2_l code1_l code0_l
-+ arm_l tog_n cal_done cal_done vbn dec pd vdd vss core
++ arm_l tog_n cal_done centre vbn dec pd vdd vss core
 
 * WIRE LOADS
 xw_clk clk vss cparasitic c=10f
@@ -53,17 +53,18 @@ ain [clk pd dec_n rst sel_long] [d_phi2 d_pd d_dec_n d_rst d_sel] to_logic
 
 * LOGIC
 alogic [d_phi2 d_pd d_dec_n d_rst d_sel]
-+ [d_trk d_clamp d_sel_sh d_tog d_arm d_side d_flag d_done d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6]
++ [d_trk d_clamp d_sel_sh d_tog d_arm d_side d_flag d_done d_centre d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6]
 + morpeak_logic
 .model morpeak_logic d_cosim simulation="$ROOT/build/logic/morpeak_cosim.so"
 
 * LOGIC OUTPUTS
 * The bridges drive only kit gate inputs, in this level or in the block they control.
 * The logic's arm_side is the inverse of tog, which the toggle inverter already gives the core.
-aout [d_trk d_clamp d_sel_sh d_tog d_arm d_flag d_done d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6]
-+ [trk_l clamp_l sel_sh_l tog_l arm_l flag_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l]
+aout [d_trk d_clamp d_sel_sh d_tog d_arm d_flag d_done d_centre d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6]
++ [trk_l clamp_l sel_sh_l tog_l arm_l flag_l done_l centre_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l]
 + from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 xflag flag flag_l vdd vss sg13g2_buf_1
 xdone cal_done done_l vdd vss sg13g2_buf_1
+xcentre centre centre_l vdd vss sg13g2_buf_1
 .ends detector

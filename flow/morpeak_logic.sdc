@@ -87,7 +87,7 @@ set_false_path -hold -from [get_ports {pd rst sel_long}]
 set_load 0.01 [all_outputs]
 set_output_delay -clock phi1 -max 0.2 [get_ports tog]
 set_output_delay -clock phi1 -min 0.0 [get_ports tog]
-set outputs [get_ports {trk clamp sel_long_sh arm arm_side flag cal_done code[*]}]
+set outputs [get_ports {trk clamp sel_long_sh arm arm_side flag cal_done centre code[*]}]
 set_output_delay -clock phi2 -max 1.0 $outputs
 set_output_delay -clock phi2 -min 0.0 $outputs
 

@@ -13,6 +13,7 @@ module morpeak_logic (
   output logic       arm_side,
   output logic       flag,
   output logic       cal_done,
+  output logic       centre,
   output logic [6:0] code
 );
 
@@ -65,15 +66,33 @@ module morpeak_logic (
   assign arm_side = ~tog;
 
   // TRIM SEARCH
+  // Consecutive compares alternate the branch parity, and the comparator's new-against-old bias puts
+  // the two parities' thresholds apart. Each bit therefore counts as many votes of one parity as of
+  // the other, and a trial that lies between the two thresholds, where each parity votes its own way,
+  // is a tie. A tie holds the trial code with the lower bits clear and leaves the centring current
+  // off, because the trial then lies within the bias of the mean already.
   logic       searching;
   logic [5:0] settle_count;
   logic [2:0] bit_index;
   logic [2:0] step;
-  logic [1:0] votes;
+  logic [2:0] votes;     // rising compares of the bit so far
+  logic       agree;     // first vote, then whether the first parity's two votes agree
+  logic       decided;   // the first four votes were unanimous or a clean parity tie
+  logic       held;      // a tie has held the code
+  logic       round_clean;
+  logic [2:0] half_votes;
   logic       keep;
-  logic       decided;
+  logic       tie;
 
   assign cal_last = searching && step == 3'd7 && bit_index == 3'd0;
+
+  // The first four votes decide unless they split in any other way than one parity against the other.
+  assign round_clean = votes == 3'd0 || votes == 3'd4 || (votes == 3'd2 && agree);
+
+  // Four votes that split are decided again on six.
+  assign half_votes = decided ? 3'd2 : 3'd3;
+  assign keep       = votes >= half_votes;
+  assign tie        = votes == half_votes;
 
   always_ff @(negedge sar_clock or posedge reset)
     if (reset) begin
@@ -82,19 +101,27 @@ module morpeak_logic (
       bit_index    <= 3'(TRIM_BITS - 1);
       step         <= '0;
       code         <= 7'b1000000;
+      decided      <= 1'b0;
+      held         <= 1'b0;
       cal_done     <= 1'b0;
+      centre       <= 1'b0;
     end else if (!searching) begin
       settle_count <= settle_count + 6'd1;
       if (settle_count == 6'(SETTLE_CLOCKS - 1)) searching <= 1'b1;
     end else begin
       step <= step + 3'd1;
+      if (step == 3'd5) decided <= round_clean;
       if (step == 3'd7) begin
-        code[bit_index] <= keep;
+        if (!held) begin
+          code[bit_index] <= keep;
+          if (bit_index != 3'd0 && !tie) code[bit_index - 3'd1] <= 1'b1;
+        end
+        held <= held | tie;
         if (bit_index == 3'd0) begin
           cal_done <= 1'b1;
+          centre   <= ~(held | tie);
         end else begin
-          code[bit_index - 3'd1] <= 1'b1;
-          bit_index              <= bit_index - 3'd1;
+          bit_index <= bit_index - 3'd1;
         end
       end
     end
@@ -104,55 +131,54 @@ module morpeak_logic (
   // takes the decision therefore has its next state worked out for both values beforehand, and dec_n
   // picks one in a decision mux just in front of the flip-flop.
   for (genvar decision = 0; decision < 2; decision++) begin : vote_next
-    logic [1:0] vote_sum;
-    logic [1:0] votes_next;
-    logic       keep_next;
-    logic       decided_next;
+    logic [2:0] vote_sum;
+    logic [2:0] votes_next;
+    logic       agree_next;
 
-    assign vote_sum = votes + 2'(decision);
+    assign vote_sum = votes + 3'(decision);
 
     always_comb begin
-      votes_next   = votes;
-      keep_next    = keep;
-      decided_next = decided;
+      votes_next = votes;
+      agree_next = agree;
       if (searching)
         case (step)
           // The compare just after a code change saw an unsettled DAC, so step 0 ignores it.
           3'd0: ;
-          3'd1: votes_next = 2'(decision);
+          3'd1: begin
+            votes_next = 3'(decision);
+            agree_next = 1'(decision);
+          end
           3'd2: votes_next = vote_sum;
           3'd3: begin
-            keep_next    = vote_sum >= 2'd2;
-            decided_next = vote_sum == 2'd0 || vote_sum == 2'd3;
+            votes_next = vote_sum;
+            agree_next = agree == 1'(decision);
           end
-          3'd4: if (!decided) votes_next = 2'(decision);
-          3'd5: if (!decided) votes_next = vote_sum;
-          3'd6: if (!decided) keep_next = vote_sum >= 2'd2;
+          3'd4: votes_next = vote_sum;
+          3'd5: if (!round_clean) votes_next = vote_sum;
+          3'd6: if (!decided) votes_next = vote_sum;
+          // The compare read on the code change would need a mux on every code bit, so step 7 ignores it.
           default: ;
         endcase
     end
   end
 
-  logic [1:0] votes_d;
-  logic       keep_d;
-  logic       decided_d;
+  logic [2:0] votes_d;
+  logic       agree_d;
 
   morpeak_decision_mux vote_mux [3:0] (
     .dec_n    (dec_n),
-    .if_set   ({vote_next[1].votes_next, vote_next[1].keep_next, vote_next[1].decided_next}),
-    .if_clear ({vote_next[0].votes_next, vote_next[0].keep_next, vote_next[0].decided_next}),
-    .next     ({votes_d, keep_d, decided_d})
+    .if_set   ({vote_next[1].votes_next, vote_next[1].agree_next}),
+    .if_clear ({vote_next[0].votes_next, vote_next[0].agree_next}),
+    .next     ({votes_d, agree_d})
   );
 
   always_ff @(negedge sar_clock or posedge reset)
     if (reset) begin
-      votes   <= '0;
-      keep    <= 1'b0;
-      decided <= 1'b0;
+      votes <= '0;
+      agree <= 1'b0;
     end else begin
-      votes   <= votes_d;
-      keep    <= keep_d;
-      decided <= decided_d;
+      votes <= votes_d;
+      agree <= agree_d;
     end
 
   // READOUT RESET AND SETTING SYNCHRONISERS

@@ -8,8 +8,8 @@ module logic_equiv (
 );
 
   // UNITS
-  logic [14:0] reference_outputs;
-  logic [14:0] current_outputs;
+  logic [15:0] reference_outputs;
+  logic [15:0] current_outputs;
 
   morpeak_logic_reference reference (
     .phi2        (phi2),
@@ -17,14 +17,15 @@ module logic_equiv (
     .dec_n       (dec_n),
     .rst         (rst),
     .sel_long    (sel_long),
-    .trk         (reference_outputs[14]),
-    .clamp       (reference_outputs[13]),
-    .sel_long_sh (reference_outputs[12]),
-    .tog         (reference_outputs[11]),
-    .arm         (reference_outputs[10]),
-    .arm_side    (reference_outputs[9]),
-    .flag        (reference_outputs[8]),
-    .cal_done    (reference_outputs[7]),
+    .trk         (reference_outputs[15]),
+    .clamp       (reference_outputs[14]),
+    .sel_long_sh (reference_outputs[13]),
+    .tog         (reference_outputs[12]),
+    .arm         (reference_outputs[11]),
+    .arm_side    (reference_outputs[10]),
+    .flag        (reference_outputs[9]),
+    .cal_done    (reference_outputs[8]),
+    .centre      (reference_outputs[7]),
     .code        (reference_outputs[6:0])
   );
 
@@ -34,27 +35,28 @@ module logic_equiv (
     .dec_n       (dec_n),
     .rst         (rst),
     .sel_long    (sel_long),
-    .trk         (current_outputs[14]),
-    .clamp       (current_outputs[13]),
-    .sel_long_sh (current_outputs[12]),
-    .tog         (current_outputs[11]),
-    .arm         (current_outputs[10]),
-    .arm_side    (current_outputs[9]),
-    .flag        (current_outputs[8]),
-    .cal_done    (current_outputs[7]),
+    .trk         (current_outputs[15]),
+    .clamp       (current_outputs[14]),
+    .sel_long_sh (current_outputs[13]),
+    .tog         (current_outputs[12]),
+    .arm         (current_outputs[11]),
+    .arm_side    (current_outputs[10]),
+    .flag        (current_outputs[9]),
+    .cal_done    (current_outputs[8]),
+    .centre      (current_outputs[7]),
     .code        (current_outputs[6:0])
   );
 
   // STATE
   // Every register of the logic. The two units start from the same state, whatever it is, and the
   // proof asserts that they keep it, which is also what lets induction close.
-  logic [37:0] reference_state;
-  logic [37:0] current_state;
+  logic [40:0] reference_state;
+  logic [40:0] current_state;
 
   assign reference_state = {
     reference.pd_meta, reference.reset, reference.tog,
     reference.searching, reference.settle_count, reference.bit_index, reference.step,
-    reference.votes, reference.keep, reference.decided, reference.code, reference.cal_done,
+    reference.votes, reference.agree, reference.decided, reference.held, reference.code, reference.cal_done, reference.centre,
     reference.rst_meta, reference.rst_sync, reference.sel_meta, reference.sel_sync,
     reference.clamp, reference.sel_long_sh,
     reference.armed, reference.trk, reference.flag, reference.one_rising
@@ -63,7 +65,7 @@ module logic_equiv (
   assign current_state = {
     current.pd_meta, current.reset, current.tog,
     current.searching, current.settle_count, current.bit_index, current.step,
-    current.votes, current.keep, current.decided, current.code, current.cal_done,
+    current.votes, current.agree, current.decided, current.held, current.code, current.cal_done, current.centre,
     current.rst_meta, current.rst_sync, current.sel_meta, current.sel_sync,
     current.clamp, current.sel_long_sh,
     current.armed, current.trk, current.flag, current.one_rising

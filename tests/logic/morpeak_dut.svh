@@ -5,7 +5,7 @@
   logic       dec_n = 1'b1;
   logic       rst = 1'b0;
   logic       sel_long = 1'b0;
-  logic       trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done;
+  logic       trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done, centre;
   logic [6:0] code;
 
   morpeak_logic dut (
@@ -22,5 +22,6 @@
     .arm_side    (arm_side),
     .flag        (flag),
     .cal_done    (cal_done),
+    .centre      (centre),
     .code        (code)
   );

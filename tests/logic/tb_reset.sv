@@ -25,11 +25,11 @@ module tb_reset;
   task automatic sample(input string when);
     samples++;
     // Icarus 13 misreads $isunknown of a concatenation, so an unknown bit is found by the reduction XOR.
-    if ((^{trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done, code}) === 1'bx) begin
+    if ((^{trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done, centre, code}) === 1'bx) begin
       unknown++;
       if (unknown <= 10)
-        $display("unknown output at %0.1f ns (%s): trk=%b clamp=%b sel_long_sh=%b tog=%b arm=%b arm_side=%b flag=%b cal_done=%b code=%b",
-                 $realtime, when, trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done, code);
+        $display("unknown output at %0.1f ns (%s): trk=%b clamp=%b sel_long_sh=%b tog=%b arm=%b arm_side=%b flag=%b cal_done=%b centre=%b code=%b",
+                 $realtime, when, trk, clamp, sel_long_sh, tog, arm, arm_side, flag, cal_done, centre, code);
     end
   endtask
 
