@@ -23,6 +23,7 @@ module morpeak_channel (
   real track_tau_ns, hold_step_v, hold_step_per_v, hold_droop_v_per_us;
   real offset_mv, parity_bias_mv, dac_lsb_mv, centre_mv, arming_mv;
   real decision_delay_ns, noise_mv;
+  real boost_step_pct = 0.0;  // step of every unit current when the boost ends, +boost_step_pct=
 
   string parameter_file;
   string given_names[$];
@@ -98,13 +99,17 @@ module morpeak_channel (
       $fatal(1, "morpeak_channel: %s gives a time constant that is not positive", parameter_file);
     if (decision_delay_ns < 0.0 || noise_mv < 0.0)
       $fatal(1, "morpeak_channel: %s gives a negative decision delay or noise", parameter_file);
+
+    // The block decks measure the DAC with the boost on, so its end step comes from the trim bench.
+    if ($test$plusargs("boost_step_pct=") && !$value$plusargs("boost_step_pct=%f", boost_step_pct))
+      $fatal(1, "morpeak_channel: +boost_step_pct is not a number");
   endtask
 
   // LOGIC
   logic       clk;           // phi2 through the power-down gate
   logic       sample_clock;  // phi1 through the power-down gate
   logic       dec = 1'b0;
-  logic       trk, clamp, sel_long_sh, tog, arm, arm_side;
+  logic       trk, clamp, sel_long_sh, tog, arm, arm_side, centre;
   logic [6:0] code;
 
   assign clk          = phi2 & ~pd;
@@ -124,6 +129,7 @@ module morpeak_channel (
     .arm_side    (arm_side),
     .flag        (flag),
     .cal_done    (cal_done),
+    .centre      (centre),
     .code        (code)
   );
 
@@ -270,21 +276,25 @@ module morpeak_channel (
   // current in mV at the pair's input, counted towards A.
   int noise_seed = 20261224;
 
+  // Every current of the DAC comes from the unit reference, so each one steps when cal_done ends the boost.
+  // The steered difference is 2 code - 127 units, which is zero half-way between codes 63 and 64.
   function automatic real towards_a_mv();
-    real total;
+    real total, unit;
+    unit = cal_done ? 1.0 + boost_step_pct / 100.0 : 1.0;
     total = 1.0e3 * (sample_a - sample_b);
-    total = total + offset_mv;                                   // offset at code 64, A over B: new minus old while A is new
-    total = total - dac_lsb_mv * (real'(code) - 64.0);           // a set bit sinks from db, so a higher code favours B
-    if (cal_done) total = total - centre_mv;                     // half unit on db, the side of the next code up
-    total = total + (tog ? parity_bias_mv : -parity_bias_mv);    // the new sample reads high; tog high means A is new
-    if (arm) total = total + (arm_side ? arming_mv : -arming_mv); // arm_side high sinks from da
+    total = total + offset_mv;                                          // offset at code 64, A over B: new minus old while A is new
+    total = total - dac_lsb_mv * (real'(code) - 64.0);                  // a set bit sinks from db, so a higher code favours B
+    total = total - (unit - 1.0) * dac_lsb_mv * (real'(code) - 63.5);   // the boost's end step on the steered difference
+    if (centre) total = total - unit * centre_mv;                       // half unit on db, the side of the next code up
+    total = total + (tog ? parity_bias_mv : -parity_bias_mv);           // the new sample reads high; tog high means A is new
+    if (arm) total = total + unit * (arm_side ? arming_mv : -arming_mv); // arm_side high sinks from da
     if (noise_mv > 0.0) total = total + noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
     return total;
   endfunction
 
   // A latch that has not resolved when clk falls is reset with it, so dec then keeps the previous decision.
   // Icarus 13 gives wrong results for $isunknown of a concatenation, so the reduction XOR serves.
-  always @(posedge clk) if (loaded && (^{code, tog, arm, arm_side, cal_done}) !== 1'bx) begin : decide
+  always @(posedge clk) if (loaded && (^{code, tog, arm, arm_side, cal_done, centre}) !== 1'bx) begin : decide
     logic outcome;
     outcome = towards_a_mv() > 0.0;
     fork

@@ -285,16 +285,18 @@ module tb_logic;
     end
 
     // split votes decided again
-    // A disturbance flips one or two of the first three votes of a bit; the fresh votes must still set it right.
-    for (int bit_number = 6; bit_number >= 0; bit_number--) begin
-      int first_vote;
-      first_vote = SYNC_EDGES + SETTLE_EDGES + (6 - bit_number) * 8 + 2;
-      flip_edge = '{first_vote + (bit_number % 3)};
-      if (bit_number % 2 == 0) flip_edge.push_back(first_vote + ((bit_number + 1) % 3));
-      power_up(7.37, 0.0, edges);
-      check(code == expected_code(7.37), $sformatf("split votes on bit %0d: code %0d", bit_number, code));
-      check_monitor("split votes");
-    end
+    // A disturbance spoils one sample, which flips the two compares that read it, or flips a single
+    // compare. Either lands on one of the first four votes of a bit, and the bit must still be set right.
+    for (int flips = 1; flips <= 2; flips++)
+      for (int bit_number = 6; bit_number >= 0; bit_number--) begin
+        int first_flip;
+        first_flip = SYNC_EDGES + SETTLE_EDGES + (6 - bit_number) * 8 + 2 + (6 - bit_number) % 4;
+        flip_edge = '{first_flip};
+        if (flips == 2) flip_edge.push_back(first_flip + 1);
+        power_up(7.37, 0.0, edges);
+        check(code == expected_code(7.37), $sformatf("%0d flips on bit %0d: code %0d", flips, bit_number, code));
+        check_monitor("split votes");
+      end
     flip_edge = {};
 
     // events at several phases and slopes

@@ -108,8 +108,10 @@ module tb_model;
   int         first_change_edge = 0;
   int         done_edge = 0;
   int         splits = 0;
+  int         ties = 0;
   realtime    first_vote_time = 0.0;
   logic [6:0] reference_code = 7'b1000000;
+  bit         reference_held = 1'b0;
   bit   [5:0] votes;
 
   always @(posedge pd) begin
@@ -117,20 +119,22 @@ module tb_model;
     first_change_edge = 0;
     done_edge = 0;
     splits = 0;
+    ties = 0;
     reference_code = 7'b1000000;
+    reference_held = 1'b0;
   end
 
   always @(posedge rst) edges_after_rise = 0;
   always @(negedge rst) edges_after_fall = 0;
 
   always @(negedge model.clk) begin : edge_monitor
-    logic       pre_arm, pre_trk, pre_flag, pre_cal, pre_clamp, pre_tog, pre_sel;
+    logic       pre_arm, pre_trk, pre_flag, pre_cal, pre_clamp, pre_tog, pre_sel, pre_centre;
     logic [6:0] pre_code;
-    bit         decision, rising, quiet;
-    int         search_edge, step, bit_number, first_votes, second_votes;
+    bit         decision, rising, quiet, clean;
+    int         search_edge, step, bit_number, first_votes, counted, half_votes;
 
     if (pd !== 1'b0) disable edge_monitor;
-    pre_arm = model.arm;  pre_trk = model.trk;  pre_flag = flag;  pre_cal = cal_done;
+    pre_arm = model.arm;  pre_trk = model.trk;  pre_flag = flag;  pre_cal = cal_done;  pre_centre = model.centre;
     pre_clamp = model.clamp;  pre_tog = model.tog;  pre_sel = model.sel_long_sh;  pre_code = model.code;
     decision = model.dec;
     rising = decision == new_is_a;
@@ -141,7 +145,8 @@ module tb_model;
     #0.2;
     if (pd !== 1'b0) disable edge_monitor;
 
-    if ((^{model.trk, model.clamp, model.sel_long_sh, model.tog, model.arm, model.arm_side, flag, cal_done, model.code}) === 1'bx)
+    if ((^{model.trk, model.clamp, model.sel_long_sh, model.tog, model.arm, model.arm_side, flag, cal_done, model.centre,
+           model.code}) === 1'bx)
       monitor_error("unknown output");
     if (model.arm_side !== ~model.tog) monitor_error("arm_side is not the inverse of tog");
     if (edge_count > SYNC_EDGES && model.tog === pre_tog) monitor_error("tog did not toggle");
@@ -153,33 +158,42 @@ module tb_model;
         monitor_error("clamp, trk or flag during calibration");
       if (model.code !== pre_code && first_change_edge == 0) first_change_edge = edge_count;
 
-      // Reference search: step 0 skips the compare after a code change, steps 1 to 3 vote, and a split
-      // vote is taken again on steps 4 to 6.
+      // Reference search: steps 0 and 7 skip the compares after and on a code change, and steps 1 to 4
+      // vote, two of each parity. Four votes that are neither unanimous nor one parity against the other
+      // are decided again on six, with steps 5 and 6. Half the votes is a tie, which holds the trial code
+      // with the lower bits clear and leaves the centring current off.
       search_edge = edge_count - SYNC_EDGES - SETTLE_EDGES;
       if (search_edge >= 1 && search_edge <= SEARCH_EDGES) begin
         step = (search_edge - 1) % BIT_EDGES;
         bit_number = 6 - (search_edge - 1) / BIT_EDGES;
         if (step == 1 && bit_number == 6) first_vote_time = $realtime - 0.2;
         if (step >= 1 && step <= 6) votes[step - 1] = decision;
-        if (step == 7) begin
-          first_votes  = votes[0] + votes[1] + votes[2];
-          second_votes = votes[3] + votes[4] + votes[5];
-          if (first_votes == 1 || first_votes == 2) begin
-            splits++;
-            reference_code[bit_number] = second_votes >= 2;
-          end else begin
-            reference_code[bit_number] = first_votes >= 2;
+        if (step == 7 && !reference_held) begin
+          first_votes = votes[0] + votes[1] + votes[2] + votes[3];
+          clean       = first_votes == 0 || first_votes == 4 || (first_votes == 2 && votes[0] == votes[2]);
+          counted     = clean ? first_votes : first_votes + votes[4] + votes[5];
+          half_votes  = clean ? 2 : 3;
+          if (!clean) splits++;
+          reference_code[bit_number] = counted >= half_votes;
+          if (counted == half_votes) begin
+            ties++;
+            reference_held = 1'b1;
+          end else if (bit_number > 0) begin
+            reference_code[bit_number - 1] = 1'b1;
           end
-          if (bit_number > 0) reference_code[bit_number - 1] = 1'b1;
         end
       end
       if (model.code !== reference_code)
         monitor_error($sformatf("code %b against the reference search's %b", model.code, reference_code));
+      if (model.centre !== (cal_done & ~reference_held))
+        monitor_error($sformatf("centre %b with cal_done %b and the reference search's tie %b", model.centre, cal_done,
+                                reference_held));
       if (cal_done) done_edge = edge_count;
       rising_run = 0;
     end else begin
       if (!cal_done) monitor_error("cal_done fell");
       if (model.code !== pre_code) monitor_error("code moved after calibration");
+      if (model.centre !== pre_centre) monitor_error("centre moved after calibration");
       if (!quiet) begin
         rising_run = 0;
         if (rst && edges_after_rise >= 3 &&
@@ -297,7 +311,8 @@ module tb_model;
                     SYNC_EDGES + SETTLE_EDGES + SEARCH_EDGES));
     check(done_edge - SYNC_EDGES - SETTLE_EDGES <= SEARCH_LIMIT,
           $sformatf("%s: search over in %0d clocks, limit %0d", label, done_edge - SYNC_EDGES - SETTLE_EDGES, SEARCH_LIMIT));
-    check(first_change_edge == SYNC_EDGES + SETTLE_EDGES + BIT_EDGES,
+    // A tie on the first bit holds code 64, so the code never moves.
+    check(first_change_edge == SYNC_EDGES + SETTLE_EDGES + BIT_EDGES || (first_change_edge == 0 && ties == 1 && model.code === 7'd64),
           $sformatf("%s: first code change at edge %0d, expected %0d after the bias wait", label, first_change_edge,
                     SYNC_EDGES + SETTLE_EDGES + BIT_EDGES));
     check(first_vote_time - released >= BIAS_WAIT_NS,
@@ -316,6 +331,21 @@ module tb_model;
     cancel_code = clip(64.0 + model.offset_mv / lsb_mv, 0.0, 127.0);
     check(absolute(real'(model.code) - cancel_code) <= 1.0,
           $sformatf("%s: code %0d, the offset is cancelled at %0.2f", label, model.code, cancel_code));
+  endtask
+
+  // EVENT IN A SAMPLE
+  // The sample taken in the clock of the given edge is moved from the trial's own residual to 1 mV
+  // beyond the threshold, so that both compares that read it flip.
+  task automatic spoil_sample(input int edge_number);
+    real shift_mv;
+    @(negedge pd);
+    wait (edge_count == edge_number - 1);
+    @(negedge model.sample_clock);
+    #0.001;
+    shift_mv = model.offset_mv - lsb_mv * (real'(model.code) - 64.0);
+    shift_mv = shift_mv > 0.0 ? -(shift_mv + 1.0) : 1.0 - shift_mv;
+    if (model.tog === 1'b1) model.sample_a = model.sample_a + 1.0e-3 * shift_mv;
+    else model.sample_b = model.sample_b - 1.0e-3 * shift_mv;
   endtask
 
   // EVENTS
@@ -389,7 +419,7 @@ module tb_model;
   real late_moves[]     = '{34.0, 27.0, 23.0, 17.0, 13.0, 7.0, 3.0};
 
   initial begin
-    int         plain_code, events_code;
+    int         plain_code, events_code, quiet_code;
     real        residual;
 
     // the model reads its file at time zero, and pd must rise after it, or the reset sees no edge
@@ -420,18 +450,53 @@ module tb_model;
       if (offsets_lsb[i] > -64.0 && offsets_lsb[i] < 63.0)
         check(residual > 0.0 && residual <= lsb_mv,
               $sformatf("%s: %0.3f mV left at code %0d, within 0 and %0.3f", label, residual, model.code, lsb_mv));
+      check(ties == 0 && splits == 0 && model.centre === 1'b1,
+            $sformatf("%s: %0d ties, %0d splits, centring current %b", label, ties, splits, model.centre));
       check_monitor(label);
     end
 
-    // 3 SPLIT VOTES
-    // A parity bias of 0.6 LSB puts the trial of code 69 between the two parities' thresholds, so its
-    // first vote splits and the second one decides.
+    // 3 TIES
+    // A parity bias of 0.6 LSB puts the trial of code 69 between the two parities' thresholds, so each
+    // parity votes its own way. The tie holds code 69 and leaves the centring current off.
     set_comparator(5.05 * lsb_mv, 0.6 * lsb_mv, 0.0);
-    power_up(0.0, "3 split by the parity bias");
-    check(splits >= 1, $sformatf("3 split by the parity bias: split votes taken again, %0d", splits));
-    check(model.code === reference_code,
-          $sformatf("3 split by the parity bias: code %0d, reference search %0d", model.code, reference_code));
-    check_monitor("3 split by the parity bias");
+    power_up(0.0, "3 tie on the last bit");
+    residual = model.offset_mv - lsb_mv * (real'(model.code) - 64.0);
+    check(model.code === 7'd69 && ties == 1 && splits == 0 && model.centre === 1'b0,
+          $sformatf("3 tie on the last bit: code %0d, %0d ties, %0d splits, centring current %b", model.code, ties,
+                    splits, model.centre));
+    check(absolute(residual) < model.parity_bias_mv,
+          $sformatf("3 tie on the last bit: mean of the parities %0.3f mV, within the bias %0.3f mV", residual,
+                    model.parity_bias_mv));
+    check_monitor("3 tie on the last bit");
+
+    // With a bias of 0.95 LSB the first trial ties already. The lower bits must stay clear, though the
+    // trial of code 65 would tie as well.
+    set_comparator(0.9 * lsb_mv, 0.95 * lsb_mv, 0.0);
+    power_up(0.0, "3 tie on the first bit");
+    check(model.code === 7'd64 && ties == 1 && model.centre === 1'b0,
+          $sformatf("3 tie on the first bit: code %0d, %0d ties, centring current %b", model.code, ties, model.centre));
+    check_monitor("3 tie on the first bit");
+
+    // 3 SPLITS
+    // An event that reaches buf through the clamps spoils one sample, which moves two consecutive compares
+    // alike, one of each parity. Each bit gets such a sample at each of its first four votes, and the
+    // split must be decided again to the code of the quiet search.
+    set_comparator(7.37 * lsb_mv, 0.0, 0.0);
+    power_up(0.0, "3 quiet search");
+    quiet_code = model.code;
+    for (int bit_number = 6; bit_number >= 0; bit_number--)
+      for (int step = 1; step <= 4; step++) begin
+        string label;
+        label = $sformatf("3 split by an event, bit %0d, vote %0d", bit_number, step);
+        fork
+          power_up(0.0, label);
+          spoil_sample(SYNC_EDGES + SETTLE_EDGES + (6 - bit_number) * BIT_EDGES + step + 1);
+        join
+        check(model.code === quiet_code && splits == 1 && ties == 0 && model.centre === 1'b1,
+              $sformatf("%s: code %0d against %0d, %0d splits, %0d ties, centring current %b", label, model.code,
+                        quiet_code, splits, ties, model.centre));
+        check_monitor(label);
+      end
 
     // Noise of 0.5 LSB with the offset on a code's threshold gives splits on the last bits.
     for (int run = 1; run <= 3; run++) begin
