@@ -163,7 +163,8 @@ model: logic
 RECORDS_DIR     := $(ROOT)/records
 RECORDS_BUILD   := $(BUILD)/records
 RECORDS_PYTHON  ?= $(BUILD)/venv/bin/python3
-RECORD_NAMES    := linearity capture pileup trim
+RECORD_NAMES    := linearity capture pileup trim fall
+CASE_RECORDS    := trim fall
 PILEUP_SEED     ?= 1
 PILEUP_ARRIVALS ?= 10000
 TRIM_SIGMA_MV   ?= 4.9
@@ -175,6 +176,19 @@ RECORD_ARGS_pileup := +seed=$(PILEUP_SEED) +arrivals=$(PILEUP_ARRIVALS)
 RECORD_VARS_pileup := PILEUP_SEED=$(PILEUP_SEED) PILEUP_ARRIVALS=$(PILEUP_ARRIVALS)
 RECORD_ARGS_trim   := +seed=$(TRIM_SEED) +draws=$(TRIM_DRAWS) +sigma_mv=$(TRIM_SIGMA_MV)
 RECORD_VARS_trim   := TRIM_SIGMA_MV=$(TRIM_SIGMA_MV) TRIM_SEED=$(TRIM_SEED) TRIM_DRAWS=$(TRIM_DRAWS)
+RECORD_ARGS_fall   := $(RECORD_ARGS_trim)
+RECORD_VARS_fall   := $(RECORD_VARS_trim)
+
+# CASES
+# A case is a parameter file, the parity bias in mV and the boost's end step in %, each from the trim
+# bench. Each corner runs at the upper end of its measured bias and at the 0.1 mV target, with both
+# ends of the measured boost step. The fall record runs the same draws at slow_cold.
+TRIM_CASES ?= $(foreach corner,typical_fit:0.50 slow_cold:0.17 fast_hot:1.00,\
+                $(foreach bias,$(word 2,$(subst :, ,$(corner))) 0.10,\
+                  $(foreach step,-2.8 2.6,model/$(word 1,$(subst :, ,$(corner))).params:$(bias):$(step))))
+FALL_CASES ?= $(foreach bias,0.17 0.10 0.00,$(foreach step,-2.8 2.6,model/slow_cold.params:$(bias):$(step)))
+RECORD_CASES_trim := $(TRIM_CASES)
+RECORD_CASES_fall := $(FALL_CASES)
 
 .PHONY: records $(addprefix record-,$(RECORD_NAMES))
 
@@ -188,14 +202,38 @@ $(addprefix record-,$(RECORD_NAMES)): record-%:
 	@$(RECORDS_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
 		echo "records: $(RECORDS_PYTHON) has no matplotlib; make it with" \
 			"python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy pytest" >&2; exit 1; }
+	@$(MAKE) --no-print-directory $(if $(filter $*,$(CASE_RECORDS)),record-cases,record-one) RECORD=$*
+
+.PHONY: record-one record-cases
+
+record-one:
 	@mkdir -p $(RECORDS_BUILD)
 	@cd $(ROOT) && start=$$(date +%s); status=0; \
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(RECORDS_DIR) -o $(RECORDS_BUILD)/$*.vvp $(RECORDS_DIR)/$*.sv \
-		$(MODEL_RTL) $(LOGIC_RTL) > $(RECORDS_BUILD)/$*.log 2>&1 || status=$$?; \
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(RECORDS_DIR) -o $(RECORDS_BUILD)/$(RECORD).vvp $(RECORDS_DIR)/$(RECORD).sv \
+		$(MODEL_RTL) $(LOGIC_RTL) > $(RECORDS_BUILD)/$(RECORD).log 2>&1 || status=$$?; \
 	if [ $$status -eq 0 ]; then \
-		$(VVP) -n $(RECORDS_BUILD)/$*.vvp +params=$(MODEL_PARAMS) $(RECORD_ARGS_$*) >> $(RECORDS_BUILD)/$*.log 2>&1 \
-			|| status=$$?; \
+		$(VVP) -n $(RECORDS_BUILD)/$(RECORD).vvp +params=$(MODEL_PARAMS) $(RECORD_ARGS_$(RECORD)) \
+			>> $(RECORDS_BUILD)/$(RECORD).log 2>&1 || status=$$?; \
 	fi; \
-	$(RECORDS_PYTHON) records/records.py $* $(RECORDS_BUILD)/$*.log --params $(MODEL_PARAMS) \
-		--command "$(strip make record-$* MODEL_PARAMS=$(RECORD_PARAMS) $(RECORD_VARS_$*))" \
-		--status $$status --seconds $$(( $$(date +%s) - start )) --plot doc/record_$*.png
+	$(RECORDS_PYTHON) records/records.py $(RECORD) $(RECORDS_BUILD)/$(RECORD).log --params $(MODEL_PARAMS) \
+		--command "$(strip make record-$(RECORD) MODEL_PARAMS=$(RECORD_PARAMS) $(RECORD_VARS_$(RECORD)))" \
+		--status $$status --seconds $$(( $$(date +%s) - start )) --plot doc/record_$(RECORD).png
+
+# Each case runs in a simulation and a log of its own, and the record's section holds every case.
+record-cases:
+	@mkdir -p $(RECORDS_BUILD)
+	@cd $(ROOT) && start=$$(date +%s); status=0; logs=; params=; number=0; \
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(RECORDS_DIR) -o $(RECORDS_BUILD)/$(RECORD).vvp $(RECORDS_DIR)/$(RECORD).sv \
+		$(MODEL_RTL) $(LOGIC_RTL) > $(RECORDS_BUILD)/$(RECORD).log 2>&1 || status=$$?; \
+	for case in $(RECORD_CASES_$(RECORD)); do \
+		number=$$((number + 1)); file=$${case%%:*}; rest=$${case#*:}; \
+		log=$(RECORDS_BUILD)/$(RECORD)_$$number.log; cp $(RECORDS_BUILD)/$(RECORD).log $$log; \
+		logs="$$logs $$log"; params="$$params --params $$file"; \
+		if [ $$status -eq 0 ]; then \
+			$(VVP) -n $(RECORDS_BUILD)/$(RECORD).vvp +params=$$file $(RECORD_ARGS_$(RECORD)) \
+				+bias_mv=$${rest%%:*} +boost_step_pct=$${rest#*:} >> $$log 2>&1 || status=$$?; \
+		fi; \
+	done; \
+	$(RECORDS_PYTHON) records/records.py $(RECORD) $$logs $$params \
+		--command "$(strip make record-$(RECORD) $(RECORD_VARS_$(RECORD)))" \
+		--status $$status --seconds $$(( $$(date +%s) - start )) --plot doc/record_$(RECORD).png

@@ -174,7 +174,7 @@ Pile-up on Poisson arrivals
 ---------------------------
 
 Written by records/records.py from a run on 2026-12-24 of ``make record-pileup
-MODEL_PARAMS=model/typical_fit.params PILEUP_SEED=1 PILEUP_ARRIVALS=10000`` (44 s in Icarus),
+MODEL_PARAMS=model/typical_fit.params PILEUP_SEED=1 PILEUP_ARRIVALS=10000`` (41 s in Icarus),
 parameter file ``model/typical_fit.params``.
 
 The run had no failure.
@@ -227,45 +227,98 @@ after the clamps in the same way and cannot pile up in the model.
 Trim residual over drawn offsets
 --------------------------------
 
-Written by records/records.py from a run on 2026-12-24 of ``make record-trim
-MODEL_PARAMS=model/typical_fit.params TRIM_SIGMA_MV=4.9 TRIM_SEED=1 TRIM_DRAWS=300`` (5 s in
-Icarus), parameter file ``model/typical_fit.params``.
+Written by records/records.py from a run on 2026-12-24 of ``make record-trim TRIM_SIGMA_MV=4.9
+TRIM_SEED=1 TRIM_DRAWS=300`` (93 s in Icarus), parameter files ``model/typical_fit.params``,
+``model/slow_cold.params``, ``model/fast_hot.params``.
 
 The run had no failure.
 
-Each of 300 draws gives the model an untrimmed offset from a normal distribution of sigma 4.90 mV
-(seed 1), then powers it up and lets the search run with the decision noise of the parameter file
-(0.267 mV rms). The sigma is the untrimmed figure of the transistor trim bench, which reads each
-sample to about 4 mV either way, so it somewhat overstates the mismatch.
+Each case draws 300 untrimmed offsets from a normal distribution of sigma 4.90 mV (seed 1), the same
+draws in every case, and powers the model up for each, with the decision noise of its parameter
+file. The sigma is the untrimmed figure of the transistor trim bench, which reads each sample to
+about 4 mV either way, so it somewhat overstates the mismatch. A case gives the corner's fitted
+parameters, a parity bias from the trim bench in place of the fitted one, and the step of every unit
+current when cal_done ends the DAC's boost, counted positive when the units grow. Each corner runs
+at the upper end of its measured bias and at the 0.1 mV target.
 
-After cal_done, rst holds the clamps, and the bench ramps branch A's sample from -2.5 to +2.5 mV
-over 300 ns with the noise off, since the transistor bench has none. The model has no input of its
-own for a branch, so the bench adds the ramp to branch A's sample just after the model takes it,
-where the trim bench drives that branch's input apart. Each parity's threshold is read as the trim
-bench reads it, half-way between the last low decision and the reading after it, in steps of 0.33
-mV. The residual of a draw is the worse parity, against the offset row's 0.75 mV in every sample.
-The model's offset does not depend on the level, so the bench's ramps at 40 and 200 mV above the
-baseline would read the same and are not run. The residual that the model's own terms give (offset,
-trim code, centring current and parity bias) is shown as well, as a check of the reading.
+The search after is the logic's own: four votes a bit, two of each parity, decided again on six when
+they split in any other way than one parity against the other, and a tie that holds the trial code
+and leaves the centring current off. After cal_done, rst holds the clamps, and the bench ramps
+branch A's sample from -2.5 to +2.5 mV over 300 ns with the noise off, since the transistor bench
+has none. The model has no input of its own for a branch, so the bench adds the ramp to branch A's
+sample just after the model takes it. Each parity's threshold is read as the trim bench reads it,
+half-way between the last low decision and the reading after it, in steps of 0.33 mV, and the
+residual of a draw is the worse parity.
 
-==================================================  =============
-Figure                                                      Value
-==================================================  =============
-draws                                                         300
-draws read                                                    300
-draws within 0.75 mV                                          293
-worst residual (mV)                                         0.925
-95th percentile of the residual (mV)                        0.592
-A new, mean and sigma (mV)                           0.329, 0.232
-B new, mean and sigma (mV)                          -0.053, 0.225
-sigma of the drawn offsets (mV)                             5.177
-codes                                                    36 to 93
-largest reading against the model's own terms (mV)          0.166
-draws within 0.75 mV by the model's own terms                 293
-worst residual by the model's own terms (mV)                0.973
-==================================================  =============
+The search before is the rule of c374109, run in the bench on the model's own comparator terms with
+noise of the same size: three votes on parities P, Q and P, and a split voted again on Q, P and Q,
+with the centring current on from cal_done. Its residual is the worse parity of those terms, which
+the reading of the search after matches to within 0.167 mV.
 
-The row is missed: 7 of 300 draws lie beyond 0.75 mV.
+========================  =========  ==============  =============  ==========  ============  ============  =========  ===========  ==================  ====  ======
+Parameter file            Bias (mV)  Boost step (%)  Before within  Before p95  Before worst  After within  After p95  After worst  After worst, terms  Ties  Unread
+========================  =========  ==============  =============  ==========  ============  ============  =========  ===========  ==================  ====  ======
+model/typical_fit.params       0.50            -2.8        101/300       1.355         1.598       206/300      1.075       -1.408               1.265   274       0
+model/typical_fit.params       0.50             2.6         90/300       1.366         1.548       208/300      1.075       -1.408               1.365   274       0
+model/typical_fit.params       0.10            -2.8        294/300       0.647         0.959       300/300      0.592       -0.742               0.714   109       0
+model/typical_fit.params       0.10             2.6        296/300       0.654         0.875       299/300      0.592        0.925               0.983   109       0
+model/slow_cold.params         0.17            -2.8        292/300       0.699         0.896       297/300      0.592        0.925               0.811   146       0
+model/slow_cold.params         0.17             2.6        291/300       0.674         1.081       297/300      0.592        0.925               0.894   146       0
+model/slow_cold.params         0.10            -2.8        293/300       0.629         0.847       300/300      0.592       -0.742               0.703   109       0
+model/slow_cold.params         0.10             2.6        296/300       0.592         1.011       298/300      0.592        0.925               0.824   109       0
+model/fast_hot.params          1.00            -2.8          0/300       2.358         2.684         0/300      1.925       -2.075               2.087   300       5
+model/fast_hot.params          1.00             2.6          0/300       2.400         2.648         0/300      1.925       -2.075               2.111   300       9
+model/fast_hot.params          0.10            -2.8        284/300       0.752         0.918       298/300      0.592        0.925               0.793   101       0
+model/fast_hot.params          0.10             2.6        291/300       0.712         0.966       299/300      0.592        0.925               1.064   101       0
+========================  =========  ==============  =============  ==========  ============  ============  =========  ===========  ==================  ====  ======
+
+Residuals are in mV, and within means within the offset row's 0.75 mV in every sample. A tie leaves
+the centring current off, and its draw is counted under ties.
+
+The row is missed in the model: 798 draws over all cases lie beyond 0.75 mV after the search.
 
 .. image:: record_trim.png
    :alt: Trim residual over drawn offsets, plot drawn by records/records.py
+
+Slow 100 mV event after the trim
+--------------------------------
+
+Written by records/records.py from a run on 2026-12-24 of ``make record-fall TRIM_SIGMA_MV=4.9
+TRIM_SEED=1 TRIM_DRAWS=300`` (58 s in Icarus), parameter file ``model/slow_cold.params``.
+
+The run had no failure.
+
+Each case runs the trim record's 300 draws (seed 1, sigma 4.90 mV) with the long setting taken
+during calibration. After each power-up a 100 mV step is read out 400 ns later, once with the
+centring current as the search left it and once with it forced off, at the same code. The step
+starts at one of 20 phases 1 ns apart, which covers both branch parities, chosen by the draw's
+number. The search runs with the decision noise of the parameter file, and the events run without
+it, as the transistor benches do.
+
+Once armed, the easier parity decides a fall only when buf falls in one clock by more than the bias
+plus the mean residual with its sign (m + b while A is new, b - m while B is new), and a 100 mV
+long-setting event falls by at most about 0.14 mV a clock at slow_cold. An event is lost when flag
+is low at the readout. Late is the time from buf's peak to trk's fall (negative when the hold came
+first), and the drop is buf's peak less buf at trk's fall.
+
+======================  =========  ==============  =====================  =============  ====================  ====  =================  ==============  ================  ================
+Parameter file          Bias (mV)  Boost step (%)               Centring  Centred draws  Needing over 0.14 mV  Lost  Late, median (ns)  Late, p95 (ns)  Late, worst (ns)  Drop, worst (mV)
+======================  =========  ==============  =====================  =============  ====================  ====  =================  ==============  ================  ================
+model/slow_cold.params       0.17            -2.8  as left by the search            154                    38    17               19.5           118.4             137.5             1.472
+model/slow_cold.params       0.17            -2.8                    off              0                    22    12               10.0           106.8             137.5             1.472
+model/slow_cold.params       0.17             2.6  as left by the search            154                    26    15               17.5           110.5             136.5             1.456
+model/slow_cold.params       0.17             2.6                    off              0                    28    16                9.5           112.2             137.5             1.893
+model/slow_cold.params       0.10            -2.8  as left by the search            191                     0     0               -1.0            59.5              70.5             1.254
+model/slow_cold.params       0.10            -2.8                    off              0                     0     0               -9.5            55.6              72.5             1.505
+model/slow_cold.params       0.10             2.6  as left by the search            191                     0     0                0.0            60.5              74.5             1.176
+model/slow_cold.params       0.10             2.6                    off              0                     0     0               -5.5            61.5              75.5             1.893
+model/slow_cold.params       0.00            -2.8  as left by the search            202                     0     0              -22.5            16.5              23.5             1.596
+model/slow_cold.params       0.00            -2.8                    off              0                     0     0              -28.5            12.5              22.5             1.999
+model/slow_cold.params       0.00             2.6  as left by the search            202                     0     0              -22.5            14.5              24.5             1.893
+model/slow_cold.params       0.00             2.6                    off              0                     0     0              -27.5            13.5              21.5             2.110
+======================  =========  ==============  =====================  =============  ====================  ====  =================  ==============  ================  ================
+
+With the centring current as the search leaves it, 32 events over all cases are lost.
+
+.. image:: record_fall.png
+   :alt: Slow 100 mV event after the trim, plot drawn by records/records.py

@@ -19,6 +19,7 @@ INL_LIMIT_PCT = 1.0
 CAPTURE_LIMIT_PCT = 1.0
 PILEUP_LIMIT_PCT = 1.0
 RESIDUAL_LIMIT_MV = 0.75
+FALL_PER_CLOCK_MV = 0.14  # the largest fall in a clock of a 100 mV long-setting event at slow_cold
 FIT_RANGE_MV = (100.0, 500.0)
 FULL_SCALE_MV = 500.0
 
@@ -46,7 +47,11 @@ KINDS = {
               "flagpre": FLAG, "clamped": FLAG, "hold_at_ns": float, "readout_ns": float, "end_ns": float},
     "false_flag": {"time_ns": float},
     "read": {"draw": int, "a_new": FLAG, "decision": FLAG, "difference_mv": float},
-    "draw": {"number": int, "offset_mv": float, "code": int, "terms_a_mv": float, "terms_b_mv": float},
+    "draw": {"number": int, "offset_mv": float, "code": int, "centre": FLAG, "terms_a_mv": float,
+             "terms_b_mv": float},
+    "before": {"number": int, "code": int, "terms_a_mv": float, "terms_b_mv": float},
+    "fall": {"draw": int, "forced": FLAG, "centre": FLAG, "code": int, "terms_a_mv": float, "terms_b_mv": float, "phase_ns": float,
+             "flag": FLAG, "hold_ns": float, "peak_ns": float, "drop_mv": float},
     "done": None,
 }
 
@@ -351,14 +356,23 @@ def pileup(found):
 
 
 # TRIM
+def worse_parity(line):
+    """The parity further from zero, with its sign, from a line's two terms."""
+    return worst([line["terms_a_mv"], line["terms_b_mv"]])
+
+
 def trim(found):
-    settings = settings_of(found, ("seed", "draws", "sigma_mv", "noise_mv"))
+    settings = settings_of(found, ("seed", "draws", "sigma_mv", "noise_mv", "bias_mv", "boost_step_pct"))
     draws = {line["number"]: line for line in found["draw"]}
     if len(draws) != len(found["draw"]):
         raise BadInput("a draw is printed twice")
     finished(found, {"draws": len(draws)})
     if not draws:
         raise BadInput("no draws")
+    before = {line["number"]: line for line in found["before"]}
+    if len(before) != len(found["before"]) or set(before) != set(draws):
+        raise BadInput("the search before does not give exactly one line for every draw")
+    before_residuals = [abs(worse_parity(line)) for line in before.values()]
     readings = {number: {True: [], False: []} for number in draws}
     for line in found["read"]:
         if line["draw"] not in readings:
@@ -390,6 +404,10 @@ def trim(found):
         return sigma(values) if len(values) > 1 else float("nan")
 
     return {"settings": settings, "rows": rows, "unread": unread, "reading_error_mv": reading_error,
+            "before_within": sum(value <= RESIDUAL_LIMIT_MV for value in before_residuals),
+            "before_worst_mv": worst([worse_parity(line) for line in before.values()]),
+            "before_p95_mv": quantile(before_residuals, 0.95),
+            "ties": sum(draw["centre"] == 0 for draw in draws.values()),
             "within": sum(value <= RESIDUAL_LIMIT_MV for value in residuals),
             "worst": worst([row["signed_mv"] for row in rows]),
             "terms_within": sum(row["terms_mv"] <= RESIDUAL_LIMIT_MV for row in rows),
@@ -399,6 +417,54 @@ def trim(found):
             "a_mean_mv": mean([row["a_mv"] for row in rows]), "a_sigma_mv": spread([row["a_mv"] for row in rows]),
             "b_mean_mv": mean([row["b_mv"] for row in rows]), "b_sigma_mv": spread([row["b_mv"] for row in rows]),
             "codes": (min(row["code"] for row in rows), max(row["code"] for row in rows))}
+
+
+# FALL
+def needed_fall(line):
+    """The fall in one clock that the easier parity needs before it decides a fall, from the mean of the
+    parities m and the bias b: m + b while A is new and b - m while B is new. Below zero the hold can
+    come before the peak."""
+    return min(line["terms_a_mv"], -line["terms_b_mv"])
+
+
+def fall(found):
+    settings = settings_of(found, ("seed", "draws", "sigma_mv", "noise_mv", "bias_mv", "boost_step_pct", "step_mv"))
+    finished(found, {"draws": len({line["draw"] for line in found["fall"]})})
+    runs = {}
+    for line in found["fall"]:
+        key = (line["draw"], line["forced"])
+        if key in runs:
+            raise BadInput(f"draw {line['draw']} has two events {'without' if line['forced'] else 'with'} "
+                           "the centring current forced off")
+        runs[key] = line
+    numbers = sorted({number for number, _ in runs})
+    if not numbers:
+        raise BadInput("no draws")
+    cases = {"with": [], "without": []}
+    for number in numbers:
+        if (number, 0) not in runs or (number, 1) not in runs:
+            raise BadInput(f"draw {number} lacks one of its two events")
+        left, off = runs[(number, 0)], runs[(number, 1)]
+        if off["centre"] != 0 or left["code"] != off["code"]:
+            raise BadInput(f"draw {number}: the second event must run at the same code with the current off")
+        cases["with"].append(left)
+        cases["without"].append(off)
+    summary = {}
+    for name, lines in cases.items():
+        held = [line for line in lines if line["flag"] == 1 and line["hold_ns"] >= 0]
+        late = [line["hold_ns"] - line["peak_ns"] for line in held]
+        summary[name] = {
+            "draws": len(lines), "lost": len(lines) - len(held),
+            "centred": sum(line["centre"] for line in lines),
+            "hard": sum(needed_fall(line) > FALL_PER_CLOCK_MV for line in lines),
+            "late_median_ns": quantile(late, 0.5) if late else float("nan"),
+            "late_p95_ns": quantile(late, 0.95) if late else float("nan"),
+            "late_worst_ns": max(late) if late else float("nan"),
+            "drop_worst_mv": max(line["drop_mv"] for line in held) if held else float("nan"),
+            "needed_worst_mv": max(needed_fall(line) for line in lines),
+            "lines": lines,
+        }
+    return {"settings": settings, "summary": summary}
 
 
 # TABLES
@@ -562,48 +628,91 @@ def describe_pileup(result):
     return "\n\n".join(text), headline
 
 
-def describe_trim(result):
-    settings, rows = result["settings"], result["rows"]
-    count = len(rows) + len(result["unread"])
-    met = not result["unread"] and result["within"] == count
-    figures = [
-        ["draws", str(count)],
-        ["draws read", str(len(rows))],
-        [f"draws within {RESIDUAL_LIMIT_MV} mV", str(result["within"])],
-        ["worst residual (mV)", number(result["worst"], 3)],
-        ["95th percentile of the residual (mV)", number(result["p95_mv"], 3)],
-        ["A new, mean and sigma (mV)", f"{number(result['a_mean_mv'], 3)}, {number(result['a_sigma_mv'], 3)}"],
-        ["B new, mean and sigma (mV)", f"{number(result['b_mean_mv'], 3)}, {number(result['b_sigma_mv'], 3)}"],
-        ["sigma of the drawn offsets (mV)", number(result["drawn_sigma_mv"], 3)],
-        ["codes", f"{result['codes'][0]} to {result['codes'][1]}"],
-        ["largest reading against the model's own terms (mV)", number(result["reading_error_mv"], 3)],
-        [f"draws within {RESIDUAL_LIMIT_MV} mV by the model's own terms", str(result["terms_within"])],
-        ["worst residual by the model's own terms (mV)", number(result["terms_worst_mv"], 3)],
-    ]
+def case_name(params, settings):
+    name = os.path.splitext(os.path.basename(params))[0]
+    return f"{name}, {settings['bias_mv']:.2f} mV, {settings['boost_step_pct']:+.1f}%"
+
+
+def describe_trim(cases):
+    first = cases[0][1]["settings"]
+    rows, headlines, missed = [], [], 0
+    for params, result in cases:
+        settings = result["settings"]
+        count = len(result["rows"]) + len(result["unread"])
+        missed += count - result["within"]
+        rows.append([relative(params), number(settings["bias_mv"], 2), number(settings["boost_step_pct"], 1),
+                     f"{result['before_within']}/{count}", number(result["before_p95_mv"], 3),
+                     number(result["before_worst_mv"], 3), f"{result['within']}/{count}", number(result["p95_mv"], 3),
+                     number(result["worst"], 3), number(result["terms_worst_mv"], 3), str(result["ties"]),
+                     str(len(result["unread"]))])
+        headlines.append(f"{case_name(params, settings)}: worst {number(result['before_worst_mv'], 3)} before, "
+                         f"{number(result['worst'], 3)} mV after")
     text = [
-        paragraph(f"Each of {count} draws gives the model an untrimmed offset from a normal distribution of sigma "
-                  f"{settings['sigma_mv']:.2f} mV (seed {settings['seed']:.0f}), then powers it up and lets the "
-                  f"search run with the decision noise of the parameter file ({settings['noise_mv']:.3f} mV rms). "
-                  "The sigma is the untrimmed figure of the transistor trim bench, which reads each sample to about "
-                  "4 mV either way, so it somewhat overstates the mismatch."),
-        paragraph("After cal_done, rst holds the clamps, and the bench ramps branch A's sample from -2.5 to +2.5 mV "
-                  "over 300 ns with the noise off, since the transistor bench has none. The model has no input of "
-                  "its own for a branch, so the bench adds the ramp to branch A's sample just after the model takes "
-                  "it, where the trim bench drives that branch's input apart. Each parity's threshold is "
-                  "read as the trim bench reads it, half-way between the last low decision and the reading after "
-                  "it, in steps of 0.33 mV. The residual of a draw is the worse parity, against the offset row's "
-                  f"{RESIDUAL_LIMIT_MV} mV in every sample. The model's offset does not depend on the level, so the "
-                  "bench's ramps at 40 and 200 mV above the baseline would read the same and are not run. The "
-                  "residual that the model's own terms give (offset, trim code, centring current and parity bias) "
-                  "is shown as well, as a check of the reading."),
-        table(["Figure", "Value"], figures),
-        paragraph(f"The row is {status(met)}: {count - result['within']} of {count} draws lie beyond "
-                  f"{RESIDUAL_LIMIT_MV} mV" + (f", and {len(result['unread'])} could not be read."
-                                               if result["unread"] else ".")),
+        paragraph(f"Each case draws {first['draws']:.0f} untrimmed offsets from a normal distribution of sigma "
+                  f"{first['sigma_mv']:.2f} mV (seed {first['seed']:.0f}), the same draws in every case, and powers "
+                  "the model up for each, with the decision noise of its parameter file. The sigma is the untrimmed "
+                  "figure of the transistor trim bench, which reads each sample to about 4 mV either way, so it "
+                  "somewhat overstates the mismatch. A case gives the corner's fitted parameters, a parity bias "
+                  "from the trim bench in place of the fitted one, and the step of every unit current when cal_done "
+                  "ends the DAC's boost, counted positive when the units grow. Each corner runs at the upper end of "
+                  "its measured bias and at the 0.1 mV target."),
+        paragraph("The search after is the logic's own: four votes a bit, two of each parity, decided again on six "
+                  "when they split in any other way than one parity against the other, and a tie that holds the "
+                  "trial code and leaves the centring current off. After cal_done, rst holds the clamps, and the "
+                  "bench ramps branch A's sample from -2.5 to +2.5 mV over 300 ns with the noise off, since the "
+                  "transistor bench has none. The model has no input of its own for a branch, so the bench adds "
+                  "the ramp to branch A's sample just after the model takes it. Each parity's threshold is read "
+                  "as the trim bench reads it, half-way between the last low decision and the reading after it, in "
+                  "steps of 0.33 mV, and the residual of a draw is the worse parity."),
+        paragraph("The search before is the rule of c374109, run in the bench on the model's own comparator terms "
+                  "with noise of the same size: three votes on parities P, Q and P, and a split voted again on Q, "
+                  "P and Q, with the centring current on from cal_done. Its residual is the worse parity of those "
+                  "terms, which the reading of the search after matches to within "
+                  f"{max(result['reading_error_mv'] for _, result in cases):.3f} mV."),
+        table(["Parameter file", "Bias (mV)", "Boost step (%)", "Before within", "Before p95", "Before worst",
+               "After within", "After p95", "After worst", "After worst, terms", "Ties", "Unread"], rows),
+        paragraph(f"Residuals are in mV, and within means within the offset row's {RESIDUAL_LIMIT_MV} mV in every "
+                  "sample. A tie leaves the centring current off, and its draw is counted under ties."),
+        paragraph(f"The row is {status(missed == 0)} in the model: {missed} draws over all cases lie beyond "
+                  f"{RESIDUAL_LIMIT_MV} mV after the search."),
     ]
-    headline = (f"{result['within']} of {count} draws within {RESIDUAL_LIMIT_MV} mV ({status(met)}), worst "
-                f"{number(result['worst'], 3)} mV, 95th percentile {number(result['p95_mv'], 3)} mV")
-    return "\n\n".join(text), headline
+    return "\n\n".join(text), "; ".join(headlines)
+
+
+def describe_fall(cases):
+    first = cases[0][1]["settings"]
+    rows, headlines, lost = [], [], 0
+    for params, result in cases:
+        settings = result["settings"]
+        for name, label in (("with", "as left by the search"), ("without", "off")):
+            summary = result["summary"][name]
+            if name == "with":
+                lost += summary["lost"]
+            rows.append([relative(params), number(settings["bias_mv"], 2), number(settings["boost_step_pct"], 1),
+                         label, str(summary["centred"]), str(summary["hard"]), str(summary["lost"]),
+                         number(summary["late_median_ns"], 1), number(summary["late_p95_ns"], 1),
+                         number(summary["late_worst_ns"], 1), number(summary["drop_worst_mv"], 3)])
+        headlines.append(f"{case_name(params, settings)}: {result['summary']['with']['lost']} lost, "
+                         f"{result['summary']['without']['lost']} without the centring current")
+    text = [
+        paragraph(f"Each case runs the trim record's {first['draws']:.0f} draws (seed {first['seed']:.0f}, sigma "
+                  f"{first['sigma_mv']:.2f} mV) with the long setting taken during calibration. After each "
+                  f"power-up a {first['step_mv']:.0f} mV step is read out 400 ns later, once with the centring "
+                  "current as the search left it and once with it forced off, at the same code. The step starts at "
+                  "one of 20 phases 1 ns apart, which covers both branch parities, chosen by the draw's number. "
+                  "The search runs with the decision noise of the parameter file, and the events run without it, "
+                  "as the transistor benches do."),
+        paragraph("Once armed, the easier parity decides a fall only when buf falls in one clock by more than the "
+                  "bias plus the mean residual with its sign (m + b while A is new, b - m while B is new), and a "
+                  f"100 mV long-setting event falls by at most about {FALL_PER_CLOCK_MV} mV a clock at slow_cold. "
+                  "An event is lost when flag is low at the readout. Late is the time from buf's peak to trk's "
+                  "fall (negative when the hold came first), and the drop is buf's peak less buf at trk's fall."),
+        table(["Parameter file", "Bias (mV)", "Boost step (%)", "Centring", "Centred draws",
+               f"Needing over {FALL_PER_CLOCK_MV} mV", "Lost", "Late, median (ns)", "Late, p95 (ns)",
+               "Late, worst (ns)", "Drop, worst (mV)"], rows),
+        paragraph(f"With the centring current as the search leaves it, {lost} events over all cases are lost."),
+    ]
+    return "\n\n".join(text), "; ".join(headlines)
 
 
 # DRAWING
@@ -675,20 +784,49 @@ def draw_pileup(result, path, plt):
     figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
 
 
-def draw_trim(result, path, plt):
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    rows = result["rows"]
-    axis.plot([row["offset_mv"] for row in rows], [row["a_mv"] for row in rows], "o", markersize=3, color="tab:blue",
-              label="A new")
-    axis.plot([row["offset_mv"] for row in rows], [row["b_mv"] for row in rows], "s", markersize=3, color="tab:orange",
-              label="B new")
-    for limit in (RESIDUAL_LIMIT_MV, -RESIDUAL_LIMIT_MV):
-        axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("untrimmed offset drawn (mV)")
-    axis.set_ylabel("residual after the search (mV)")
-    axis.set_title("Trim residual by parity, real-number model", fontsize=10)
+def draw_trim(cases, path, plt):
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    names = [case_name(params, result["settings"]) for params, result in cases]
+    places = list(range(len(cases)))
+    for key, shift, marker, colour, label in (
+            ("before_p95_mv", -0.15, "o", "tab:orange", "before, 95th percentile"),
+            ("before_worst_mv", -0.15, "x", "tab:orange", "before, worst"),
+            ("p95_mv", 0.15, "o", "tab:blue", "after, 95th percentile"),
+            ("worst", 0.15, "x", "tab:blue", "after, worst")):
+        axis.plot([place + shift for place in places], [abs(result[key]) for _, result in cases], marker,
+                  color=colour, linestyle="none", label=label)
+    axis.axhline(RESIDUAL_LIMIT_MV, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xticks(places)
+    axis.set_xticklabels(names, rotation=60, ha="right", fontsize=6)
+    axis.set_ylabel("worse parity's residual (mV)")
+    axis.set_title("Trim residual before and after the tie rule, real-number model", fontsize=10)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6)
+    stamp(figure)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
+
+
+def draw_fall(cases, path, plt):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    colours = iter(["tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown", "tab:pink",
+                    "tab:grey"])
+    for params, result in cases:
+        colour = next(colours, "black")
+        lines = result["summary"]["with"]["lines"]
+        held = [line for line in lines if line["flag"] == 1 and line["hold_ns"] >= 0]
+        lost = [line for line in lines if line not in held]
+        label = case_name(params, result["settings"])
+        axis.plot([needed_fall(line) for line in held], [line["hold_ns"] - line["peak_ns"] for line in held], ".",
+                  markersize=3, color=colour, label=label)
+        if lost:
+            axis.plot([needed_fall(line) for line in lost], [250.0] * len(lost), "x", markersize=5, color=colour)
+    axis.axvline(FALL_PER_CLOCK_MV, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("fall the easier parity needs in one clock (mV)")
+    axis.set_ylabel("trk's fall after buf's peak (ns); x lost")
+    axis.set_title("100 mV long-setting event after the trim, real-number model", fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
     stamp(figure)
     figure.tight_layout()
     figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
@@ -699,7 +837,11 @@ RECORDS = {
     "capture": ("Capture error over the event phase", capture, describe_capture, draw_capture),
     "pileup": ("Pile-up on Poisson arrivals", pileup, describe_pileup, draw_pileup),
     "trim": ("Trim residual over drawn offsets", trim, describe_trim, draw_trim),
+    "fall": ("Slow 100 mV event after the trim", fall, describe_fall, draw_fall),
 }
+
+# Records whose section gathers several cases, each from a log and a parameter file of its own
+CASE_RECORDS = ("trim", "fall")
 
 HEADER = """Model records
 =============
@@ -757,8 +899,10 @@ def relative(path):
 
 def run_line(options):
     seconds = f"{options.seconds:.0f} s" if options.seconds >= 1 else "under 1 s"
+    files = list(dict.fromkeys(relative(params) for params in options.params))
+    named = ", ".join(f"``{name}``" for name in files)
     return paragraph(f"Written by {SCRIPT} from a run on {options.date} of ``{options.command}`` ({seconds} in "
-                     f"Icarus), parameter file ``{relative(options.params)}``.")
+                     f"Icarus), parameter file{'s' if len(files) > 1 else ''} {named}.")
 
 
 def failure_reason(options, text):
@@ -772,8 +916,8 @@ def failure_reason(options, text):
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=sorted(RECORDS))
-    parser.add_argument("log")
-    parser.add_argument("--params", required=True, help="the model's parameter file")
+    parser.add_argument("logs", nargs="+", metavar="log", help="one log, or one a case for " + ", ".join(CASE_RECORDS))
+    parser.add_argument("--params", action="append", required=True, help="the model's parameter file, one a log")
     parser.add_argument("--command", required=True, help="the command that ran the record")
     parser.add_argument("--status", type=int, default=0, help="the simulator's exit status")
     parser.add_argument("--seconds", type=float, default=0.0, help="the simulation's run time")
@@ -782,18 +926,28 @@ def main(arguments):
     parser.add_argument("--date", default=datetime.date.today().isoformat())
     options = parser.parse_args(arguments)
     title, compute, describe, draw = RECORDS[options.record]
+    if len(options.params) != len(options.logs):
+        parser.error("give one --params for every log")
+    if options.record not in CASE_RECORDS and len(options.logs) != 1:
+        parser.error(f"the {options.record} record reads one log")
 
     failure, body, headline, result = None, "", "", None
-    try:
-        with open(options.log) as handle:
-            text = handle.read()
-    except OSError as error:
-        failure, text = f"the log cannot be read ({error.strerror})", ""
+    texts = []
+    for log in options.logs:
+        try:
+            with open(log) as handle:
+                texts.append(handle.read())
+        except OSError as error:
+            failure = f"the log {relative(log)} cannot be read ({error.strerror})"
+            break
     if failure is None and options.status != 0:
-        failure = failure_reason(options, text)
+        failure = failure_reason(options, "\n".join(texts))
     if failure is None:
         try:
-            result = compute(parse(text))
+            if options.record in CASE_RECORDS:
+                result = [(params, compute(parse(text))) for params, text in zip(options.params, texts)]
+            else:
+                result = compute(parse(texts[0]))
             body, headline = describe(result)
         except BadInput as error:
             failure = f"the log does not give the record ({error})"

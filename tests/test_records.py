@@ -150,14 +150,15 @@ def test_trim_reads_each_parity():
 
 def trim_log(terms):
     """A trim log of one draw a pair of terms, read on the case file's ramp of 1/3 mV steps."""
-    lines = [f"settings seed=1 draws={len(terms)} sigma_mv=4.9 noise_mv=0.288"]
+    lines = [f"settings seed=1 draws={len(terms)} sigma_mv=4.9 noise_mv=0.288 bias_mv=0.4 boost_step_pct=0"]
     for number, (a, b) in enumerate(terms, start=1):
         for step in range(8):
             difference = -1.25 + step / 3
             for a_new, term in ((1, a), (0, b)):
                 lines.append(f"read draw={number} a_new={a_new} decision={int(difference + term > 0)} "
                              f"difference_mv={difference:.5f}")
-        lines.append(f"draw number={number} offset_mv=0.0 code=64 terms_a_mv={a} terms_b_mv={b}")
+        lines.append(f"before number={number} code=64 terms_a_mv={a} terms_b_mv={b}")
+        lines.append(f"draw number={number} offset_mv=0.0 code=64 centre=1 terms_a_mv={a} terms_b_mv={b}")
     return "\n".join(lines + [f"done draws={len(terms)}"])
 
 
@@ -169,6 +170,31 @@ def test_trim_worse_parity_in_both_orders_and_sign():
     assert row["a_mv"] == pytest.approx(-0.9167, abs=1e-3)
     assert row["signed_mv"] == pytest.approx(-0.9167, abs=1e-3)
     assert row["residual_mv"] == pytest.approx(0.9167, abs=1e-3)
+
+
+def test_trim_search_before_and_ties():
+    result = run("trim")
+    assert result["before_worst_mv"] == pytest.approx(0.9)
+    assert result["before_within"] == 1
+    assert result["before_p95_mv"] == pytest.approx(0.7 + 0.95 * 0.2, abs=1e-9)
+    assert result["ties"] == 1
+
+
+def test_trim_search_before_worst_in_both_orders():
+    log = text("trim")
+    swapped = log.replace("terms_a_mv=0.90000 terms_b_mv=-0.10000", "terms_a_mv=0.10000 terms_b_mv=-0.90000")
+    assert run("trim", swapped)["before_worst_mv"] == pytest.approx(-0.9)
+    first = "before number=1 code=63 terms_a_mv=0.90000 terms_b_mv=-0.10000"
+    second = "before number=2 code=58 terms_a_mv=-0.20000 terms_b_mv=-0.70000"
+    assert run("trim", swap_lines(log, first, second))["before_worst_mv"] == pytest.approx(0.9)
+
+
+def test_trim_without_the_search_before_fails():
+    log = "\n".join(line for line in text("trim").splitlines() if not line.startswith("before number=2"))
+    with pytest.raises(records.BadInput):
+        run("trim", log)
+    with pytest.raises(records.BadInput):
+        run("trim", text("trim").replace(" bias_mv=0.4000", ""))
 
 
 def test_trim_reading_far_from_the_terms_fails():
@@ -188,8 +214,46 @@ def test_trim_draw_beyond_the_ramp_is_unread():
     assert len(result["rows"]) == 1
 
 
+# FALL
+def test_fall_counts_lost_and_late_events():
+    summary = run("fall")["summary"]
+    centred, off = summary["with"], summary["without"]
+    assert (centred["lost"], centred["centred"], centred["hard"]) == (1, 2, 1)
+    assert centred["late_median_ns"] == pytest.approx(35.0)
+    assert centred["late_worst_ns"] == pytest.approx(50.0)
+    assert centred["drop_worst_mv"] == pytest.approx(0.9)
+    assert (off["lost"], off["centred"]) == (1, 0)
+    assert off["late_median_ns"] == pytest.approx(-2.5)
+    assert off["late_worst_ns"] == pytest.approx(5.0)
+
+
+def test_needed_fall_takes_the_easier_parity_with_its_sign():
+    assert records.needed_fall({"terms_a_mv": 0.25, "terms_b_mv": -0.05}) == pytest.approx(0.05)
+    assert records.needed_fall({"terms_a_mv": 0.05, "terms_b_mv": -0.25}) == pytest.approx(0.05)
+    assert records.needed_fall({"terms_a_mv": 0.37, "terms_b_mv": 0.07}) == pytest.approx(-0.07)
+    assert run("fall")["summary"]["with"]["needed_worst_mv"] == pytest.approx(0.2)
+
+
+def test_fall_worst_in_both_orders():
+    log = text("fall")
+    first = [line for line in log.splitlines() if line.startswith("fall draw=1 forced=0")][0]
+    third = [line for line in log.splitlines() if line.startswith("fall draw=3 forced=0")][0]
+    swapped = swap_lines(log, first, third)
+    assert run("fall", swapped)["summary"]["with"]["late_worst_ns"] == pytest.approx(50.0)
+    assert run("fall", swapped)["summary"]["with"]["drop_worst_mv"] == pytest.approx(0.9)
+
+
+def test_fall_without_its_second_event_fails():
+    log = "\n".join(line for line in text("fall").splitlines() if not line.startswith("fall draw=3 forced=1"))
+    with pytest.raises(records.BadInput):
+        run("fall", log)
+    second = text("fall").replace("fall draw=1 forced=1 centre=0 code=64", "fall draw=1 forced=1 centre=0 code=65")
+    with pytest.raises(records.BadInput):
+        run("fall", second)
+
+
 # GARBLED AND MISSING INPUT
-@pytest.mark.parametrize("name", ["linearity", "capture", "pileup", "trim"])
+@pytest.mark.parametrize("name", ["linearity", "capture", "pileup", "trim", "fall"])
 def test_cut_off_log_fails(name):
     log = text(name)
     cut = log[:log.rindex("done")]
@@ -208,6 +272,8 @@ def test_cut_off_log_fails(name):
     ("pileup", "hold_at_ns=1120.000", "hold_at_ns=nan"),
     ("trim", "read draw=1 a_new=1 decision=0 difference_mv=-1.25000", "read draw=1 a_new=1 decision=0 difference_mv"),
     ("trim", "code=57", "code=57.5"),
+    ("fall", "flag=0 hold_ns=-1.000", "flag=2 hold_ns=-1.000"),
+    ("fall", "drop_mv=0.90000", "drop_mv=high"),
 ])
 def test_garbled_line_fails(name, old, new):
     log = text(name)
@@ -252,3 +318,23 @@ def test_good_log_is_written_with_its_table(tmp_path):
     assert records.main(main_arguments(tmp_path, "linearity", log)) == 0
     body = (tmp_path / "records.rst").read_text()
     assert "The run had no failure." in body and "0.667" in body and "``model/typical.params``" in body
+
+
+def test_case_record_writes_every_case(tmp_path):
+    first, second = tmp_path / "trim_1.log", tmp_path / "trim_2.log"
+    first.write_text(text("trim"))
+    second.write_text(text("trim").replace("bias_mv=0.4000", "bias_mv=0.1000"))
+    arguments = ["trim", str(first), str(second), "--params", "model/slow_cold.params", "--params",
+                 "model/fast_hot.params", "--command", "make record-trim", "--doc", str(tmp_path / "records.rst"),
+                 "--date", "2026-01-01"]
+    assert records.main(arguments) == 0
+    body = (tmp_path / "records.rst").read_text()
+    assert "model/slow_cold.params" in body and "model/fast_hot.params" in body and "0.10" in body
+
+
+def test_case_record_needs_a_parameter_file_for_every_log(tmp_path):
+    log = tmp_path / "trim_1.log"
+    log.write_text(text("trim"))
+    with pytest.raises(SystemExit):
+        records.main(["trim", str(log), str(log), "--params", "model/slow_cold.params", "--command", "make",
+                      "--doc", str(tmp_path / "records.rst")])
