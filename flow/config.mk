@@ -29,10 +29,12 @@ export BUFFER_PORTS_ARGS = -inputs -buffer_cell sg13g2_buf_8
 
 # CLOCK TREE
 # The tree runs at 100 MHz whatever the events, and its leaves drive a few flip-flops each, so
-# buf_1 serves; the stock list's buf_4 cost about 26 uW more at the power bench's activity.
+# small buffers serve; the stock list's buf_4 cost about 26 uW more at the power bench's activity.
+# buf_2 is allowed because with buf_1 alone tog missed the phi1 NOR by 3 ps at the slow corner
+# once the search held three more flip-flops.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST     = sg13g2_buf_1
+export CTS_BUF_LIST     = sg13g2_buf_1 sg13g2_buf_2
 
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.1
