@@ -228,7 +228,7 @@ Trim residual over drawn offsets
 --------------------------------
 
 Written by records/records.py from a run on 2026-12-24 of ``make record-trim TRIM_SIGMA_MV=4.9
-TRIM_SEED=1 TRIM_DRAWS=300`` (93 s in Icarus), parameter files ``model/typical_fit.params``,
+TRIM_SEED=1 TRIM_DRAWS=300`` (81 s in Icarus), parameter files ``model/typical_fit.params``,
 ``model/slow_cold.params``, ``model/fast_hot.params``.
 
 The run had no failure.
@@ -284,16 +284,17 @@ Slow 100 mV event after the trim
 --------------------------------
 
 Written by records/records.py from a run on 2026-12-24 of ``make record-fall TRIM_SIGMA_MV=4.9
-TRIM_SEED=1 TRIM_DRAWS=300`` (58 s in Icarus), parameter file ``model/slow_cold.params``.
+TRIM_SEED=1 TRIM_DRAWS=300`` (82 s in Icarus), parameter file ``model/slow_cold.params``.
 
 The run had no failure.
 
 Each case runs the trim record's 300 draws (seed 1, sigma 4.90 mV) with the long setting taken
-during calibration. After each power-up a 100 mV step is read out 400 ns later, once with the
-centring current as the search left it and once with it forced off, at the same code. The step
-starts at one of 20 phases 1 ns apart, which covers both branch parities, chosen by the draw's
-number. The search runs with the decision noise of the parameter file, and the events run without
-it, as the transistor benches do.
+during calibration. After each power-up a 100 mV step is read out 400 ns later three times: with the
+centring current as the search leaves it, with the current forced off at the same code, and at the
+code that the search of c374109 gives for the draw (as in the trim record) with the current forced
+on, as its channel drove it. The step starts at one of 20 phases 1 ns apart, which covers both
+branch parities, chosen by the draw's number. The search runs with the decision noise of the
+parameter file, and the events run without it, as the transistor benches do.
 
 Once armed, the easier parity decides a fall only when buf falls in one clock by more than the bias
 plus the mean residual with its sign (m + b while A is new, b - m while B is new), and a 100 mV
@@ -301,22 +302,28 @@ long-setting event falls by at most about 0.14 mV a clock at slow_cold. An event
 is low at the readout. Late is the time from buf's peak to trk's fall (negative when the hold came
 first), and the drop is buf's peak less buf at trk's fall.
 
-======================  =========  ==============  =====================  =============  ====================  ====  =================  ==============  ================  ================
-Parameter file          Bias (mV)  Boost step (%)               Centring  Centred draws  Needing over 0.14 mV  Lost  Late, median (ns)  Late, p95 (ns)  Late, worst (ns)  Drop, worst (mV)
-======================  =========  ==============  =====================  =============  ====================  ====  =================  ==============  ================  ================
-model/slow_cold.params       0.17            -2.8  as left by the search            154                    38    17               19.5           118.4             137.5             1.472
-model/slow_cold.params       0.17            -2.8                    off              0                    22    12               10.0           106.8             137.5             1.472
-model/slow_cold.params       0.17             2.6  as left by the search            154                    26    15               17.5           110.5             136.5             1.456
-model/slow_cold.params       0.17             2.6                    off              0                    28    16                9.5           112.2             137.5             1.893
-model/slow_cold.params       0.10            -2.8  as left by the search            191                     0     0               -1.0            59.5              70.5             1.254
-model/slow_cold.params       0.10            -2.8                    off              0                     0     0               -9.5            55.6              72.5             1.505
-model/slow_cold.params       0.10             2.6  as left by the search            191                     0     0                0.0            60.5              74.5             1.176
-model/slow_cold.params       0.10             2.6                    off              0                     0     0               -5.5            61.5              75.5             1.893
-model/slow_cold.params       0.00            -2.8  as left by the search            202                     0     0              -22.5            16.5              23.5             1.596
-model/slow_cold.params       0.00            -2.8                    off              0                     0     0              -28.5            12.5              22.5             1.999
-model/slow_cold.params       0.00             2.6  as left by the search            202                     0     0              -22.5            14.5              24.5             1.893
-model/slow_cold.params       0.00             2.6                    off              0                     0     0              -27.5            13.5              21.5             2.110
-======================  =========  ==============  =====================  =============  ====================  ====  =================  ==============  ================  ================
+======================  =========  ==============  =======================  =============  ====================  ====  =================  ==============  ================  ================
+Parameter file          Bias (mV)  Boost step (%)                 Centring  Centred draws  Needing over 0.14 mV  Lost  Late, median (ns)  Late, p95 (ns)  Late, worst (ns)  Drop, worst (mV)
+======================  =========  ==============  =======================  =============  ====================  ====  =================  ==============  ================  ================
+model/slow_cold.params       0.17            -2.8  as the search leaves it            154                    38    17               19.5           118.4             137.5             1.472
+model/slow_cold.params       0.17            -2.8                      off              0                    22    12               10.0           106.8             137.5             1.472
+model/slow_cold.params       0.17            -2.8        search before, on            300                    20     8               12.0           101.8             138.5             1.488
+model/slow_cold.params       0.17             2.6  as the search leaves it            154                    26    15               17.5           110.5             136.5             1.456
+model/slow_cold.params       0.17             2.6                      off              0                    28    16                9.5           112.2             137.5             1.893
+model/slow_cold.params       0.17             2.6        search before, on            300                    16    12                3.5            98.7             134.5             1.945
+model/slow_cold.params       0.10            -2.8  as the search leaves it            191                     0     0               -1.0            59.5              70.5             1.254
+model/slow_cold.params       0.10            -2.8                      off              0                     0     0               -9.5            55.6              72.5             1.505
+model/slow_cold.params       0.10            -2.8        search before, on            300                     0     0               -5.0            56.6              73.5             1.596
+model/slow_cold.params       0.10             2.6  as the search leaves it            191                     0     0                0.0            60.5              74.5             1.176
+model/slow_cold.params       0.10             2.6                      off              0                     0     0               -5.5            61.5              75.5             1.893
+model/slow_cold.params       0.10             2.6        search before, on            300                     0     0              -12.0            59.7              74.5             1.945
+model/slow_cold.params       0.00            -2.8  as the search leaves it            202                     0     0              -22.5            16.5              23.5             1.596
+model/slow_cold.params       0.00            -2.8                      off              0                     0     0              -28.5            12.5              22.5             1.999
+model/slow_cold.params       0.00            -2.8        search before, on            300                     0     0              -27.0            13.6              23.5             1.999
+model/slow_cold.params       0.00             2.6  as the search leaves it            202                     0     0              -22.5            14.5              24.5             1.893
+model/slow_cold.params       0.00             2.6                      off              0                     0     0              -27.5            13.5              21.5             2.110
+model/slow_cold.params       0.00             2.6        search before, on            300                     0     0              -28.5            14.5              24.5             1.596
+======================  =========  ==============  =======================  =============  ====================  ====  =================  ==============  ================  ================
 
 With the centring current as the search leaves it, 32 events over all cases are lost.
 

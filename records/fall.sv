@@ -15,6 +15,8 @@ module record_fall;
   real sigma_mv = 4.9;
   real bias_mv, boost_step_pct;
 
+  `include "old_search.svh"
+
   // BUF AT THE HOLD
   real buf_at_hold_v = 0.0;
 
@@ -34,7 +36,7 @@ module record_fall;
   // ONE EVENT
   // Read out 400 ns after the step, then rst with the input returned during it, as in the transistor
   // benches. The decision noise is off, as the transistor benches have none.
-  task automatic run_fall(input int number, input bit forced, input real offset_mv, input real phase_ns);
+  task automatic run_fall(input int number, input string run, input real offset_mv, input real phase_ns);
     realtime start;
     real     terms_mv;
     bit      centre;
@@ -49,8 +51,8 @@ module record_fall;
     watching = 1'b0;
     centre = model.centre === 1'b1;
     terms_mv = mean_terms_mv(offset_mv, model.code, centre);
-    $display("fall draw=%0d forced=%0d centre=%0d code=%0d terms_a_mv=%0.5f terms_b_mv=%0.5f phase_ns=%0.2f flag=%0d hold_ns=%0.3f peak_ns=%0.3f drop_mv=%0.5f",
-             number, forced, centre, model.code, terms_mv + bias_mv, terms_mv - bias_mv, phase_of(start), flag === 1'b1,
+    $display("fall draw=%0d run=%s centre=%0d code=%0d terms_a_mv=%0.5f terms_b_mv=%0.5f phase_ns=%0.2f flag=%0d hold_ns=%0.3f peak_ns=%0.3f drop_mv=%0.5f",
+             number, run, centre, model.code, terms_mv + bias_mv, terms_mv - bias_mv, phase_of(start), flag === 1'b1,
              hold_time < start ? -1.0 : hold_time - start, buf_peak_time - start,
              hold_time < start ? 0.0 : 1.0e3 * (buf_peak_v - buf_at_hold_v));
     wait_until(start + READOUT_LONG_NS + RST_DELAY_NS);
@@ -62,6 +64,7 @@ module record_fall;
 
   initial begin
     real offset_mv, noise_mv, phase_ns;
+    int  before_code;
 
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("draws=%d", draws));
@@ -69,6 +72,7 @@ module record_fall;
     if (!$value$plusargs("bias_mv=%f", bias_mv)) $fatal(1, "no +bias_mv, the parity bias to run at");
     if (!$value$plusargs("boost_step_pct=%f", boost_step_pct)) $fatal(1, "no +boost_step_pct, the boost's end step");
     if (draws < 1 || sigma_mv < 0.0 || bias_mv < 0.0) $fatal(1, "draws must be positive, and sigma and bias not negative");
+    reference_seed = seed + 1000;
     #1;
     model.parity_bias_mv = bias_mv;
     noise_mv = model.noise_mv;
@@ -83,24 +87,30 @@ module record_fall;
       model.noise_mv = noise_mv;
       power_up();
       if (model.sel_long_sh !== 1'b1) $fatal(1, "the long setting was not taken during calibration");
+      before_code = old_search(offset_mv, noise_mv);
       model.noise_mv = 0.0;
       phase_ns = PHASE_NS * ((number - 1) % PHASES);
 
-      // The centring current as the search left it, then off
-      run_fall(number, 1'b0, offset_mv, phase_ns);
+      // The centring current as the search left it, then off, then the code of the search before with
+      // the current on, as its channel drove it
+      run_fall(number, "after", offset_mv, phase_ns);
       force model.centre = 1'b0;
-      run_fall(number, 1'b1, offset_mv, phase_ns);
+      run_fall(number, "off", offset_mv, phase_ns);
+      force model.centre = 1'b1;
+      force model.code = 7'(before_code);
+      run_fall(number, "before", offset_mv, phase_ns);
       release model.centre;
+      release model.code;
     end
 
     $display("done draws=%0d", draws);
     $finish;
   end
 
-  // A draw takes about 2.5 us, so a run over three times as long has stalled.
+  // A draw takes about 3 us, so a run over three times as long has stalled.
   initial begin
     #1;
-    #(7.5e3 * draws);
+    #(9.0e3 * draws);
     $fatal(1, "the record did not finish in time");
   end
 

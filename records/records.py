@@ -33,6 +33,7 @@ READING_TOLERANCE_MV = 0.2
 BRANCH = ("A", "B")
 FLAG = (0, 1)
 SETTING = ("short", "long")
+RUN = ("after", "off", "before")  # the search's own code and current, the current off, the search before
 EVENT = {"setting": SETTING, "step_mv": float, "phase_ns": float, "first": BRANCH, "hold_v": float,
          "bufpk_v": float, "flag": FLAG, "flagpre": FLAG, "hold_ns": float, "peak_ns": float, "hold_new": BRANCH}
 KINDS = {
@@ -50,7 +51,7 @@ KINDS = {
     "draw": {"number": int, "offset_mv": float, "code": int, "centre": FLAG, "terms_a_mv": float,
              "terms_b_mv": float},
     "before": {"number": int, "code": int, "terms_a_mv": float, "terms_b_mv": float},
-    "fall": {"draw": int, "forced": FLAG, "centre": FLAG, "code": int, "terms_a_mv": float, "terms_b_mv": float, "phase_ns": float,
+    "fall": {"draw": int, "run": RUN, "centre": FLAG, "code": int, "terms_a_mv": float, "terms_b_mv": float, "phase_ns": float,
              "flag": FLAG, "hold_ns": float, "peak_ns": float, "drop_mv": float},
     "done": None,
 }
@@ -432,23 +433,24 @@ def fall(found):
     finished(found, {"draws": len({line["draw"] for line in found["fall"]})})
     runs = {}
     for line in found["fall"]:
-        key = (line["draw"], line["forced"])
+        key = (line["draw"], line["run"])
         if key in runs:
-            raise BadInput(f"draw {line['draw']} has two events {'without' if line['forced'] else 'with'} "
-                           "the centring current forced off")
+            raise BadInput(f"draw {line['draw']} has two events of the run {line['run']}")
         runs[key] = line
     numbers = sorted({number for number, _ in runs})
     if not numbers:
         raise BadInput("no draws")
-    cases = {"with": [], "without": []}
+    cases = {run: [] for run in RUN}
     for number in numbers:
-        if (number, 0) not in runs or (number, 1) not in runs:
-            raise BadInput(f"draw {number} lacks one of its two events")
-        left, off = runs[(number, 0)], runs[(number, 1)]
-        if off["centre"] != 0 or left["code"] != off["code"]:
-            raise BadInput(f"draw {number}: the second event must run at the same code with the current off")
-        cases["with"].append(left)
-        cases["without"].append(off)
+        if any((number, run) not in runs for run in RUN):
+            raise BadInput(f"draw {number} lacks one of its events {', '.join(RUN)}")
+        after, off, before = (runs[(number, run)] for run in RUN)
+        if off["centre"] != 0 or off["code"] != after["code"]:
+            raise BadInput(f"draw {number}: the event without the current must run at the search's code")
+        if before["centre"] != 1:
+            raise BadInput(f"draw {number}: the event of the search before must run with the current on")
+        for run, line in zip(RUN, (after, off, before)):
+            cases[run].append(line)
     summary = {}
     for name, lines in cases.items():
         held = [line for line in lines if line["flag"] == 1 and line["hold_ns"] >= 0]
@@ -684,21 +686,24 @@ def describe_fall(cases):
     rows, headlines, lost = [], [], 0
     for params, result in cases:
         settings = result["settings"]
-        for name, label in (("with", "as left by the search"), ("without", "off")):
+        for name, label in (("after", "as the search leaves it"), ("off", "off"), ("before", "search before, on")):
             summary = result["summary"][name]
-            if name == "with":
+            if name == "after":
                 lost += summary["lost"]
             rows.append([relative(params), number(settings["bias_mv"], 2), number(settings["boost_step_pct"], 1),
                          label, str(summary["centred"]), str(summary["hard"]), str(summary["lost"]),
                          number(summary["late_median_ns"], 1), number(summary["late_p95_ns"], 1),
                          number(summary["late_worst_ns"], 1), number(summary["drop_worst_mv"], 3)])
-        headlines.append(f"{case_name(params, settings)}: {result['summary']['with']['lost']} lost, "
-                         f"{result['summary']['without']['lost']} without the centring current")
+        headlines.append(f"{case_name(params, settings)}: {result['summary']['after']['lost']} lost, "
+                         f"{result['summary']['off']['lost']} without the centring current, "
+                         f"{result['summary']['before']['lost']} after the search before")
     text = [
         paragraph(f"Each case runs the trim record's {first['draws']:.0f} draws (seed {first['seed']:.0f}, sigma "
                   f"{first['sigma_mv']:.2f} mV) with the long setting taken during calibration. After each "
-                  f"power-up a {first['step_mv']:.0f} mV step is read out 400 ns later, once with the centring "
-                  "current as the search left it and once with it forced off, at the same code. The step starts at "
+                  f"power-up a {first['step_mv']:.0f} mV step is read out 400 ns later three times: with the "
+                  "centring current as the search leaves it, with the current forced off at the same code, and at "
+                  "the code that the search of c374109 gives for the draw (as in the trim record) with the current "
+                  "forced on, as its channel drove it. The step starts at "
                   "one of 20 phases 1 ns apart, which covers both branch parities, chosen by the draw's number. "
                   "The search runs with the decision noise of the parameter file, and the events run without it, "
                   "as the transistor benches do."),
@@ -813,7 +818,7 @@ def draw_fall(cases, path, plt):
                     "tab:grey"])
     for params, result in cases:
         colour = next(colours, "black")
-        lines = result["summary"]["with"]["lines"]
+        lines = result["summary"]["after"]["lines"]
         held = [line for line in lines if line["flag"] == 1 and line["hold_ns"] >= 0]
         lost = [line for line in lines if line not in held]
         label = case_name(params, result["settings"])

@@ -217,39 +217,46 @@ def test_trim_draw_beyond_the_ramp_is_unread():
 # FALL
 def test_fall_counts_lost_and_late_events():
     summary = run("fall")["summary"]
-    centred, off = summary["with"], summary["without"]
-    assert (centred["lost"], centred["centred"], centred["hard"]) == (1, 2, 1)
-    assert centred["late_median_ns"] == pytest.approx(35.0)
-    assert centred["late_worst_ns"] == pytest.approx(50.0)
-    assert centred["drop_worst_mv"] == pytest.approx(0.9)
+    after, off, before = summary["after"], summary["off"], summary["before"]
+    assert (after["lost"], after["centred"], after["hard"]) == (1, 2, 1)
+    assert after["late_median_ns"] == pytest.approx(35.0)
+    assert after["late_worst_ns"] == pytest.approx(50.0)
+    assert after["drop_worst_mv"] == pytest.approx(0.9)
     assert (off["lost"], off["centred"]) == (1, 0)
     assert off["late_median_ns"] == pytest.approx(-2.5)
     assert off["late_worst_ns"] == pytest.approx(5.0)
+    assert (before["lost"], before["centred"]) == (0, 3)
+    assert before["late_median_ns"] == pytest.approx(30.0)
+    assert before["late_worst_ns"] == pytest.approx(40.0)
 
 
 def test_needed_fall_takes_the_easier_parity_with_its_sign():
     assert records.needed_fall({"terms_a_mv": 0.25, "terms_b_mv": -0.05}) == pytest.approx(0.05)
     assert records.needed_fall({"terms_a_mv": 0.05, "terms_b_mv": -0.25}) == pytest.approx(0.05)
     assert records.needed_fall({"terms_a_mv": 0.37, "terms_b_mv": 0.07}) == pytest.approx(-0.07)
-    assert run("fall")["summary"]["with"]["needed_worst_mv"] == pytest.approx(0.2)
+    assert run("fall")["summary"]["after"]["needed_worst_mv"] == pytest.approx(0.2)
 
 
 def test_fall_worst_in_both_orders():
     log = text("fall")
-    first = [line for line in log.splitlines() if line.startswith("fall draw=1 forced=0")][0]
-    third = [line for line in log.splitlines() if line.startswith("fall draw=3 forced=0")][0]
+    first = [line for line in log.splitlines() if line.startswith("fall draw=1 run=after")][0]
+    third = [line for line in log.splitlines() if line.startswith("fall draw=3 run=after")][0]
     swapped = swap_lines(log, first, third)
-    assert run("fall", swapped)["summary"]["with"]["late_worst_ns"] == pytest.approx(50.0)
-    assert run("fall", swapped)["summary"]["with"]["drop_worst_mv"] == pytest.approx(0.9)
+    assert run("fall", swapped)["summary"]["after"]["late_worst_ns"] == pytest.approx(50.0)
+    assert run("fall", swapped)["summary"]["after"]["drop_worst_mv"] == pytest.approx(0.9)
 
 
-def test_fall_without_its_second_event_fails():
-    log = "\n".join(line for line in text("fall").splitlines() if not line.startswith("fall draw=3 forced=1"))
+def test_fall_without_one_of_its_events_fails():
+    for start in ("fall draw=3 run=off", "fall draw=2 run=before"):
+        log = "\n".join(line for line in text("fall").splitlines() if not line.startswith(start))
+        with pytest.raises(records.BadInput):
+            run("fall", log)
+    moved = text("fall").replace("fall draw=1 run=off centre=0 code=64", "fall draw=1 run=off centre=0 code=65")
     with pytest.raises(records.BadInput):
-        run("fall", log)
-    second = text("fall").replace("fall draw=1 forced=1 centre=0 code=64", "fall draw=1 forced=1 centre=0 code=65")
+        run("fall", moved)
+    unlit = text("fall").replace("fall draw=1 run=before centre=1", "fall draw=1 run=before centre=0")
     with pytest.raises(records.BadInput):
-        run("fall", second)
+        run("fall", unlit)
 
 
 # GARBLED AND MISSING INPUT
@@ -273,6 +280,7 @@ def test_cut_off_log_fails(name):
     ("trim", "read draw=1 a_new=1 decision=0 difference_mv=-1.25000", "read draw=1 a_new=1 decision=0 difference_mv"),
     ("trim", "code=57", "code=57.5"),
     ("fall", "flag=0 hold_ns=-1.000", "flag=2 hold_ns=-1.000"),
+    ("fall", "run=before", "run=later"),
     ("fall", "drop_mv=0.90000", "drop_mv=high"),
 ])
 def test_garbled_line_fails(name, old, new):
