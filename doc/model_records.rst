@@ -228,7 +228,7 @@ Trim residual over drawn offsets
 --------------------------------
 
 Written by records/records.py from a run on 2026-12-24 of ``make record-trim TRIM_SIGMA_MV=4.9
-TRIM_SEED=1 TRIM_DRAWS=300`` (81 s in Icarus), parameter files ``model/typical_fit.params``,
+TRIM_SEED=1 TRIM_DRAWS=300`` (87 s in Icarus), parameter files ``model/typical_fit.params``,
 ``model/slow_cold.params``, ``model/fast_hot.params``.
 
 The run had no failure.
@@ -252,8 +252,8 @@ residual of a draw is the worse parity.
 
 The search before is the rule of c374109, run in the bench on the model's own comparator terms with
 noise of the same size: three votes on parities P, Q and P, and a split voted again on Q, P and Q,
-with the centring current on from cal_done. Its residual is the worse parity of those terms, which
-the reading of the search after matches to within 0.167 mV.
+with the centring current on from cal_done. Its residual is the worse parity of those terms. For the
+search after, the ramp's reading and the same terms agree to within 0.167 mV in every case.
 
 ========================  =========  ==============  =============  ==========  ============  ============  =========  ===========  ==================  ====  ======
 Parameter file            Bias (mV)  Boost step (%)  Before within  Before p95  Before worst  After within  After p95  After worst  After worst, terms  Ties  Unread

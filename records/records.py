@@ -669,8 +669,8 @@ def describe_trim(cases):
         paragraph("The search before is the rule of c374109, run in the bench on the model's own comparator terms "
                   "with noise of the same size: three votes on parities P, Q and P, and a split voted again on Q, "
                   "P and Q, with the centring current on from cal_done. Its residual is the worse parity of those "
-                  "terms, which the reading of the search after matches to within "
-                  f"{max(result['reading_error_mv'] for _, result in cases):.3f} mV."),
+                  "terms. For the search after, the ramp's reading and the same terms agree to within "
+                  f"{max(result['reading_error_mv'] for _, result in cases):.3f} mV in every case."),
         table(["Parameter file", "Bias (mV)", "Boost step (%)", "Before within", "Before p95", "Before worst",
                "After within", "After p95", "After worst", "After worst, terms", "Ties", "Unread"], rows),
         paragraph(f"Residuals are in mV, and within means within the offset row's {RESIDUAL_LIMIT_MV} mV in every "
