@@ -16,6 +16,7 @@ module record_trim;
   int  seed = 1;
   int  draws = 300;
   real sigma_mv = 4.9;
+  real bias_mv, boost_step_pct;
 
   // RAMP ON BRANCH A
   // The model has a single input, so the bench adds the ramp's difference to branch A's sample just
@@ -34,22 +35,44 @@ module record_trim;
     model.sample_a = model.sample_a + 1.0e-3 * held_difference_mv;
   end
 
+  `include "old_search.svh"
+
+  // TERMS AFTER THE SEARCH
+  // The model's comparator once cal_done has ended the boost, as the mean of the two parities.
+  function automatic real mean_terms_mv(input real offset_mv, input int code, input bit centre);
+    real unit;
+    unit = 1.0 + boost_step_pct / 100.0;
+    return offset_mv - model.dac_lsb_mv * (real'(code) - 64.0) - (unit - 1.0) * model.dac_lsb_mv * (real'(code) - 63.5)
+           - (centre ? unit * model.centre_mv : 0.0);
+  endfunction
+
   initial begin
     real offset_mv, noise_mv, terms_mv;
+    int  before_code;
 
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("draws=%d", draws));
     void'($value$plusargs("sigma_mv=%f", sigma_mv));
-    if (draws < 1 || sigma_mv < 0.0) $fatal(1, "draws must be positive and sigma not negative");
+    if (!$value$plusargs("bias_mv=%f", bias_mv)) $fatal(1, "no +bias_mv, the parity bias to run at");
+    if (!$value$plusargs("boost_step_pct=%f", boost_step_pct)) $fatal(1, "no +boost_step_pct, the boost's end step");
+    if (draws < 1 || sigma_mv < 0.0 || bias_mv < 0.0) $fatal(1, "draws must be positive, and sigma and bias not negative");
+    reference_seed = seed + 1000;
     #1;
+    model.parity_bias_mv = bias_mv;
     noise_mv = model.noise_mv;
-    $display("settings seed=%0d draws=%0d sigma_mv=%0.4f noise_mv=%0.4f", seed, draws, sigma_mv, noise_mv);
+    $display("settings seed=%0d draws=%0d sigma_mv=%0.4f noise_mv=%0.4f bias_mv=%0.4f boost_step_pct=%0.3f", seed, draws,
+             sigma_mv, noise_mv, bias_mv, model.boost_step_pct);
 
     for (int number = 1; number <= draws; number++) begin
       offset_mv = sigma_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
       model.offset_mv = offset_mv;
       model.noise_mv = noise_mv;
       power_up();
+
+      before_code = old_search(offset_mv, noise_mv);
+      terms_mv = mean_terms_mv(offset_mv, before_code, 1'b1);
+      $display("before number=%0d code=%0d terms_a_mv=%0.5f terms_b_mv=%0.5f", number, before_code,
+               terms_mv + bias_mv, terms_mv - bias_mv);
 
       // rst holds the clamps, so the arming current stays off through the ramp, and the read runs
       // without the decision noise, as the transistor bench has none.
@@ -70,9 +93,9 @@ module record_trim;
       ramping = 1'b0;
 
       // the model's own terms, for a check of the reading
-      terms_mv = offset_mv - model.dac_lsb_mv * (real'(model.code) - 64.0) - model.centre_mv;
-      $display("draw number=%0d offset_mv=%0.5f code=%0d terms_a_mv=%0.5f terms_b_mv=%0.5f", number, offset_mv,
-               model.code, terms_mv + model.parity_bias_mv, terms_mv - model.parity_bias_mv);
+      terms_mv = mean_terms_mv(offset_mv, model.code, model.centre === 1'b1);
+      $display("draw number=%0d offset_mv=%0.5f code=%0d centre=%0d terms_a_mv=%0.5f terms_b_mv=%0.5f", number, offset_mv,
+               model.code, model.centre === 1'b1, terms_mv + bias_mv, terms_mv - bias_mv);
       rst = 1'b0;
       model.noise_mv = noise_mv;
     end
