@@ -74,6 +74,7 @@ xarmsv vdd arm_n narm vss sg13_lv_nmos w=0.3u l=0.13u $ as xarmsa
 * Turns on when the search ends, on the side of the next code up. Half a unit on db alone is a quarter LSB
 * of the steered difference. A whole unit, which would centre the residual, lost slow 100 mV events at slow_cold.
 * Off, it flows to vdd like the arming current, so its sink stays saturated.
+xhalfn half_n half vdd vss sg13g2_inv_1
 xcentren centre_n centre vdd vss sg13g2_inv_1
 xuhalf nhalf vbu vss vss sg13_lv_nmos w=0.3u l=40u $ half a unit finger: same width, twice the length
 xhalfb db centre nhalf vss sg13_lv_nmos w=0.15u l=0.13u $ narrowest switch the kit draws, a little over half a unit's width
