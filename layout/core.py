@@ -24,13 +24,11 @@ DEVICES = {
     "xpair.xa": ("nmos", 24, 0.5, 4, "da", "ga", "tail"),
     "xpair.xb": ("nmos", 24, 0.5, 4, "db", "gb", "tail"),
 
-    "xsense.xda": ("nmos", 3, 0.75, 1, "ma", "ma", "vss"),
-    "xsense.xdb": ("nmos", 3, 0.75, 1, "mb", "mb", "vss"),
-    "xsense.xxa": ("nmos", 1.5, 0.75, 1, "ma", "mb", "vss"),
-    "xsense.xxb": ("nmos", 1.5, 0.75, 1, "mb", "ma", "vss"),
-    "xsense.xtail": ("pmos", 2, 0.13, 1, "tp", "rst", "vdd"),
-    "xsense.xia": ("pmos", 2, 0.5, 1, "pa", "ma", "tp"),
-    "xsense.xib": ("pmos", 2, 0.5, 1, "pb", "mb", "tp"),
+    "xsense.xda": ("nmos", 2, 0.25, 1, "ma", "ma", "vss"),
+    "xsense.xdb": ("nmos", 2, 0.25, 1, "mb", "mb", "vss"),
+    "xsense.xtail": ("pmos", 3, 0.13, 1, "tp", "rst", "vdd"),
+    "xsense.xia": ("pmos", 3, 0.25, 1, "pa", "ma", "tp"),
+    "xsense.xib": ("pmos", 3, 0.25, 1, "pb", "mb", "tp"),
     "xsense.xlpa": ("pmos", 2, 0.13, 1, "oa", "ob", "pa"),
     "xsense.xlpb": ("pmos", 2, 0.13, 1, "ob", "oa", "pb"),
     "xsense.xlna": ("nmos", 1.5, 0.13, 1, "oa", "ob", "vss"),
@@ -57,27 +55,27 @@ DEVICES = {
     "xtrim.xu2": ("nmos", 1.2, 20, 4, "n2", "vbu", "vss"),
     "xtrim.xu1": ("nmos", 0.6, 20, 2, "n1", "vbu", "vss"),
     "xtrim.xu0": ("nmos", 0.3, 20, 1, "n0", "vbu", "vss"),
-    "xtrim.xb6": ("nmos", 16, 0.13, 8, "db", "c6p", "n6"),
-    "xtrim.xa6": ("nmos", 16, 0.13, 8, "da", "c6n", "n6"),
-    "xtrim.xb5": ("nmos", 8, 0.13, 4, "db", "c5p", "n5"),
-    "xtrim.xa5": ("nmos", 8, 0.13, 4, "da", "c5n", "n5"),
-    "xtrim.xb4": ("nmos", 4, 0.13, 2, "db", "c4p", "n4"),
-    "xtrim.xa4": ("nmos", 4, 0.13, 2, "da", "c4n", "n4"),
-    "xtrim.xb3": ("nmos", 2, 0.13, 1, "db", "c3p", "n3"),
-    "xtrim.xa3": ("nmos", 2, 0.13, 1, "da", "c3n", "n3"),
-    "xtrim.xb2": ("nmos", 1, 0.13, 1, "db", "c2p", "n2"),
-    "xtrim.xa2": ("nmos", 1, 0.13, 1, "da", "c2n", "n2"),
-    "xtrim.xb1": ("nmos", 0.5, 0.13, 1, "db", "c1p", "n1"),
-    "xtrim.xa1": ("nmos", 0.5, 0.13, 1, "da", "c1n", "n1"),
-    "xtrim.xb0": ("nmos", 0.25, 0.13, 1, "db", "c0p", "n0"),
-    "xtrim.xa0": ("nmos", 0.25, 0.13, 1, "da", "c0n", "n0"),
+    "xtrim.xb6": ("nmos", 2, 0.13, 1, "db", "c6p", "n6"),
+    "xtrim.xa6": ("nmos", 2, 0.13, 1, "da", "c6n", "n6"),
+    "xtrim.xb5": ("nmos", 1, 0.13, 1, "db", "c5p", "n5"),
+    "xtrim.xa5": ("nmos", 1, 0.13, 1, "da", "c5n", "n5"),
+    "xtrim.xb4": ("nmos", 0.5, 0.13, 1, "db", "c4p", "n4"),
+    "xtrim.xa4": ("nmos", 0.5, 0.13, 1, "da", "c4n", "n4"),
+    "xtrim.xb3": ("nmos", 0.3, 0.13, 1, "db", "c3p", "n3"),
+    "xtrim.xa3": ("nmos", 0.3, 0.13, 1, "da", "c3n", "n3"),
+    "xtrim.xb2": ("nmos", 0.15, 0.13, 1, "db", "c2p", "n2"),
+    "xtrim.xa2": ("nmos", 0.15, 0.13, 1, "da", "c2n", "n2"),
+    "xtrim.xb1": ("nmos", 0.15, 0.13, 1, "db", "c1p", "n1"),
+    "xtrim.xa1": ("nmos", 0.15, 0.13, 1, "da", "c1n", "n1"),
+    "xtrim.xb0": ("nmos", 0.15, 0.13, 1, "db", "c0p", "n0"),
+    "xtrim.xa0": ("nmos", 0.15, 0.13, 1, "da", "c0n", "n0"),
     "xtrim.xuarm": ("nmos", 3, 20, 10, "narm", "vbu", "vss"),
-    "xtrim.xarmsa": ("nmos", 2.5, 0.13, 1, "da", "arm_a", "narm"),
-    "xtrim.xarmsb": ("nmos", 2.5, 0.13, 1, "db", "arm_b", "narm"),
-    "xtrim.xarmsv": ("nmos", 2.5, 0.13, 1, "vdd", "arm_n", "narm"),
+    "xtrim.xarmsa": ("nmos", 0.3, 0.13, 1, "da", "arm_a", "narm"),
+    "xtrim.xarmsb": ("nmos", 0.3, 0.13, 1, "db", "arm_b", "narm"),
+    "xtrim.xarmsv": ("nmos", 0.3, 0.13, 1, "vdd", "arm_n", "narm"),
     "xtrim.xuhalf": ("nmos", 0.3, 40, 1, "nhalf", "vbu", "vss"),
-    "xtrim.xhalfb": ("nmos", 0.15, 0.13, 1, "db", "half", "nhalf"),
-    "xtrim.xhalfv": ("nmos", 0.15, 0.13, 1, "vdd", "half_n", "nhalf"),
+    "xtrim.xhalfb": ("nmos", 0.15, 0.13, 1, "db", "centre", "nhalf"),
+    "xtrim.xhalfv": ("nmos", 0.15, 0.13, 1, "vdd", "centre_n", "nhalf"),
 }
 
 # The boost diode (67.2/5 um, 105 fingers) is drawn as parallel pieces, one row each, and its mirror (7.5/2 um,
@@ -102,14 +100,14 @@ GATES = {
     "xtrim.xarmn": ("sg13g2_inv_1", {"Y": "arm_n", "A": "arm"}),
     "xtrim.xarma": ("sg13g2_and2_1", {"X": "arm_a", "A": "arm", "B": "arm_side"}),
     "xtrim.xarmb": ("sg13g2_and2_1", {"X": "arm_b", "A": "arm", "B": "side_n"}),
-    "xtrim.xhalfn": ("sg13g2_inv_1", {"Y": "half_n", "A": "half"}),
+    "xtrim.xcentren": ("sg13g2_inv_1", {"Y": "centre_n", "A": "centre"}),
 }
 for bit in range(6, -1, -1):
     GATES[f"xtrim.xi{bit}"] = ("sg13g2_inv_1", {"Y": f"c{bit}n", "A": f"code{bit}"})
     GATES[f"xtrim.xj{bit}"] = ("sg13g2_inv_1", {"Y": f"c{bit}p", "A": f"c{bit}n"})
 
 PORTS = ["ga", "gb", "da", "db", "ma", "mb", "clk", "code6", "code5", "code4", "code3", "code2", "code1", "code0",
-         "arm", "arm_side", "half", "vbn", "dec", "pd", "vdd", "vss"]
+         "arm", "arm_side", "half", "centre", "vbn", "dec", "pd", "vdd", "vss"]
 
 # FLOORPLAN
 UNIT_DEVICES = ["xtrim.xu6", "xtrim.xu5", "xtrim.xu4", "xtrim.xu3", "xtrim.xu2", "xtrim.xu1",
@@ -568,19 +566,18 @@ TIED = {"xpair.xtail", "xtrim.xuhalf", "xtrim.xrefn", "xtrim.xunitd", *(f"xtrim.
 LATCH_N = {"xsense.xlna": (-1.66, "oa", "vss", "pin", "tie"),
            "xsense.xroa": (-3.24, "vss", "oa", "tie", "bar"),
            "xsense.xrpa": (-4.82, "vss", "pa", "tie", "pin"),
-           "xsense.xda": (-7.02, "vss", "ma", "tie", "pin"),
-           "xsense.xxa": (-9.22, "vss", "ma", "tie", "pin")}
+           "xsense.xda": (-7.02, "vss", "ma", "tie", "pin")}
 LATCH_P = {"xsense.xlpa": (-1.66, "pa", "oa", "bar", "pin"),
            "xsense.xia": (-3.71, "tp", "pa", "bar", "pin"),
            "xsense.xtail": (-5.39, "vdd", "tp", "tie", "bar")}
 LATCH_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsense.xrpa": "xsense.xrpb",
-               "xsense.xda": "xsense.xdb", "xsense.xxa": "xsense.xxb", "xsense.xlpa": "xsense.xlpb",
+               "xsense.xda": "xsense.xdb", "xsense.xlpa": "xsense.xlpb",
                "xsense.xia": "xsense.xib"}
 N_EDGE, P_EDGE = 0.0, 3.52  # channel edges of the two rows' active
 TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
-TP_Y, MA_Y, MB_Y, TOP_Y = 7.1, 8.1, 8.6, 9.6
-SHIELDS_Y = (7.6, 9.1)  # vdd, below the ma link and above the mb link
-N_TIE, P_TIE = -4.1, 6.26
+TP_Y, MA_Y, TOP_Y = 8.1, 9.1, 10.6
+SHIELDS_Y = (8.6, 9.6)  # vdd, either side of the ma link
+N_TIE, P_TIE = -4.1, 7.26
 GATE_BASE = -8.8
 EDGE_Y = GATE_BASE - 1.4
 VSS_X, VDD_X = 10.2, 9.6
@@ -711,13 +708,13 @@ def latch_half():
 
     # LOADS
     # The loads reach the input gate over the PMOS row, so that no load wire runs beside the crossing of oa and ob.
-    ma_points = [x_of("xsense.xda", "right"), x_of("xsense.xda", "gate"), x_of("xsense.xxa", "right")]
+    ma_points = [x_of("xsense.xda", "right"), x_of("xsense.xda", "gate")]
     for x in ma_points:
         stub(cell, x, n_pin if x != x_of("xsense.xda", "gate") else n_gate, high, [high])
     link(cell, min(ma_points), max(ma_points), high)
-    stub(cell, min(ma_points), high, MB_Y)
-    stub(cell, x_of("xsense.xia", "gate"), p_gate, TOP_Y)
-    stub(cell, x_of("xsense.xxa", "gate"), n_gate, MB_Y)
+    stub(cell, min(ma_points), high, MA_Y, [MA_Y])
+    stub(cell, x_of("xsense.xia", "gate"), p_gate, TOP_Y, [MA_Y])
+    link(cell, min(ma_points), x_of("xsense.xia", "gate"), MA_Y)
 
     # OUTPUT RISER
     # oa falls in Metal4 to its inverter from below the low track, where no pad of it sits beside rst.
@@ -744,9 +741,7 @@ def sense_block():
     drain_n, drain_p, gate = x_of("xsense.xlna", "left"), x_of("xsense.xlpa", "right"), x_of("xsense.xlna", "gate")
     link(cell, drain_n, -gate, low, [drain_n, drain_p, -gate])
     link(cell, gate, -drain_n, high, [gate, -drain_p, -drain_n])
-    ma_x, mb_x, load_x = x_of("xsense.xia", "gate"), x_of("xsense.xxa", "gate"), x_of("xsense.xxa", "right")
-    link(cell, load_x, -mb_x, MA_Y, [load_x, ma_x, -mb_x])
-    link(cell, mb_x, -load_x, MB_Y, [mb_x, -ma_x, -load_x])
+    ma_x = x_of("xsense.xia", "gate")
     tp_x = x_of("xsense.xtail", "right")
     link(cell, tp_x, -tp_x, TP_Y)
     for y in SHIELDS_Y:
@@ -849,8 +844,8 @@ def sense_block():
 # The resistor lies along the row with its clk_slow end right below the input of xfirei, and the clk_slow stub rises
 # straight from that end to the gate, outside the channel router. The via stack to the capacitor's top plate stands on
 # the same end, and the capacitor lies beside it, with its bottom plate tied to vss from its lower left corner.
-DELAY_RESISTOR = ("xsense.xfirer", 0.5, 13.0, "clk_b", "clk_slow")
-DELAY_CAPACITOR = ("xsense.xfirec", 3.6, 3.6, "clk_slow", "vss")
+DELAY_RESISTOR = ("xsense.xfirer", 0.5, 40.0, "clk_b", "clk_slow")
+DELAY_CAPACITOR = ("xsense.xfirec", 5.1, 5.1, "clk_slow", "vss")
 DIRECT_NETS = {"clk_slow"}
 RESERVED = defaultdict(list)  # Metal4 pads inside a row, which no trunk may cross
 
@@ -858,7 +853,7 @@ RESERVED = defaultdict(list)  # Metal4 pads inside a row, which no trunk may cro
 def delay_row(slow_x):
     cell = layout.create_cell("delay")
     _, width, length, first, second = DELAY_RESISTOR
-    resistor = pcell("rhigh", w=f"{width}u", l=f"{length}u")
+    resistor = pcell("rppd", w=f"{width}u", l=f"{length}u")
     turn = db.DCplxTrans(1, 270, False, slow_x + 0.28, 0.7)
     cell.insert(db.DCellInstArray(resistor.cell_index(), turn))
     ends = [turn * db.DPoint(width / 2, -0.28), turn * db.DPoint(width / 2, length + 0.28)]
@@ -906,7 +901,7 @@ MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da
 QUIET_NETS = {"da", "db", "ma", "mb"}  # the preamplifier's nodes, whose capacitance sets its settling
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
-              "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
+              "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xcentren"]
 FIRE_GATES = ["xpdinv", "xsense.xfireb", "xsense.xfirei"]
 
 
