@@ -252,7 +252,7 @@ def mos_cell(name, tap=False):
 
     # PINS
     pins = [Pin(source, sources[0] + 0.08, -0.5, "down"), Pin(drain, drains[0] + 0.08, height + 0.72, "up"),
-            Pin(gate, contact, height + 0.25, "up")]
+            Pin(gate, contact, height + 0.25, "down" if name in GATES_DOWN else "up")]
     for pin in pins[:2]:
         via(cell, pin.x, pin.y, 1, 2)
     for pin in pins:
@@ -330,7 +330,7 @@ def pair_cell():
         rect(cell, M2, xs[0], y - 0.1, xs[-1], y + 0.1)
     da_strips = [strips[i] + 0.08 for i in range(count + 1) if nets[i] == "da"]
     db_strips = [strips[i] + 0.08 for i in range(count + 1) if nets[i] == "db"]
-    pins = [Pin("ga", right, levels["A"], "up", 2), Pin("da", da_strips[-1], bars["da"], "up", 2),
+    pins = [Pin("ga", right, levels["A"], "up", 2), Pin("da", da_strips[0], bars["da"], "up", 2),
             Pin("db", db_strips[-1], bars["db"], "up", 2), Pin("gb", b_gates[0], levels["B"], "down", 2),
             Pin("tail", tails[-1] + 0.08, -1.18, "down", 1)]
     via(cell, pins[-1].x, pins[-1].y, 1, 2)
@@ -888,14 +888,17 @@ def delay_row(slow_x):
     return cell, pins, ends[1].x + 1.0
 
 
-SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtrim.xb4", "xtrim.xa4",
-              ("tap",), "xtrim.xb3", "xtrim.xa3", "xtrim.xb2", "xtrim.xa2", "xtrim.xb1", "xtrim.xa1", "xtrim.xb0",
-              "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
-              "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
-PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
+# The steering switches lie under the pair, side A's left of the axis and side B's mirrored on its right, with their
+# drains facing the pair and their gates and sinks facing the array, so da and db each run only over their own half.
+SWITCH_ROW = [("tap",), "xtrim.xa6", "xtrim.xa5", "xtrim.xa4", ("tap",), "xtrim.xa3", "xtrim.xa2", "xtrim.xa1",
+              "xtrim.xa0", "xtrim.xarmsa", ("centre", "tap"), "xtrim.xhalfb", ("tap",)]
+SWITCH_PARTNERS = {**{f"xtrim.xa{bit}": f"xtrim.xb{bit}" for bit in range(7)}, "xtrim.xarmsa": "xtrim.xarmsb"}
+GATES_DOWN = {*SWITCH_PARTNERS, *SWITCH_PARTNERS.values(), "xtrim.xhalfb"}
+PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",)]
 TRIM_PMOS_ROW = [("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",),
             "xtrim.xboostc0", ("ntap",), "xtrim.xboostc1", "xtrim.xboostp", ("ntap",)]
-REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", ("tap",)]
+REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", "xpair.xtail", ("tap",), "xtrim.xrefn",
+                 "xtrim.xpdn", "xpdtail", "xtrim.xarmsv", "xtrim.xhalfv", ("tap",), "xtrim.xuhalf"]
 BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
 QUIET_NETS = {"da", "db", "ma", "mb"}  # the preamplifier's nodes, whose capacitance sets its settling
@@ -926,19 +929,22 @@ def main():
     top = layout.create_cell("core")
 
     # ROWS
-    # The PMOS row is turned upside down, so that its drains and gates meet the pair row's in one channel.
     # The kit cells of the latch delay sit right below the nand3 that takes clk and clk_late, and the resistor's
-    # clk_slow end right below xfirei. The switch row lies between the unit array, turned over so that its sink
-    # tracks face the switches, and the pair, so da and db reach the pair through one channel.
+    # clk_slow end right below xfirei. The switch row is turned over above the pair, so da and db meet the switch
+    # drains in the one channel between them, and the sink tracks of the array above face the switches' sources.
+    # The pair's centre strip lies on the switch row's axis.
     sense, fire_gates = sense_block(), gate_row("fire_gates", FIRE_GATES)
     late = {cell.name: next(pin.x for pin in pins if pin.net == "clk_late") for cell, pins, _ in (sense, fire_gates)}
     AXES["fire_gates"] = AXES["delay"] = late["fire_gates"] - late["sense"]
     delay = delay_row(next(pin.x for pin in fire_gates[1] if pin.net == "clk_slow"))
+    pair = device_row("pair", PAIR_ROW)
+    first_da = next(pin.x for pin in pair[1] if pin.net == "da")
+    AXES["pair"] = first_da + len(PAIR_FINGERS) / 2 * (DEVICES["xpair.xa"][2] + 0.38)
     rows = [*(device_row(f"boost{index}", items) for index, items in enumerate(BOOST_ROWS)),
-            device_row("reference", REFERENCE_ROW), gate_row("trim_gates", TRIM_GATES),
-            array_cell(), device_row("switches", SWITCH_ROW),
-            device_row("pair", PAIR_ROW), device_row("trim_pmos", TRIM_PMOS_ROW, well=True), delay, fire_gates, sense]
-    flipped = [cell.name in ("xtrim_units", "trim_pmos") for cell, _, _ in rows]
+            device_row("reference", REFERENCE_ROW), pair, device_row("switches", SWITCH_ROW, partners=SWITCH_PARTNERS),
+            array_cell(), gate_row("trim_gates", TRIM_GATES), device_row("trim_pmos", TRIM_PMOS_ROW, well=True),
+            delay, fire_gates, sense]
+    flipped = [cell.name in ("switches", "trim_pmos") for cell, _, _ in rows]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
         if flip:
