@@ -578,6 +578,7 @@ TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
 TP_Y, MA_Y, TOP_Y = 8.1, 9.1, 10.6
 SHIELDS_Y = (8.6, 9.6)  # vdd, either side of the ma link
 N_TIE, P_TIE = -4.1, 7.26
+OA_BALANCE = 0.13
 GATE_BASE = -8.8
 EDGE_Y = GATE_BASE - 1.4
 VSS_X, VDD_X = 10.2, 9.6
@@ -737,9 +738,11 @@ def sense_block():
 
     # CROSSINGS
     # oa links its own drains to B's gates on the low track and ob does so on the high track, so the rst track between
-    # them lies one pitch from either.
+    # them lies one pitch from either. The high track sees more of the PMOS row, so the low one runs on past oa's
+    # drain by OA_BALANCE to give oa the same extracted capacitance as ob.
     drain_n, drain_p, gate = x_of("xsense.xlna", "left"), x_of("xsense.xlpa", "right"), x_of("xsense.xlna", "gate")
     link(cell, drain_n, -gate, low, [drain_n, drain_p, -gate])
+    rect(cell, M3, drain_n - 0.145 - OA_BALANCE, low - 0.145, drain_n, low + 0.145)
     link(cell, gate, -drain_n, high, [gate, -drain_p, -drain_n])
     ma_x = x_of("xsense.xia", "gate")
     tp_x = x_of("xsense.xtail", "right")
@@ -901,7 +904,8 @@ REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", "xpair.xta
                  "xtrim.xpdn", "xpdtail", "xtrim.xarmsv", "xtrim.xhalfv", ("tap",), "xtrim.xuhalf"]
 BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
-QUIET_NETS = {"da", "db", "ma", "mb"}  # the preamplifier's nodes, whose capacitance sets its settling
+QUIET_NETS = {"da", "db", "ma", "mb"}
+JOINED_NETS = {"da", "db"}  # the preamplifier's nodes, whose capacitance sets its settling
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
               "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xcentren"]
@@ -953,13 +957,17 @@ def main():
                 pin.side = {"up": "down", "down": "up"}[pin.side]
 
     # CHANNEL PLAN
-    # Each row sends its pins up or down into a half channel of its own, so stubs from two rows never meet.
-    halves = []
+    # Each row sends its pins up or down into a half channel of its own, so stubs from two rows never meet. A joined
+    # net that both rows send into one channel takes a single track in the upper half, which the lower row's stubs
+    # reach across the lower half, so it needs no trunk.
+    halves, carried = [], []
     for index in range(len(rows) + 1):
         below = [pin for pin in rows[index - 1][1] if pin.side == "up" and pin.net not in DIRECT_NETS] if index else []
         above = [pin for pin in rows[index][1] if pin.side == "down" and pin.net not in DIRECT_NETS] \
             if index < len(rows) else []
-        halves.append((below, above))
+        joined = JOINED_NETS & {pin.net for pin in below} & {pin.net for pin in above}
+        carried.append([pin for pin in below if pin.net in joined])
+        halves.append(([pin for pin in below if pin.net not in joined], above))
     net_halves = defaultdict(int)
     for below, above in halves:
         for group in (below, above):
@@ -976,7 +984,8 @@ def main():
     reserved = []
     for index in range(len(rows) + 1):
         below, above = halves[index]
-        for shift, group_pins in ((0.0, below), (lefts[index] if index < len(rows) else 0.0, above)):
+        for shift, group_pins, extra in ((0.0, below, []), (lefts[index] if index < len(rows) else 0.0, above,
+                                                            carried[index])):
             order = list(dict.fromkeys(pin.net for pin in sorted(group_pins, key=lambda pin: pin.x)))
             sides = {net: {pin.x + shift < axis for pin in group_pins if pin.net == net} for net in order}
             done = set()
@@ -1004,7 +1013,8 @@ def main():
                 for one in (net, partner):
                     if one == net or (partner in order and len(sides[net]) == 1 and len(sides[partner]) == 1
                                       and sides[net] != sides[partner]):
-                        tracks[one].append((y, [pin for pin in group_pins if pin.net == one]))
+                        tracks[one].append((y, [pin for pin in group_pins + extra if pin.net == one]))
+                        done.add(one)
                 if quiet:
                     y += TRACK
             y += TRACK
@@ -1087,9 +1097,15 @@ def main():
                 else:
                     end = start + 0.6
             rect(top, M3, start - 0.145, track_y - 0.145, end + 0.145, track_y + 0.145)  # as wide as the via pads
-            for pin in pins:
+            landed = []
+            for pin in sorted(pins, key=lambda pin: pin.x):
                 rect(top, M2, pin.x - 0.1, min(pin.y, track_y), pin.x + 0.1, max(pin.y, track_y))
+                if landed and pin.x - landed[-1] < 0.45:
+                    # A second via would stand too close to the last one, so the stub joins that pad instead.
+                    rect(top, M2, landed[-1], track_y - 0.145, pin.x + 0.145, track_y + 0.145)
+                    continue
                 via(top, pin.x, track_y, 2, 3)
+                landed.append(pin.x)
             if net in trunk_x:
                 via(top, trunk_x[net], track_y, 3, 4)
             if net in PORTS and net not in labelled:
