@@ -24,13 +24,11 @@ DEVICES = {
     "xpair.xa": ("nmos", 24, 0.5, 4, "da", "ga", "tail"),
     "xpair.xb": ("nmos", 24, 0.5, 4, "db", "gb", "tail"),
 
-    "xsense.xda": ("nmos", 3, 0.75, 1, "ma", "ma", "vss"),
-    "xsense.xdb": ("nmos", 3, 0.75, 1, "mb", "mb", "vss"),
-    "xsense.xxa": ("nmos", 1.5, 0.75, 1, "ma", "mb", "vss"),
-    "xsense.xxb": ("nmos", 1.5, 0.75, 1, "mb", "ma", "vss"),
-    "xsense.xtail": ("pmos", 2, 0.13, 1, "tp", "rst", "vdd"),
-    "xsense.xia": ("pmos", 2, 0.5, 1, "pa", "ma", "tp"),
-    "xsense.xib": ("pmos", 2, 0.5, 1, "pb", "mb", "tp"),
+    "xsense.xda": ("nmos", 2, 0.25, 1, "ma", "ma", "vss"),
+    "xsense.xdb": ("nmos", 2, 0.25, 1, "mb", "mb", "vss"),
+    "xsense.xtail": ("pmos", 3, 0.13, 1, "tp", "rst", "vdd"),
+    "xsense.xia": ("pmos", 3, 0.25, 1, "pa", "ma", "tp"),
+    "xsense.xib": ("pmos", 3, 0.25, 1, "pb", "mb", "tp"),
     "xsense.xlpa": ("pmos", 2, 0.13, 1, "oa", "ob", "pa"),
     "xsense.xlpb": ("pmos", 2, 0.13, 1, "ob", "oa", "pb"),
     "xsense.xlna": ("nmos", 1.5, 0.13, 1, "oa", "ob", "vss"),
@@ -57,27 +55,27 @@ DEVICES = {
     "xtrim.xu2": ("nmos", 1.2, 20, 4, "n2", "vbu", "vss"),
     "xtrim.xu1": ("nmos", 0.6, 20, 2, "n1", "vbu", "vss"),
     "xtrim.xu0": ("nmos", 0.3, 20, 1, "n0", "vbu", "vss"),
-    "xtrim.xb6": ("nmos", 16, 0.13, 8, "db", "c6p", "n6"),
-    "xtrim.xa6": ("nmos", 16, 0.13, 8, "da", "c6n", "n6"),
-    "xtrim.xb5": ("nmos", 8, 0.13, 4, "db", "c5p", "n5"),
-    "xtrim.xa5": ("nmos", 8, 0.13, 4, "da", "c5n", "n5"),
-    "xtrim.xb4": ("nmos", 4, 0.13, 2, "db", "c4p", "n4"),
-    "xtrim.xa4": ("nmos", 4, 0.13, 2, "da", "c4n", "n4"),
-    "xtrim.xb3": ("nmos", 2, 0.13, 1, "db", "c3p", "n3"),
-    "xtrim.xa3": ("nmos", 2, 0.13, 1, "da", "c3n", "n3"),
-    "xtrim.xb2": ("nmos", 1, 0.13, 1, "db", "c2p", "n2"),
-    "xtrim.xa2": ("nmos", 1, 0.13, 1, "da", "c2n", "n2"),
-    "xtrim.xb1": ("nmos", 0.5, 0.13, 1, "db", "c1p", "n1"),
-    "xtrim.xa1": ("nmos", 0.5, 0.13, 1, "da", "c1n", "n1"),
-    "xtrim.xb0": ("nmos", 0.25, 0.13, 1, "db", "c0p", "n0"),
-    "xtrim.xa0": ("nmos", 0.25, 0.13, 1, "da", "c0n", "n0"),
+    "xtrim.xb6": ("nmos", 2, 0.13, 1, "db", "c6p", "n6"),
+    "xtrim.xa6": ("nmos", 2, 0.13, 1, "da", "c6n", "n6"),
+    "xtrim.xb5": ("nmos", 1, 0.13, 1, "db", "c5p", "n5"),
+    "xtrim.xa5": ("nmos", 1, 0.13, 1, "da", "c5n", "n5"),
+    "xtrim.xb4": ("nmos", 0.5, 0.13, 1, "db", "c4p", "n4"),
+    "xtrim.xa4": ("nmos", 0.5, 0.13, 1, "da", "c4n", "n4"),
+    "xtrim.xb3": ("nmos", 0.3, 0.13, 1, "db", "c3p", "n3"),
+    "xtrim.xa3": ("nmos", 0.3, 0.13, 1, "da", "c3n", "n3"),
+    "xtrim.xb2": ("nmos", 0.15, 0.13, 1, "db", "c2p", "n2"),
+    "xtrim.xa2": ("nmos", 0.15, 0.13, 1, "da", "c2n", "n2"),
+    "xtrim.xb1": ("nmos", 0.15, 0.13, 1, "db", "c1p", "n1"),
+    "xtrim.xa1": ("nmos", 0.15, 0.13, 1, "da", "c1n", "n1"),
+    "xtrim.xb0": ("nmos", 0.15, 0.13, 1, "db", "c0p", "n0"),
+    "xtrim.xa0": ("nmos", 0.15, 0.13, 1, "da", "c0n", "n0"),
     "xtrim.xuarm": ("nmos", 3, 20, 10, "narm", "vbu", "vss"),
-    "xtrim.xarmsa": ("nmos", 2.5, 0.13, 1, "da", "arm_a", "narm"),
-    "xtrim.xarmsb": ("nmos", 2.5, 0.13, 1, "db", "arm_b", "narm"),
-    "xtrim.xarmsv": ("nmos", 2.5, 0.13, 1, "vdd", "arm_n", "narm"),
+    "xtrim.xarmsa": ("nmos", 0.3, 0.13, 1, "da", "arm_a", "narm"),
+    "xtrim.xarmsb": ("nmos", 0.3, 0.13, 1, "db", "arm_b", "narm"),
+    "xtrim.xarmsv": ("nmos", 0.3, 0.13, 1, "vdd", "arm_n", "narm"),
     "xtrim.xuhalf": ("nmos", 0.3, 40, 1, "nhalf", "vbu", "vss"),
-    "xtrim.xhalfb": ("nmos", 0.15, 0.13, 1, "db", "half", "nhalf"),
-    "xtrim.xhalfv": ("nmos", 0.15, 0.13, 1, "vdd", "half_n", "nhalf"),
+    "xtrim.xhalfb": ("nmos", 0.15, 0.13, 1, "db", "centre", "nhalf"),
+    "xtrim.xhalfv": ("nmos", 0.15, 0.13, 1, "vdd", "centre_n", "nhalf"),
 }
 
 # The boost diode (67.2/5 um, 105 fingers) is drawn as parallel pieces, one row each, and its mirror (7.5/2 um,
@@ -102,14 +100,14 @@ GATES = {
     "xtrim.xarmn": ("sg13g2_inv_1", {"Y": "arm_n", "A": "arm"}),
     "xtrim.xarma": ("sg13g2_and2_1", {"X": "arm_a", "A": "arm", "B": "arm_side"}),
     "xtrim.xarmb": ("sg13g2_and2_1", {"X": "arm_b", "A": "arm", "B": "side_n"}),
-    "xtrim.xhalfn": ("sg13g2_inv_1", {"Y": "half_n", "A": "half"}),
+    "xtrim.xcentren": ("sg13g2_inv_1", {"Y": "centre_n", "A": "centre"}),
 }
 for bit in range(6, -1, -1):
     GATES[f"xtrim.xi{bit}"] = ("sg13g2_inv_1", {"Y": f"c{bit}n", "A": f"code{bit}"})
     GATES[f"xtrim.xj{bit}"] = ("sg13g2_inv_1", {"Y": f"c{bit}p", "A": f"c{bit}n"})
 
 PORTS = ["ga", "gb", "da", "db", "ma", "mb", "clk", "code6", "code5", "code4", "code3", "code2", "code1", "code0",
-         "arm", "arm_side", "half", "vbn", "dec", "pd", "vdd", "vss"]
+         "arm", "arm_side", "half", "centre", "vbn", "dec", "pd", "vdd", "vss"]
 
 # FLOORPLAN
 UNIT_DEVICES = ["xtrim.xu6", "xtrim.xu5", "xtrim.xu4", "xtrim.xu3", "xtrim.xu2", "xtrim.xu1",
@@ -254,7 +252,7 @@ def mos_cell(name, tap=False):
 
     # PINS
     pins = [Pin(source, sources[0] + 0.08, -0.5, "down"), Pin(drain, drains[0] + 0.08, height + 0.72, "up"),
-            Pin(gate, contact, height + 0.25, "up")]
+            Pin(gate, contact, height + 0.25, "down" if name in GATES_DOWN else "up")]
     for pin in pins[:2]:
         via(cell, pin.x, pin.y, 1, 2)
     for pin in pins:
@@ -332,7 +330,7 @@ def pair_cell():
         rect(cell, M2, xs[0], y - 0.1, xs[-1], y + 0.1)
     da_strips = [strips[i] + 0.08 for i in range(count + 1) if nets[i] == "da"]
     db_strips = [strips[i] + 0.08 for i in range(count + 1) if nets[i] == "db"]
-    pins = [Pin("ga", right, levels["A"], "up", 2), Pin("da", da_strips[-1], bars["da"], "up", 2),
+    pins = [Pin("ga", right, levels["A"], "up", 2), Pin("da", da_strips[0], bars["da"], "up", 2),
             Pin("db", db_strips[-1], bars["db"], "up", 2), Pin("gb", b_gates[0], levels["B"], "down", 2),
             Pin("tail", tails[-1] + 0.08, -1.18, "down", 1)]
     via(cell, pins[-1].x, pins[-1].y, 1, 2)
@@ -568,19 +566,19 @@ TIED = {"xpair.xtail", "xtrim.xuhalf", "xtrim.xrefn", "xtrim.xunitd", *(f"xtrim.
 LATCH_N = {"xsense.xlna": (-1.66, "oa", "vss", "pin", "tie"),
            "xsense.xroa": (-3.24, "vss", "oa", "tie", "bar"),
            "xsense.xrpa": (-4.82, "vss", "pa", "tie", "pin"),
-           "xsense.xda": (-7.02, "vss", "ma", "tie", "pin"),
-           "xsense.xxa": (-9.22, "vss", "ma", "tie", "pin")}
+           "xsense.xda": (-7.02, "vss", "ma", "tie", "pin")}
 LATCH_P = {"xsense.xlpa": (-1.66, "pa", "oa", "bar", "pin"),
            "xsense.xia": (-3.71, "tp", "pa", "bar", "pin"),
            "xsense.xtail": (-5.39, "vdd", "tp", "tie", "bar")}
 LATCH_TWINS = {"xsense.xlna": "xsense.xlnb", "xsense.xroa": "xsense.xrob", "xsense.xrpa": "xsense.xrpb",
-               "xsense.xda": "xsense.xdb", "xsense.xxa": "xsense.xxb", "xsense.xlpa": "xsense.xlpb",
+               "xsense.xda": "xsense.xdb", "xsense.xlpa": "xsense.xlpb",
                "xsense.xia": "xsense.xib"}
 N_EDGE, P_EDGE = 0.0, 3.52  # channel edges of the two rows' active
 TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
-TP_Y, MA_Y, MB_Y, TOP_Y = 7.1, 8.1, 8.6, 9.6
-SHIELDS_Y = (7.6, 9.1)  # vdd, below the ma link and above the mb link
-N_TIE, P_TIE = -4.1, 6.26
+TP_Y, MA_Y, TOP_Y = 8.1, 9.1, 10.6
+SHIELDS_Y = (8.6, 9.6)  # vdd, either side of the ma link
+N_TIE, P_TIE = -4.1, 7.26
+OA_BALANCE = 0.13
 GATE_BASE = -8.8
 EDGE_Y = GATE_BASE - 1.4
 VSS_X, VDD_X = 10.2, 9.6
@@ -711,13 +709,13 @@ def latch_half():
 
     # LOADS
     # The loads reach the input gate over the PMOS row, so that no load wire runs beside the crossing of oa and ob.
-    ma_points = [x_of("xsense.xda", "right"), x_of("xsense.xda", "gate"), x_of("xsense.xxa", "right")]
+    ma_points = [x_of("xsense.xda", "right"), x_of("xsense.xda", "gate")]
     for x in ma_points:
         stub(cell, x, n_pin if x != x_of("xsense.xda", "gate") else n_gate, high, [high])
     link(cell, min(ma_points), max(ma_points), high)
-    stub(cell, min(ma_points), high, MB_Y)
-    stub(cell, x_of("xsense.xia", "gate"), p_gate, TOP_Y)
-    stub(cell, x_of("xsense.xxa", "gate"), n_gate, MB_Y)
+    stub(cell, min(ma_points), high, MA_Y, [MA_Y])
+    stub(cell, x_of("xsense.xia", "gate"), p_gate, TOP_Y, [MA_Y])
+    link(cell, min(ma_points), x_of("xsense.xia", "gate"), MA_Y)
 
     # OUTPUT RISER
     # oa falls in Metal4 to its inverter from below the low track, where no pad of it sits beside rst.
@@ -740,13 +738,13 @@ def sense_block():
 
     # CROSSINGS
     # oa links its own drains to B's gates on the low track and ob does so on the high track, so the rst track between
-    # them lies one pitch from either.
+    # them lies one pitch from either. The high track sees more of the PMOS row, so the low one runs on past oa's
+    # drain by OA_BALANCE to give oa the same extracted capacitance as ob.
     drain_n, drain_p, gate = x_of("xsense.xlna", "left"), x_of("xsense.xlpa", "right"), x_of("xsense.xlna", "gate")
     link(cell, drain_n, -gate, low, [drain_n, drain_p, -gate])
+    rect(cell, M3, drain_n - 0.145 - OA_BALANCE, low - 0.145, drain_n, low + 0.145)
     link(cell, gate, -drain_n, high, [gate, -drain_p, -drain_n])
-    ma_x, mb_x, load_x = x_of("xsense.xia", "gate"), x_of("xsense.xxa", "gate"), x_of("xsense.xxa", "right")
-    link(cell, load_x, -mb_x, MA_Y, [load_x, ma_x, -mb_x])
-    link(cell, mb_x, -load_x, MB_Y, [mb_x, -ma_x, -load_x])
+    ma_x = x_of("xsense.xia", "gate")
     tp_x = x_of("xsense.xtail", "right")
     link(cell, tp_x, -tp_x, TP_Y)
     for y in SHIELDS_Y:
@@ -849,8 +847,8 @@ def sense_block():
 # The resistor lies along the row with its clk_slow end right below the input of xfirei, and the clk_slow stub rises
 # straight from that end to the gate, outside the channel router. The via stack to the capacitor's top plate stands on
 # the same end, and the capacitor lies beside it, with its bottom plate tied to vss from its lower left corner.
-DELAY_RESISTOR = ("xsense.xfirer", 0.5, 13.0, "clk_b", "clk_slow")
-DELAY_CAPACITOR = ("xsense.xfirec", 3.6, 3.6, "clk_slow", "vss")
+DELAY_RESISTOR = ("xsense.xfirer", 0.5, 40.0, "clk_b", "clk_slow")
+DELAY_CAPACITOR = ("xsense.xfirec", 5.1, 5.1, "clk_slow", "vss")
 DIRECT_NETS = {"clk_slow"}
 RESERVED = defaultdict(list)  # Metal4 pads inside a row, which no trunk may cross
 
@@ -858,7 +856,7 @@ RESERVED = defaultdict(list)  # Metal4 pads inside a row, which no trunk may cro
 def delay_row(slow_x):
     cell = layout.create_cell("delay")
     _, width, length, first, second = DELAY_RESISTOR
-    resistor = pcell("rhigh", w=f"{width}u", l=f"{length}u")
+    resistor = pcell("rppd", w=f"{width}u", l=f"{length}u")
     turn = db.DCplxTrans(1, 270, False, slow_x + 0.28, 0.7)
     cell.insert(db.DCellInstArray(resistor.cell_index(), turn))
     ends = [turn * db.DPoint(width / 2, -0.28), turn * db.DPoint(width / 2, length + 0.28)]
@@ -893,20 +891,24 @@ def delay_row(slow_x):
     return cell, pins, ends[1].x + 1.0
 
 
-SWITCH_ROW = [("tap",), "xtrim.xb6", "xtrim.xa6", "xtrim.xb5", "xtrim.xa5", "xtrim.xb4", "xtrim.xa4",
-              ("tap",), "xtrim.xb3", "xtrim.xa3", "xtrim.xb2", "xtrim.xa2", "xtrim.xb1", "xtrim.xa1", "xtrim.xb0",
-              "xtrim.xa0", ("tap",), "xtrim.xarmsa", "xtrim.xarmsb", "xtrim.xarmsv", "xtrim.xhalfb", "xtrim.xhalfv",
-              "xtrim.xpdn", "xpdtail", ("tap",), "xtrim.xrefn", "xtrim.xuhalf"]
-PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",), "xpair.xtail"]
+# The steering switches lie under the pair, side A's left of the axis and side B's mirrored on its right, with their
+# drains facing the pair and their gates and sinks facing the array, so da and db each run only over their own half.
+SWITCH_ROW = [("tap",), "xtrim.xa6", "xtrim.xa5", "xtrim.xa4", ("tap",), "xtrim.xa3", "xtrim.xa2", "xtrim.xa1",
+              "xtrim.xa0", "xtrim.xarmsa", ("centre", "tap"), "xtrim.xhalfb", ("tap",)]
+SWITCH_PARTNERS = {**{f"xtrim.xa{bit}": f"xtrim.xb{bit}" for bit in range(7)}, "xtrim.xarmsa": "xtrim.xarmsb"}
+GATES_DOWN = {*SWITCH_PARTNERS, *SWITCH_PARTNERS.values(), "xtrim.xhalfb"}
+PAIR_ROW = [("tap",), "dummy_pair_left", "pair", "dummy_pair_right", ("tap",)]
 TRIM_PMOS_ROW = [("ntap",), "xtrim.xrefd", "xtrim.xrefc", "xtrim.xpdp", ("ntap",),
             "xtrim.xboostc0", ("ntap",), "xtrim.xboostc1", "xtrim.xboostp", ("ntap",)]
-REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", ("tap",)]
+REFERENCE_ROW = [("tap",), "xtrim.xunitd", ("tap",), "xtrim.xboostn", "xpair.xtail", ("tap",), "xtrim.xrefn",
+                 "xtrim.xpdn", "xpdtail", "xtrim.xarmsv", "xtrim.xhalfv", ("tap",), "xtrim.xuhalf"]
 BOOST_ROWS = [[("tap",), f"xtrim.xboostd{index}", ("tap",)] for index in range(len(BOOST_PIECES))]
 MATCHED_NETS = [("oa", "ob"), ("pa", "pb"), ("ma", "mb"), ("oa_n", "ob_n"), ("da", "db"), ("ga", "gb")]
-QUIET_NETS = {"da", "db", "ma", "mb"}  # the preamplifier's nodes, whose capacitance sets its settling
+QUIET_NETS = {"da", "db", "ma", "mb"}
+JOINED_NETS = {"da", "db"}  # the preamplifier's nodes, whose capacitance sets its settling
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
-              "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn"]
+              "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xcentren"]
 FIRE_GATES = ["xpdinv", "xsense.xfireb", "xsense.xfirei"]
 
 
@@ -931,19 +933,22 @@ def main():
     top = layout.create_cell("core")
 
     # ROWS
-    # The PMOS row is turned upside down, so that its drains and gates meet the pair row's in one channel.
     # The kit cells of the latch delay sit right below the nand3 that takes clk and clk_late, and the resistor's
-    # clk_slow end right below xfirei. The switch row lies between the unit array, turned over so that its sink
-    # tracks face the switches, and the pair, so da and db reach the pair through one channel.
+    # clk_slow end right below xfirei. The switch row is turned over above the pair, so da and db meet the switch
+    # drains in the one channel between them, and the sink tracks of the array above face the switches' sources.
+    # The pair's centre strip lies on the switch row's axis.
     sense, fire_gates = sense_block(), gate_row("fire_gates", FIRE_GATES)
     late = {cell.name: next(pin.x for pin in pins if pin.net == "clk_late") for cell, pins, _ in (sense, fire_gates)}
     AXES["fire_gates"] = AXES["delay"] = late["fire_gates"] - late["sense"]
     delay = delay_row(next(pin.x for pin in fire_gates[1] if pin.net == "clk_slow"))
+    pair = device_row("pair", PAIR_ROW)
+    first_da = next(pin.x for pin in pair[1] if pin.net == "da")
+    AXES["pair"] = first_da + len(PAIR_FINGERS) / 2 * (DEVICES["xpair.xa"][2] + 0.38)
     rows = [*(device_row(f"boost{index}", items) for index, items in enumerate(BOOST_ROWS)),
-            device_row("reference", REFERENCE_ROW), gate_row("trim_gates", TRIM_GATES),
-            array_cell(), device_row("switches", SWITCH_ROW),
-            device_row("pair", PAIR_ROW), device_row("trim_pmos", TRIM_PMOS_ROW, well=True), delay, fire_gates, sense]
-    flipped = [cell.name in ("xtrim_units", "trim_pmos") for cell, _, _ in rows]
+            device_row("reference", REFERENCE_ROW), pair, device_row("switches", SWITCH_ROW, partners=SWITCH_PARTNERS),
+            array_cell(), gate_row("trim_gates", TRIM_GATES), device_row("trim_pmos", TRIM_PMOS_ROW, well=True),
+            delay, fire_gates, sense]
+    flipped = [cell.name in ("switches", "trim_pmos") for cell, _, _ in rows]
     for (cell, pins, _), flip in zip(rows, flipped):
         check_stubs(cell.name, pins)
         if flip:
@@ -952,13 +957,17 @@ def main():
                 pin.side = {"up": "down", "down": "up"}[pin.side]
 
     # CHANNEL PLAN
-    # Each row sends its pins up or down into a half channel of its own, so stubs from two rows never meet.
-    halves = []
+    # Each row sends its pins up or down into a half channel of its own, so stubs from two rows never meet. A joined
+    # net that both rows send into one channel takes a single track in the upper half, which the lower row's stubs
+    # reach across the lower half, so it needs no trunk.
+    halves, carried = [], []
     for index in range(len(rows) + 1):
         below = [pin for pin in rows[index - 1][1] if pin.side == "up" and pin.net not in DIRECT_NETS] if index else []
         above = [pin for pin in rows[index][1] if pin.side == "down" and pin.net not in DIRECT_NETS] \
             if index < len(rows) else []
-        halves.append((below, above))
+        joined = JOINED_NETS & {pin.net for pin in below} & {pin.net for pin in above}
+        carried.append([pin for pin in below if pin.net in joined])
+        halves.append(([pin for pin in below if pin.net not in joined], above))
     net_halves = defaultdict(int)
     for below, above in halves:
         for group in (below, above):
@@ -975,7 +984,8 @@ def main():
     reserved = []
     for index in range(len(rows) + 1):
         below, above = halves[index]
-        for shift, group_pins in ((0.0, below), (lefts[index] if index < len(rows) else 0.0, above)):
+        for shift, group_pins, extra in ((0.0, below, []), (lefts[index] if index < len(rows) else 0.0, above,
+                                                            carried[index])):
             order = list(dict.fromkeys(pin.net for pin in sorted(group_pins, key=lambda pin: pin.x)))
             sides = {net: {pin.x + shift < axis for pin in group_pins if pin.net == net} for net in order}
             done = set()
@@ -1003,7 +1013,8 @@ def main():
                 for one in (net, partner):
                     if one == net or (partner in order and len(sides[net]) == 1 and len(sides[partner]) == 1
                                       and sides[net] != sides[partner]):
-                        tracks[one].append((y, [pin for pin in group_pins if pin.net == one]))
+                        tracks[one].append((y, [pin for pin in group_pins + extra if pin.net == one]))
+                        done.add(one)
                 if quiet:
                     y += TRACK
             y += TRACK
@@ -1086,9 +1097,15 @@ def main():
                 else:
                     end = start + 0.6
             rect(top, M3, start - 0.145, track_y - 0.145, end + 0.145, track_y + 0.145)  # as wide as the via pads
-            for pin in pins:
+            landed = []
+            for pin in sorted(pins, key=lambda pin: pin.x):
                 rect(top, M2, pin.x - 0.1, min(pin.y, track_y), pin.x + 0.1, max(pin.y, track_y))
+                if landed and pin.x - landed[-1] < 0.45:
+                    # A second via would stand too close to the last one, so the stub joins that pad instead.
+                    rect(top, M2, landed[-1], track_y - 0.145, pin.x + 0.145, track_y + 0.145)
+                    continue
                 via(top, pin.x, track_y, 2, 3)
+                landed.append(pin.x)
             if net in trunk_x:
                 via(top, trunk_x[net], track_y, 3, 4)
             if net in PORTS and net not in labelled:
