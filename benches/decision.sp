@@ -77,7 +77,7 @@ xdecn dec_n dec vdd vss sg13g2_inv_1
 
 * Every node is held at t = 0 (both switches open), so the held nodes get a start point.
 .nodeset v(vbn)=0.45 v(dec)=0 v(ga)=0.45 v(gb)=0.45
-.option rshunt=1e12
+.option rshunt=1e12 reltol=1e-4
 
 .control
 set num_threads=1

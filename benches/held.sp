@@ -145,6 +145,43 @@ while level < 5
   let level = level + 1
 end
 
+* HELD STEP OF THE NEW SAMPLE
+* What the sampling branch holds once its switch has opened, before the latch fires, against what it
+* tracked just before, on two clocks of each branch at the baseline and at +300 mV. The latch waits for
+* this step to settle, and its own kick reaches the held node through the pair once it fires.
+let held_step_mv = 0
+let level = 0
+while level < 5
+  let branch = 0
+  while branch < 2
+    let step_sum = 0
+    let clock = 0
+    while clock < 2
+      let k = 46 + 15*level + branch + 2*clock
+      let t_held = k*10n + 6n
+      let t_tracked = k*10n + 4.4n
+      set t_held = "$&t_held"
+      set t_tracked = "$&t_tracked"
+      if branch eq 0
+        meas tran held_now find v(ga) at=$t_held
+        meas tran tracked find v(ga) at=$t_tracked
+      else
+        meas tran held_now find v(gb) at=$t_held
+        meas tran tracked find v(gb) at=$t_tracked
+      end
+      let step_sum = step_sum + held_now - tracked
+      let clock = clock + 1
+    end
+    let step_mv = 1000*step_sum/2
+    print level branch step_mv
+    if abs(step_mv) gt held_step_mv
+      let held_step_mv = abs(step_mv)
+    end
+    let branch = branch + 1
+  end
+  let level = level + 4
+end
+
 * BIAS DURING THE READS
 meas tran vbn_start find v(vbn) at=450n
 meas tran vbn_end find v(vbn) at=1095n
@@ -152,6 +189,7 @@ let bias_drift_pct = 100*abs(vbn_end - vbn_start)/vbn_end
 print bias_drift_pct
 print held_error_mv
 print held_coupling_pct
+print held_step_mv
 .endc
 
 .end

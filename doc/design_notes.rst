@@ -637,3 +637,153 @@ schematic with the logic from the routed netlist), against 150 uW. Meeting it ne
 flip-flops on the free-running clock (the rst synchroniser and the clamp could run on a clock
 that stops while rst and the clamp are low), a lower-power flip-flop, or less current in the
 detector's kit gates. None was tried yet.
+
+Decision timing budget
+----------------------
+
+The comparison is only as good as the moment the latch fires. The new sample's switch opens
+shortly after phi1 falls, and its held step p, with the switch edges' feedthrough, reaches the
+latch through the pair, da and db, the mirrors and ma and mb. Whatever part of it is still
+unsettled when the latch fires reads as a new-against-old bias that changes sign with the branch
+parity, which no trim removes. The budget below was written before the core was drawn again, and
+the drawing is held to its wire allowances.
+
+We took the first of the two routes that the design review names: a fast preamplifier and a
+latch that fires about 2 ns after the switch opens, with the read unchanged at phi2's fall. The
+second route (firing on phi2's fall and reading a clock later) settles with more margin, but it
+moves the logic's read edge, the branch toggle and the arming current off the firing edge, needs
+the sample-and-hold to be held by a gate on the latch outputs, and adds a clock to the hold after
+the peak, which the capture row cannot afford. On the first route the logic, the model's timing
+and the hold are unchanged.
+
+- The preamplifier has one diode load a side and no positive feedback. With the old gain-of-two
+  load the ma - mb pole took about 1 ns at every corner (a block run of the delay line and the core
+  with the latch held in reset, schematic); without it the pole is about 0.4 ns.
+- The firing delay is an rppd RC. The preamplifier's transconductances follow the constant-gm
+  bias, which is set by rppd, so the wait grows where the preamplifier is slow. The former rhigh
+  resistor spread the other way (0.66 ns at fast_hot, 1.61 ns at slow_cold).
+- The p row asks for at most 0.3 mV. With a 0.4 ns pole, a step of 1 mV is down to about 0.01 mV
+  after 2 ns, so settling does not depend on p alone, but a small p keeps the margin after wire.
+
+One clock, schematic, from `signoff sim` of the decision bench at each corner and from the block
+run with the latch held in reset (both 2026-12-24, on the comparator of this section). Times are
+from the start of the clock; the unsettled part is ma - mb at the firing instant less its settled
+value, divided by the preamplifier's gain of 1.08 from the pair's input (a DC run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event, schematic
+     - typical
+     - slow_cold
+     - fast_hot
+     - What must hold
+   * - sa falls (the switch opens about 0.1 ns later)
+     - 4.71 ns
+     - 4.80 ns
+     - 4.67 ns
+     -
+   * - clk rises
+     - 5.67 ns
+     - 5.73 ns
+     - 5.64 ns
+     -
+   * - latch fires
+     - 6.63 ns
+     - 7.12 ns
+     - 6.40 ns
+     - at least 1.7 ns after sa falls
+   * - new sample's step still unsettled, at the pair's input
+     - 0.02 mV
+     - 0.02 mV
+     - 0.01 mV
+     - at most 0.05 mV
+   * - dec valid, slowest decision of the staircase
+     - 7.32 ns
+     - 9.01 ns
+     - 6.73 ns
+     - 0.3 ns before the read
+   * - read (clk falls)
+     - 9.5 ns
+     - 9.5 ns
+     - 9.5 ns
+     -
+   * - spare
+     - 2.2 ns
+     - 0.49 ns
+     - 2.8 ns
+     - at least 0.3 ns
+
+For the extracted core the same table must hold, with at most 0.3 ns less spare at slow_cold. The
+layout gets these allowances: at most about 10 fF of wire on da and on db, 5 fF on ma and on mb,
+oa and ob (and pa and pb) with the same neighbours so that their capacitances match within
+0.005 fF, and the steering switches and the core's ports beside the pair. With 10 fF more on da
+the da pole grows from about 0.25 to 0.35 ns, and the settled part at firing stays below 0.05 mV at
+every corner.
+
+Power beside the budget: the detector (delay line, core, clock gating and the logic's kit gates)
+draws 69.8 uW at typical, against 66.1 uW before the change (power bench, `signoff sim` of
+2026-12-24, schematic). The larger firing capacitor and latch inputs account for the difference.
+Of that, the pair's tail and its mirror copies carry 20 uA (24 uW) and the trim DAC with its copies
+and its 2 uA unit reference about 10 uW (cell values); the rest is the clocked latch, its delay and
+the switch drivers.
+
+Comparator faults met on the way
+--------------------------------
+
+- With the cross-coupled load gone and the latch inputs at 2u/0.5u, ma sits at 0.46 V at
+  slow_cold, the inputs are barely on (1.08 V supply), and the latch took 1.8 ns to regenerate,
+  so dec came after 9.5 ns (24 wrong decisions at slow_cold, decision bench). The inputs are now
+  3u/0.25u, with a 3 um tail switch, and the latch regenerates in 1.2 ns there.
+- Inputs of 6u/0.25u regenerated fast enough, but at fast_hot their kickback onto ma and mb
+  (about 20 mV) reversed the latch within 0.2 ns of firing, and 27 of the staircase's decisions
+  came out wrong. A diode load of 4 um, which lowers ma, did the same with 3 um inputs (48 wrong).
+  The inputs must stay small against the latch's own devices.
+- The steering switches were sized at 0.25 um a unit, 34 um of drain on da and on db for about
+  1.7 uA at most. They are now 2 um for the top bit down to 0.15 um, sized for their drain
+  capacitance; the unit sinks are 20 um long and hardly see the drain voltage that follows.
+
+Simulator tolerance hides a 0.05 mV threshold
+----------------------------------------------
+
+A long ramp of the input difference after the search (0.1 mV a decision of each parity, a copy of
+the trim deck, typical, schematic) gave decisions that flipped back and forth over about 0.4 mV
+near each threshold with the configuration's reltol of 1e-3. At fast_hot the same run stopped with
+"timestep too small" while the latch resolved. With reltol 1e-4 each parity flipped once, at
+-0.127 and -0.027 mV (a bias of 0.05 mV, typical and fast_hot alike), and the fast_hot run went
+through, at about 2.2 times the CPU time. A relative tolerance of 1e-3 allows 0.5 mV on nodes near
+0.5 V, ten times what the offset and bias rows read. The decision and trim decks therefore set
+reltol 1e-4 for themselves. The rest of the benches read figures that are large against 0.5 mV and
+keep the configuration's setting.
+
+Search centres one parity, mended
+---------------------------------
+
+The search took three votes a bit and, on a split, three more on the same parity pattern, so it
+ended at one parity's threshold and the other stood twice the bias away. Each bit now takes four
+votes, two of each parity (steps 1 to 4). Step 0 still ignores the compare after a code change,
+and step 7 ignores the compare on it, because using it would need a decision mux on every code
+bit. Four unanimous votes decide. Two votes of one parity against two of the other are a tie, so
+the trial lies within the parity bias of the mean. A tie holds the trial code, keeps the lower bits
+clear and leaves the centring current off, through a new logic output (centre) on the core's
+centre pin; half still ends the DAC's boost with cal_done. A noiseless search ties on every bit
+once the bias exceeds half an LSB, which is why the bias has a row of its own. Any other split is
+decided again on all six votes (steps 5 and 6): four or more keep the bit, two or fewer clear it,
+and three is a tie. An event during the search spoils one sample, which flips two consecutive
+compares of opposite parity the same way. That never looks like a tie, and six votes outvote it.
+Only the vote counter and the first-parity flag read dec_n, so the decision muxes stay at seven,
+and the search still takes 56 clocks.
+
+The model records (doc/model_records.rst, `make record-trim` and `make record-fall`, 300 offset
+draws at each corner's fitted parameters, 2026-12-24) give the worst parity's residual before and
+after. At a bias of 0.1 mV the new rule leaves 298 to 300 of the 300 draws within 0.75 mV at every
+corner, against 284 to 296 with the old rule; the worst draws come from the boost's end step on
+large codes (dac_boost_step). At the biases measured on the old comparator (0.5 mV typical,
+1.0 mV fast_hot) neither rule meets the row. Centring takes the fall margin of small slow events:
+the 100 mV long event at slow_cold is lost in 15 to 17 of 300 draws at a bias of 0.17 mV, and in
+none at 0.1 mV.
+
+The flow's clock tree may now use buf_2 besides buf_1. With buf_1 alone the branch toggle missed
+the phi1 NOR by 3 ps at the slow corner (setup -0.003 ns); with buf_2 setup is 0.030 ns and hold
+0.124 ns (`make flow`, 2026-12-24), and the logic's power rises from 99.1 to 106.9 uW
+(flow/logic_power.sh).
