@@ -99,6 +99,10 @@ vrst rst_s 0 pwl(0 0
 .meas tran ev7_step param='a7'
 .meas tran ev7_group param='1'
 
+* The typical run stopped with "timestep too small" at 2.097 us under the configuration's reltol, while the
+* latch resolved a near-zero input between events; 5e-4 runs through and reads the same error.
+.option reltol=5e-4
+
 .control
 set num_threads=1
 save v(buf_ref) v(hold) v(flag) v(cal_done)

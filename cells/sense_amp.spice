@@ -9,11 +9,11 @@ xdb mb mb vss vss sg13_lv_nmos w=2u l=0.25u $ matched to xda
 
 * LATCH
 * The latch fires an RC delay after clk rises, about 2 ns after the new sample's switch opens (timing budget in
-* the design notes). The resistor is rppd, whose spread follows the constant-gm bias that sets the preamplifier's
-* speed, so a slow preamplifier also gets a longer wait. Only the rising edge is delayed, and clk alone resets
-* the latch. The RC sits on an inverted clk, so its edge crosses the next inverter's threshold with no node above vdd.
+* the design notes). The resistor is rppd, which spreads about 10%; an rhigh one spread against the circuit.
+* Only the rising edge is delayed, and clk alone resets the latch. The RC sits on an inverted clk, so its edge
+* crosses the next inverter's threshold with no node above vdd.
 xfireb clk_b clk vdd vss sg13g2_inv_1
-xfirer clk_b clk_slow vss rppd w=0.5u l=40u $ about 20 kOhm, plus or minus 10% over the corners
+xfirer clk_b clk_slow vss rppd w=0.5u l=40u $ about 20 kOhm; with the gates, clk to firing takes 0.76 to 1.39 ns over the corners
 xfirec clk_slow vss cap_cmim w=5.1u l=5.1u $ 40 fF, far above the wire and gate load of clk_slow; RC of 0.82 ns at typical
 xfirei clk_late clk_slow vdd vss sg13g2_inv_1
 xrstg rst clk_late clk pd_n vdd vss sg13g2_nand3_1

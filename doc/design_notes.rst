@@ -659,9 +659,11 @@ and the hold are unchanged.
 - The preamplifier has one diode load a side and no positive feedback. With the old gain-of-two
   load the ma - mb pole took about 1 ns at every corner (a block run of the delay line and the core
   with the latch held in reset, schematic); without it the pole is about 0.4 ns.
-- The firing delay is an rppd RC. The preamplifier's transconductances follow the constant-gm
-  bias, which is set by rppd, so the wait grows where the preamplifier is slow. The former rhigh
-  resistor spread the other way (0.66 ns at fast_hot, 1.61 ns at slow_cold).
+- The firing delay is an rppd RC, whose own spread is about 10%. The former rhigh resistor spread
+  the other way (0.66 ns at fast_hot, 1.61 ns at slow_cold). With the kit gates around it, the wait
+  from clk to the firing is 0.96, 1.39 and 0.76 ns at typical, slow_cold and fast_hot, so the gates,
+  not the resistor, set its spread. The preamplifier's settling tail is about 0.4 ns at all three
+  corners, so the long wait at slow_cold is margin for settling that the decision then pays for.
 - The p row asks for at most 0.3 mV. With a 0.4 ns pole, a step of 1 mV is down to about 0.01 mV
   after 2 ns, so settling does not depend on p alone, but a small p keeps the margin after wire.
 
@@ -692,7 +694,7 @@ value, divided by the preamplifier's gain of 1.08 from the pair's input (a DC ru
      - 6.63 ns
      - 7.12 ns
      - 6.40 ns
-     - at least 1.7 ns after sa falls
+     - the step settled, about 3.3 time constants (1.3 ns) after the switch opens
    * - new sample's step still unsettled, at the pair's input
      - 0.02 mV
      - 0.02 mV
@@ -704,14 +706,14 @@ value, divided by the preamplifier's gain of 1.08 from the pair's input (a DC ru
      - 6.73 ns
      - 0.3 ns before the read
    * - read (clk falls)
-     - 9.5 ns
-     - 9.5 ns
-     - 9.5 ns
+     - 9.65 ns
+     - 9.66 ns
+     - 9.61 ns
      -
    * - spare
-     - 2.2 ns
-     - 0.49 ns
-     - 2.8 ns
+     - 2.3 ns
+     - 0.65 ns
+     - 2.9 ns
      - at least 0.3 ns
 
 For the extracted core the same table must hold, with at most 0.3 ns less spare at slow_cold. The
@@ -787,3 +789,30 @@ The flow's clock tree may now use buf_2 besides buf_1. With buf_1 alone the bran
 the phi1 NOR by 3 ps at the slow corner (setup -0.003 ns); with buf_2 setup is 0.030 ns and hold
 0.124 ns (`make flow`, 2026-12-24), and the logic's power rises from 99.1 to 106.9 uW
 (flow/logic_power.sh).
+
+Latch remembers its last decision
+---------------------------------
+
+A block run at fast_hot in which each test decision of one parity follows a forced decision of
+the other (delay line and core, schematic, reltol 1e-4, 2026-12-24) put A's threshold at 0.17 mV
+after a 0 and at 0.41 mV after a 1, while ma - mb at the firing instant was the same for both. The
+latch's first inverters drive the output latch's NANDs, and which of those switches depends on what
+dec already holds, so the inverter that follows the winning side of the latch loads it differently
+after a 0 than after a 1. In a ramp the two parities then flip about 0.24 mV apart. A copy of the
+cell with two more inverters on each side, between the first inverters and the output latch, moved
+the two thresholds to 0.30 and 0.29 mV in the same run, so the isolation removes the memory. It
+costs two gate delays on the slow_cold decision, which has little spare (design review D14), and
+the drawn sense block does not have the gates yet, so the cell is unchanged for now and the bias row
+stays open with this as its next step.
+
+Pile-up run stopped on the new latch
+------------------------------------
+
+With the comparator of the timing budget, the pile-up bench at typical stopped with "timestep too
+small" at 2.097 us (`signoff sim`, 2026-12-24, schematic), 7 ns into a clock, while the latch
+resolved a near-zero input between events. The preamplifier now gives the latch about 1.1 times
+the input difference instead of 2.7 times, so such inputs meet a slower regeneration more often. The
+same deck ran through with reltol 5e-4 (11.4 min on the loaded machine) and with the trapezoidal
+method (7.6 min), and both read a pile-up error of 0.25% FS, as the last CI run did. The pile-up
+deck now sets reltol 5e-4 of its own. The tran, linearity, settings and power benches ran through
+at every corner under the configuration's setting.

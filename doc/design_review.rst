@@ -200,3 +200,136 @@ the fix taken into the plan and the run that covers it. The rows marked as open 
        stays, and the offset row stays open with that attempt (design notes).
      - clean-clone CI run of 2026-12-24 on 29b6c7b (rows function and offset_trimmed); the model's
        records of capture and trim
+   * - D1
+     - The search centres one parity, not the mean. A split vote was taken again on the same parity
+       pattern, so at fast_hot the mean of the parities ended 0.26 to 1.09 mV high and the residual
+       1.26 to 1.92 mV over 20 seeds.
+     - high
+     - Every bit votes on two decisions of each parity, and a split that is not a clean parity tie
+       is decided again on six (design notes).
+     - logic bench, tie and spoiled-sample cases (row logic_bench); model record of the residual
+       over 300 draws at each corner's parameters; trim bench (rows offset_trimmed, parity_bias)
+   * - D2
+     - The new sample reads high. The latch fired 0.5 ns after an rhigh RC at fast_hot, before the
+       new sample's switch-off step had settled through the mirrors; the parity bias was 0.83 to
+       1.0 mV there.
+     - high
+     - The decision's timing budget: a single-pole preamplifier (about 0.4 ns) and a latch fired
+       by an rppd RC about 2 ns after the switch opens, which follows the constant-gm bias. A long
+       ramp without mismatch reads a bias of 0.00, 0.15 and 0.10 mV at typical, slow_cold and
+       fast_hot, in 0.1 mV steps (design notes).
+     - trim bench (row parity_bias); held bench (row held_step); decision bench
+   * - D3
+     - The drawn core decides late and offset. da and db carried 35 and 41 fF of wire and 34 um of
+       switch drain; the chain from clk to dec took 3.78 ns at slow_cold; 29 and 8 wrong decisions
+       at slow_cold and fast_hot.
+     - high
+     - Open in part. The switches are sized for their drain capacitance and sit mirrored above the
+       pair, so da and db carry 8.8 and 8.2 fF of wire, and oa and ob match within 0.001 fF. The
+       latch's own nets (rst 10.8 fF, oa and ob 5.3 fF) still slow the slow_cold chain past the
+       read, and the sense block is to be drawn again (design notes).
+     - core configuration, decision bench on the extracted core (rows decision_errors,
+       decision_delay)
+   * - D4
+     - The logic's power was budgeted on ideal clocks. Routed, it draws 99.3 uW against the plan's
+       30 uW, and the channel 183.6 uW against 150 uW.
+     - high
+     - Open. The budget is revised (D9); the logic's change of clocks is work of its own.
+     - power bench with the logic split (row power)
+   * - D5
+     - The trim bench reads each parity in 0.33 mV steps, against a 0.75 mV row and a 0.1 mV bias
+       row.
+     - medium
+     - The bench runs a successive approximation of its own on the input difference, both parities
+       interleaved, read to 0.05 mV (design notes).
+     - trim bench (rows offset_trimmed, parity_bias)
+   * - D6
+     - Less wire alone cannot close the timing table. Without wire the extracted ma - mb pole was
+       about 1.1 ns, and settling 1.4 mV to 0.05 mV took 3.6 ns.
+     - high
+     - The first route, with a faster pole than the review asked for: no positive feedback in the
+       load, mirrors of half the gate area and narrow switches give about 0.4 ns on the schematic,
+       so a held step of 1 mV settles to 0.01 mV by the firing. The route was reviewed before the
+       core was drawn again (row D11 and after).
+     - decision bench on the extracted core; held bench (row held_step)
+   * - D7
+     - Equal parity votes do not centre by themselves. A noiseless trial within the bias of the mean
+       ties, and either tie rule ends within the bias of one parity.
+     - high
+     - A tie holds the trial code and keeps the centring current off; the bias has its own row of
+       0.1 mV. The boost's end step (dac_boost_step) is still open.
+     - model record of the residual over 300 draws a corner; trim bench
+   * - D8
+     - Centring takes the fall margin of small slow events. The 100 mV long event falls by about
+       0.14 mV a clock at slow_cold.
+     - high
+     - Checked on the model: 15 to 17 of 300 draws lose the event at a bias of 0.17 mV, none at
+       0.1 mV. No steered current after arming is added while the bias stays at or below 0.1 mV.
+     - model record of the 100 mV long event at slow_cold over 300 draws (`make record-fall`);
+       tran bench at every corner (row function)
+   * - D9
+     - The power budget's split was wrong. The detector's currents come to about 35 uW and the
+       routed logic to about 40 uW at best.
+     - medium
+     - Budget revised in the architecture (detector currents 35, gates 25, logic 40 uW).
+     - power bench with the logic split (row power)
+   * - D10
+     - A slower ramp for a finer read would cost about 10 CPU hours over 60 samples.
+     - medium
+     - The successive approximation of D5.
+     - trim bench, CPU time a sample (closing figures of the CI run)
+
+One reviewer who had no part in the choice read the decision's timing route and its budget against
+the cells and the block runs behind it, and ran short decks of its own (schematic, reltol 1e-4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D11
+     - The comparator remembers its last decision. At fast_hot, with each test decision preceded by
+       a forced one, A's threshold is 0.169 mV after a 0 and 0.414 mV after a 1, while ma - mb at
+       the firing instant is the same for both, so the memory sits in the latch or its output stage.
+       The parities of a ramp then flip at 0.167 and 0.405 mV, a bias of about 0.12 mV.
+     - high
+     - Open. The first inverters' loads must not depend on what dec holds: an isolating stage
+       between the latch and the output latch, or an output latch reset each clock.
+     - a decision-bench case with each test decision after a forced 1 and a forced 0, shift at most
+       0.05 mV; trim bench (row parity_bias)
+   * - D12
+     - The parity bias had no row, so D11 passed unseen.
+     - medium
+     - The row parity_bias (trim.parity_bias_mv, at most 0.1 mV, every sample and corner) is in the
+       channel's configuration with the trim bench's search read.
+     - trim bench (row parity_bias)
+   * - D13
+     - The held step p is 0.58, 1.07 and 0.58 mV against its 0.3 mV row, and with the budget's wire
+       allowances at slow_cold 0.045 to 0.048 mV of the step is still unsettled at the firing, the
+       whole 0.05 mV.
+     - medium
+     - Open. Five dummy sizings were tried (design notes); no pair of dummies brings all three
+       corners within 0.3 mV. The extracted core is held to the allowances and its settling at the
+       firing is to be signed on the extracted netlist.
+     - held bench (row held_step); the block run with the latch held in reset, on the extracted core
+   * - D14
+     - Decisions on inputs within about 0.02 mV of a threshold come 3.72 to 3.79 ns after clk at
+       slow_cold, 0.17 ns before clk falls, and the staircase of the decision bench times only steps
+       of 0.5 mV or more.
+     - medium
+     - Open. Near-zero decisions must be timed, or the read moved; a late dec holds the previous
+       decision, which biases the search toward the last vote.
+     - a decision-bench ramp through the threshold in 0.01 mV steps, timed against clk's fall at
+       slow_cold, extracted
+   * - D15
+     - The budget table said the wait tracks the constant-gm bias within 10% and put the read at
+       9.5 ns. The wait spreads +45% and -21% through its kit gates, and clk falls at 9.61 to
+       9.66 ns.
+     - low
+     - The table and the cell's comments now give the measured spread and read. The decision bench
+       still biases the tail from an ideal 1 uA source, so no run includes the bias cell's spread.
+     - the decision timing budget in the design notes
