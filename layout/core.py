@@ -100,6 +100,7 @@ GATES = {
     "xtrim.xarmn": ("sg13g2_inv_1", {"Y": "arm_n", "A": "arm"}),
     "xtrim.xarma": ("sg13g2_and2_1", {"X": "arm_a", "A": "arm", "B": "arm_side"}),
     "xtrim.xarmb": ("sg13g2_and2_1", {"X": "arm_b", "A": "arm", "B": "side_n"}),
+    "xtrim.xhalfn": ("sg13g2_inv_1", {"Y": "half_n", "A": "half"}),
     "xtrim.xcentren": ("sg13g2_inv_1", {"Y": "centre_n", "A": "centre"}),
 }
 for bit in range(6, -1, -1):
@@ -908,7 +909,7 @@ QUIET_NETS = {"da", "db", "ma", "mb"}
 JOINED_NETS = {"da", "db"}  # the preamplifier's nodes, whose capacitance sets its settling
 PARTNER_NETS = {**dict(MATCHED_NETS), **{other: one for one, other in MATCHED_NETS}}
 TRIM_GATES = [*[f"xtrim.x{kind}{bit}" for bit in range(6, -1, -1) for kind in "ij"],
-              "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xcentren"]
+              "xtrim.xside", "xtrim.xarmn", "xtrim.xarma", "xtrim.xarmb", "xtrim.xhalfn", "xtrim.xcentren"]
 FIRE_GATES = ["xpdinv", "xsense.xfireb", "xsense.xfirei"]
 
 
