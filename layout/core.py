@@ -579,7 +579,8 @@ TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
 TP_Y, MA_Y, TOP_Y = 8.1, 9.1, 10.6
 SHIELDS_Y = (8.6, 9.6)  # vdd, either side of the ma link
 N_TIE, P_TIE = -4.1, 7.26
-OA_BALANCE = 0.13
+OB_BALANCE = 0.13
+RESET_RISER, RESET_LEVEL = 2.9, -4.56  # rst risers either side of the axis, and the level between kit cells and tie
 GATE_BASE = -8.8
 EDGE_Y = GATE_BASE - 1.4
 VSS_X, VDD_X = 10.2, 9.6
@@ -738,20 +739,21 @@ def sense_block():
     low, rst, high = TRACKS["low"], TRACKS["rst"], TRACKS["high"]
 
     # CROSSINGS
-    # oa links its own drains to B's gates on the low track and ob does so on the high track, so the rst track between
-    # them lies one pitch from either. The high track sees more of the PMOS row, so the low one runs on past oa's
-    # drain by OA_BALANCE to give oa the same extracted capacitance as ob.
+    # oa links its own drains to B's gates on the low track and ob does so on the high track, two pitches apart with
+    # nothing between them. The high track runs on past ob's drain by OB_BALANCE, which gives ob the same
+    # extracted capacitance as oa.
     drain_n, drain_p, gate = x_of("xsense.xlna", "left"), x_of("xsense.xlpa", "right"), x_of("xsense.xlna", "gate")
     link(cell, drain_n, -gate, low, [drain_n, drain_p, -gate])
-    rect(cell, M3, drain_n - 0.145 - OA_BALANCE, low - 0.145, drain_n, low + 0.145)
+    rect(cell, M3, -drain_n, high - 0.145, -drain_n + 0.145 + OB_BALANCE, high + 0.145)
     link(cell, gate, -drain_n, high, [gate, -drain_p, -drain_n])
     ma_x = x_of("xsense.xia", "gate")
     tp_x = x_of("xsense.xtail", "right")
     link(cell, tp_x, -tp_x, TP_Y)
     for y in SHIELDS_Y:
         link(cell, tp_x - 0.6, -tp_x + 0.6, y)
-    rst_x = x_of("xsense.xtail", "gate")
-    link(cell, rst_x, -rst_x, rst)
+    rst_ends = (x_of("xsense.xtail", "gate"), x_of("xsense.xroa", "gate"))
+    for sign in (-1, 1):
+        link(cell, -sign * rst_ends[0], -sign * rst_ends[1], rst)
 
     # WELL AND TIES
     p_left = LATCH_P["xsense.xtail"][0]
@@ -790,18 +792,19 @@ def sense_block():
         rect(cell, M4, min(riser, pin.x) - 0.1, pin.y, max(riser, pin.x) + 0.1, N_EDGE + 0.72)
 
     # RESET
-    # rst leaves the nand3 sideways to the next site, falls to a Metal3 level of its own, and rises at the axis in
-    # Metal4 to its track. The level spans both output inverters, and the riser goes on past the high track, so rst
-    # crosses oa and ob alike.
+    # rst stays out of the middle of the channel, where oa and ob cross. Each half of its track serves only its own
+    # side's gates and is fed by a Metal4 riser of its own from a Metal3 level in the gap above the kit cells. With
+    # the track across the axis between the crossings, rst took 1.6 fF of oa and of ob, and its fall pushed both
+    # down just as the latch fired, which cost about 0.6 ns at slow_cold.
     reset = gate_pins[("xsense.xrstg", "Y")]
     jog = snap(reset.x + 0.715)
-    level = GATE_BASE + 0.6
     rect(cell, M2, reset.x - 0.145, reset.y - 0.145, jog + 0.145, reset.y + 0.145)
-    stub(cell, jog, reset.y, level, [level])
-    link(cell, -gate_pins[("xsense.xsense_b", "Y")].x - 0.77, jog, level)
-    via(cell, 0, level, 3, 4)
-    via(cell, 0, rst, 3, 4)
-    rect(cell, M4, -0.1, level, 0.1, high + 0.4)
+    stub(cell, jog, reset.y, RESET_LEVEL, [RESET_LEVEL])
+    link(cell, -RESET_RISER, jog, RESET_LEVEL)
+    for x in (-RESET_RISER, RESET_RISER):
+        via(cell, x, RESET_LEVEL, 3, 4)
+        via(cell, x, rst, 3, 4)
+        rect(cell, M4, x - 0.1, RESET_LEVEL, x + 0.1, rst)
 
     # Gate-only nets run in Metal3 over the kit cells.
     levels = {"pd_n": GATE_BASE + 1.1, "oa_n": GATE_BASE + 2.2, "ob_n": GATE_BASE + 2.2,
