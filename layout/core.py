@@ -796,11 +796,14 @@ def sense_block():
     # side's gates and is fed by a Metal4 riser of its own from a Metal3 level in the gap above the kit cells. With
     # the track across the axis between the crossings, rst took 1.6 fF of oa and of ob, and its fall pushed both
     # down just as the latch fired, which cost about 0.6 ns at slow_cold.
+    # The level and its stub down to the nand3 are mirrored on side A, where the stub ends open. Drawn on side B
+    # alone they gave mb 0.017 fF more of rst than ma, and rst's fall then shifted ma - mb by about 0.3 mV.
     reset = gate_pins[("xsense.xrstg", "Y")]
     jog = snap(reset.x + 0.715)
     rect(cell, M2, reset.x - 0.145, reset.y - 0.145, jog + 0.145, reset.y + 0.145)
-    stub(cell, jog, reset.y, RESET_LEVEL, [RESET_LEVEL])
-    link(cell, -RESET_RISER, jog, RESET_LEVEL)
+    for x in (-jog, jog):
+        stub(cell, x, reset.y, RESET_LEVEL, [RESET_LEVEL])
+    link(cell, -jog, jog, RESET_LEVEL)
     for x in (-RESET_RISER, RESET_RISER):
         via(cell, x, RESET_LEVEL, 3, 4)
         via(cell, x, rst, 3, 4)
