@@ -578,10 +578,10 @@ N_EDGE, P_EDGE = 0.0, 3.52  # channel edges of the two rows' active
 TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
 TP_Y, MA_Y, TOP_Y = 8.1, 9.1, 10.6
 SHIELDS_Y = (8.6, 9.6)  # vdd, either side of the ma link
-N_TIE, P_TIE = -4.1, 7.26
+N_TIE, P_TIE = -2.9, 7.26
 OB_BALANCE = 0.13
-RESET_RISER, RESET_LEVEL = 2.9, -4.56  # rst risers either side of the axis, and the level between kit cells and tie
-GATE_BASE = -8.8
+RESET_RISER, RESET_LEVEL = 2.9, -3.36  # rst risers either side of the axis, and the level between kit cells and tie
+GATE_BASE = -7.6
 EDGE_Y = GATE_BASE - 1.4
 VSS_X, VDD_X = 10.2, 9.6
 # Kit cells from the axis outward, each with its turn about its own vertical centre line.
