@@ -579,7 +579,8 @@ TRACKS = {"low": 1.24, "rst": 1.76, "high": 2.28}
 TP_Y, MA_Y, TOP_Y = 8.1, 9.1, 10.6
 SHIELDS_Y = (8.6, 9.6)  # vdd, either side of the ma link
 N_TIE, P_TIE = -2.9, 7.26
-OB_BALANCE = 0.13
+OA_BALANCE, OB_BALANCE = 0.2, 0.0  # Metal3 run past the drains, which sets oa's and ob's extracted totals equal
+RST_BALANCE = 0.45  # B side's rst track run on toward the axis, which sets rst's coupling to oa and to ob equal
 RESET_RISER, RESET_LEVEL = 2.9, -3.36  # rst risers either side of the axis, and the level between kit cells and tie
 GATE_BASE = -7.6
 EDGE_Y = GATE_BASE - 1.4
@@ -740,10 +741,13 @@ def sense_block():
 
     # CROSSINGS
     # oa links its own drains to B's gates on the low track and ob does so on the high track, two pitches apart with
-    # nothing between them. The high track runs on past ob's drain by OB_BALANCE, which gives ob the same
-    # extracted capacitance as oa.
+    # nothing between them. Equal totals are not enough here. rst falls just as the latch fires, and 0.024 fF more
+    # of rst on oa than on ob started every decision with oa 1.4 mV below ob, which gave wrong decisions at typical
+    # and fast_hot. So rst's track on side B runs on by RST_BALANCE, and oa's low track by OA_BALANCE to match
+    # the totals again.
     drain_n, drain_p, gate = x_of("xsense.xlna", "left"), x_of("xsense.xlpa", "right"), x_of("xsense.xlna", "gate")
     link(cell, drain_n, -gate, low, [drain_n, drain_p, -gate])
+    rect(cell, M3, drain_n - 0.145 - OA_BALANCE, low - 0.145, drain_n, low + 0.145)
     rect(cell, M3, -drain_n, high - 0.145, -drain_n + 0.145 + OB_BALANCE, high + 0.145)
     link(cell, gate, -drain_n, high, [gate, -drain_p, -drain_n])
     ma_x = x_of("xsense.xia", "gate")
@@ -754,6 +758,7 @@ def sense_block():
     rst_ends = (x_of("xsense.xtail", "gate"), x_of("xsense.xroa", "gate"))
     for sign in (-1, 1):
         link(cell, -sign * rst_ends[0], -sign * rst_ends[1], rst)
+    rect(cell, M3, -rst_ends[1] - RST_BALANCE, rst - 0.145, -rst_ends[1], rst + 0.145)
 
     # WELL AND TIES
     p_left = LATCH_P["xsense.xtail"][0]
