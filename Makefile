@@ -17,7 +17,7 @@ STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LOGIC_REFERENCE ?= main
 
-.PHONY: logic test-logic logic-reset logic-equiv logic-bench test-model-params logic-synth logic-power flow sta clean-logic
+.PHONY: logic trim-search test-logic logic-reset logic-equiv logic-bench test-model-params logic-synth logic-power flow sta clean-logic
 
 # LOGIC
 logic: $(LOGIC_SO)
@@ -32,6 +32,27 @@ $(LOGIC_SO): $(LOGIC_RTL) $(COSIM_RTL)
 		$(LOGIC_RTL) morpeak_cosim.v < /dev/null > vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	test -f $(LOGIC_BUILD)/cosim/morpeak_cosim.so || (cat $(LOGIC_BUILD)/cosim/vlnggen.log; false)
 	cp $(LOGIC_BUILD)/cosim/morpeak_cosim.so $@.new
+	mv -f $@.new $@
+
+# The trim bench's own search, built the same way as the logic but linked again with only its entry
+# point exported. Both libraries hold the same Verilator class names, and ngspice loads the logic's
+# first, so without that the search's calls land in the logic's model.
+TRIM_BUILD := $(BUILD)/trim
+TRIM_RTL   := $(ROOT)/benches/trim_search.sv
+TRIM_SO    := $(TRIM_BUILD)/trim_search.so
+
+trim-search: $(TRIM_SO)
+
+$(TRIM_SO): $(TRIM_RTL)
+	rm -rf $(TRIM_BUILD)/cosim
+	mkdir -p $(TRIM_BUILD)/cosim
+	ln -s $(TRIM_RTL) $(TRIM_BUILD)/cosim/trim_search.v
+	cd $(TRIM_BUILD)/cosim && HOME=$(TRIM_BUILD)/cosim $(NGSPICE) -- vlnggen -j 2 --top-module trim_search \
+		trim_search.v < /dev/null > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	test -f $(TRIM_BUILD)/cosim/trim_search.so || (cat $(TRIM_BUILD)/cosim/vlnggen.log; false)
+	printf '{ global: Cosim_setup; local: *; };\n' > $(TRIM_BUILD)/cosim/exports.map
+	cd $(TRIM_BUILD)/cosim/trim_search_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a \
+		-pthread -lpthread -Wl,--version-script=../exports.map -o $@.new
 	mv -f $@.new $@
 
 test-logic: logic-reset
@@ -107,15 +128,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
 
 .PHONY: all tran cal sim unit test layout pex model
 
-all: logic logic-synth layout-gds
+all: logic trim-search logic-synth layout-gds
 
 tran: logic
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
 
-cal: logic
+cal: logic trim-search
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
 
-sim: logic
+sim: logic trim-search
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS

@@ -1,0 +1,145 @@
+// Bench-side successive approximation of the comparator's two parity thresholds, for the trim bench's d_cosim instance.
+module trim_search (
+  input  logic [4:0]  din,
+  output logic [26:0] dout
+);
+
+  // d_cosim hands the first node of each bracket list to the top bit, so [phi2 pd dec tog cal_done]
+  // and [vote read1 read0 a11 ... a0 b11 ... b0] enter from the top.
+  logic phi2, pd, dec, tog, cal_done;
+  assign {phi2, pd, dec, tog, cal_done} = din;
+
+  localparam int LEVEL_BITS = 12;           // one LSB is 0.05 mV at the inputs
+  typedef logic signed [LEVEL_BITS-1:0] level_t;
+
+  // SCHEDULE
+  // Clocks count phi2 falls from pd's release, as the logic's settle counter does. The untrimmed read
+  // has its first trial sample on the clock after UNTRIMMED_START and its last decision two clocks
+  // before the logic's search counts its first one.
+  localparam int UNTRIMMED_START = 35;
+  localparam int UNTRIMMED_BITS  = 5;
+  localparam int UNTRIMMED_RANGE = 512;     // 25.6 mV
+  localparam int TRIMMED_BITS    = 7;
+  localparam int TRIMMED_RANGE   = 64;      // 3.2 mV
+  localparam int DONE_SETTLE     = 2;       // clocks for the centring current
+  localparam int LIFT_SETTLE     = 1;       // both branches sample at the new level before a trial
+
+  typedef enum logic [2:0] {WAIT_UNTRIMMED, UNTRIMMED, WAIT_DONE, TRIMMED, FINISHED} phase_t;
+  typedef enum logic [1:0] {SETTLE, FIRST, SECOND, RETURN} slot_t;
+
+  phase_t     phase;
+  slot_t      slot;                         // what the sample of the next clock is
+  logic [1:0] read;                         // 0 untrimmed, then baseline, +40 mV, +200 mV
+  logic [7:0] count;
+  logic [2:0] bits_left;
+  logic       vote;                         // the next clock's decision is a trial
+
+  level_t level_a, level_b;
+
+  // SEARCH STATE
+  // One bracket for each parity, named after the branch that is new in its decisions. A decision
+  // reads A minus B in both parities, and a high one puts the threshold below the trial.
+  level_t low_a, high_a, low_b, high_b;
+
+  function automatic level_t middle(level_t low, level_t high);
+    return level_t'((low + high) >>> 1);
+  endfunction
+
+  // STEP
+  // Every clock the branch that sampled one clock ago takes its next level, just after the decision
+  // that read its old sample as the old one. A level changed earlier would reach that old sample
+  // through the branch's input well.
+  always_ff @(negedge phi2 or posedge pd)
+    if (pd) begin
+      phase     <= WAIT_UNTRIMMED;
+      slot      <= SETTLE;
+      read      <= 2'd0;
+      count     <= '0;
+      bits_left <= '0;
+      vote      <= 1'b0;
+      level_a   <= '0;
+      level_b   <= '0;
+      low_a     <= '0;
+      high_a    <= '0;
+      low_b     <= '0;
+      high_b    <= '0;
+    end else begin
+      // decision of the clock that ends here
+      if (vote) begin
+        if (tog) begin
+          if (dec) high_a <= middle(low_a, high_a);
+          else     low_a  <= middle(low_a, high_a);
+        end else begin
+          if (dec) high_b <= middle(low_b, high_b);
+          else     low_b  <= middle(low_b, high_b);
+        end
+      end
+
+      // what the next clock's sample is
+      vote <= 1'b0;
+      unique case (phase)
+        WAIT_UNTRIMMED: begin
+          count <= count + 8'd1;
+          if (count == 8'(UNTRIMMED_START)) begin
+            phase     <= UNTRIMMED;
+            slot      <= FIRST;
+            bits_left <= 3'(UNTRIMMED_BITS);
+            low_a     <= level_t'(-UNTRIMMED_RANGE);
+            high_a    <= level_t'(UNTRIMMED_RANGE);
+            low_b     <= level_t'(-UNTRIMMED_RANGE);
+            high_b    <= level_t'(UNTRIMMED_RANGE);
+          end
+        end
+        WAIT_DONE:
+          if (cal_done) begin
+            phase <= TRIMMED;
+            read  <= 2'd1;
+            slot  <= SETTLE;
+            count <= 8'(DONE_SETTLE);
+          end
+        UNTRIMMED, TRIMMED: ;
+        default: ;
+      endcase
+
+      if (phase == UNTRIMMED || phase == TRIMMED) begin
+        unique case (slot)
+          SETTLE: begin
+            level_a <= '0;
+            level_b <= '0;
+            count   <= count - 8'd1;
+            if (count == 8'd1) begin
+              slot      <= FIRST;
+              bits_left <= 3'(TRIMMED_BITS);
+              low_a     <= level_t'(-TRIMMED_RANGE);
+              high_a    <= level_t'(TRIMMED_RANGE);
+              low_b     <= level_t'(-TRIMMED_RANGE);
+              high_b    <= level_t'(TRIMMED_RANGE);
+            end
+          end
+          FIRST, SECOND: begin
+            // tog high: A sampled in the clock that ends here, so B samples next
+            if (tog) level_b <= level_t'(level_a - middle(low_b, high_b));
+            else     level_a <= level_t'(level_b + middle(low_a, high_a));
+            vote <= 1'b1;
+            slot <= slot == FIRST ? SECOND : RETURN;
+          end
+          RETURN: begin
+            level_a   <= '0;
+            level_b   <= '0;
+            bits_left <= bits_left - 3'd1;
+            if (bits_left != 3'd1) slot <= FIRST;
+            else if (phase == UNTRIMMED) phase <= WAIT_DONE;
+            else if (read == 2'd3) phase <= FINISHED;
+            else begin
+              read  <= read + 2'd1;
+              slot  <= SETTLE;
+              count <= 8'(LIFT_SETTLE);
+            end
+          end
+        endcase
+      end
+    end
+
+  assign dout = {vote, read, level_a, level_b};
+
+endmodule
