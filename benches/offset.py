@@ -1,4 +1,4 @@
-"""Comparator offsets of the trim bench, read on both branch parities from the decisions on its input ramps."""
+"""Comparator offsets of the trim bench, worked out again from the trials of its threshold search on both branch parities."""
 
 import math
 import os
@@ -15,10 +15,19 @@ BIT_CLOCKS = 8
 READ = 9.4e-9
 SAMPLE = 4.6e-9
 
-# The first clocks of a ramp still see the step to its start.
-SKIP_CLOCKS = 2
+COLUMNS = ("decision", "toggle", "trial", "reading", "level_a", "level_b")
 
-COLUMNS = ("decision", "toggle", "difference")
+# Read 0 is the untrimmed one at mid-scale code, then the baseline, +40 mV and +200 mV after the search.
+READS = (0, 1, 2, 3)
+TRIMMED = (1, 2, 3)
+SIDES = ("a", "b")
+
+# Every trimmed threshold must be read to this step or finer.
+RESOLUTION = 0.05e-3
+
+# The logic's search counts its first decision six clocks after its first code change, and the
+# untrimmed read must leave both branches at the common point two clocks before that.
+SEARCH_MARGIN_CLOCKS = 8.5
 
 
 def need(values, name):
@@ -36,22 +45,33 @@ def value_at(table, name, time):
     return tables.value_at(table["time"], table[name], time, name)
 
 
-# THRESHOLDS
-def readings(table, level, start, stop):
-    """One reading a clock: whether branch A sampled last, the decision, and A's held input difference."""
-    found = {True: [], False: []}
-    clock = math.ceil(start / CLOCK) + SKIP_CLOCKS
-    while clock * CLOCK + READ <= stop:
-        read = clock * CLOCK + READ
-        a_new = value_at(table, "toggle", read) > level
-        sampled = clock * CLOCK + SAMPLE - (0 if a_new else CLOCK)
-        found[a_new].append((value_at(table, "decision", read) > level, value_at(table, "difference", sampled)))
-        clock += 1
+# TRIALS
+def trials(table, level):
+    """Each trial as (read time, A minus B held difference, high decision), by read and by the branch that was new."""
+    found = {(read, side): [] for read in READS for side in SIDES}
+    last = math.floor((table["time"][-1] - READ) / CLOCK)
+    for clock in range(1, last + 1):
+        read_time = clock * CLOCK + READ
+        if value_at(table, "trial", read_time) < level:
+            continue
+        a_new = value_at(table, "toggle", read_time) > level
+        a_time = clock * CLOCK + SAMPLE - (0 if a_new else CLOCK)
+        b_time = clock * CLOCK + SAMPLE - (CLOCK if a_new else 0)
+        difference = value_at(table, "level_a", a_time) - value_at(table, "level_b", b_time)
+        reading = value_at(table, "reading", read_time)
+        read = round(reading)
+        if abs(reading - read) > 0.1 or read not in READS:
+            raise BadInput(f"the read index {reading:.3g} at {read_time:.4g} s is not one of {READS}")
+        high = value_at(table, "decision", read_time) > level
+        found[(read, "a" if a_new else "b")].append((read_time, difference, high))
     return found
 
 
 def threshold(parity):
-    """The input difference half-way between the last low decision and the reading after it."""
+    """The input difference half-way between the last low decision and the reading after it, for a ramp.
+
+    The model records read their ramps with this rule.
+    """
     lows = [index for index, (high, _) in enumerate(parity) if not high]
     if not lows:
         raise BadInput("every decision was already high, so the threshold lies below the ramp")
@@ -60,23 +80,57 @@ def threshold(parity):
     return (parity[lows[-1]][1] + parity[lows[-1] + 1][1]) / 2
 
 
-def ramp_offsets(values, table, ramp):
+def search_threshold(parity):
+    """The middle of the last bracket, or the range's edge when every trial fell on one side.
+
+    Returns the threshold, the bracket's width and which edge it was held at (None inside the range).
+    A bisection's last two trials lie one final step apart, and that step also reaches from the
+    outermost trial to the range's edge.
+    """
+    if len(parity) < 2:
+        raise BadInput(f"{len(parity)} trials, too few for a threshold")
+    lows = [difference for _, difference, high in parity if not high]
+    highs = [difference for _, difference, high in parity if high]
+    step = abs(parity[-1][1] - parity[-2][1])
+    if not lows:
+        return min(highs) - step, step, "below"
+    if not highs:
+        return max(lows) + step, step, "above"
+    low, high = max(lows), min(highs)
+    if low >= high:
+        raise BadInput(f"a low decision at {low * 1e3:.4f} mV lies above a high one at {high * 1e3:.4f} mV")
+    return (low + high) / 2, high - low, None
+
+
+def read_offsets(found, read):
     """A high decision means A's input plus the offset is above B's, so each offset is minus its threshold."""
-    start, stop = need(values, f"ramp{ramp}_start"), need(values, f"ramp{ramp}_stop")
-    if stop <= start:
-        raise BadInput(f"ramp {ramp} ends before it starts")
-    level = need(values, "supply_v") / 2
-    found = readings(table, level, start, stop)
-    try:
-        return {side: -threshold(found[a_new]) * 1e3 for side, a_new in (("a", True), ("b", False))}
-    except BadInput as error:
-        raise BadInput(f"ramp {ramp}: {error}") from None
+    offsets, widths, failures = {}, {}, []
+    for side in SIDES:
+        try:
+            value, width, edge = search_threshold(found[(read, side)])
+        except BadInput as error:
+            raise BadInput(f"read {read}, parity {side}: {error}") from None
+        offsets[side], widths[side] = -value * 1e3, width * 1e3
+        if edge:
+            failures.append(f"read {read}, parity {side}: the threshold lies {edge} the search's range, "
+                            f"printed at its edge ({-value * 1e3:.4f} mV offset)")
+        elif read in TRIMMED and width > RESOLUTION * 1.001:
+            failures.append(f"read {read}, parity {side}: read only to {width * 1e3:.4f} mV")
+    return offsets, widths, failures
 
 
 def residual(offsets):
-    """What an event sees is the worse parity's threshold at the worst level."""
-    worst = max((value for ramp in offsets.values() for value in ramp.values()), key=abs)
+    """What an event sees is the worse parity's offset at the worst level."""
+    worst = max((value for read in offsets.values() for value in read.values()), key=abs)
     return abs(worst), worst
+
+
+def bias(sides):
+    return (sides["a"] - sides["b"]) / 2
+
+
+def parity_bias(offsets):
+    return max(abs(bias(sides)) for sides in offsets.values())
 
 
 def search_clocks(values):
@@ -87,31 +141,46 @@ def search_clocks(values):
     return round((done - start) / CLOCK) + BIT_CLOCKS
 
 
+def check_untrimmed_timing(values, found):
+    """Trials that reach into the logic's search would spoil the trim that the later reads measure."""
+    last = max((time for side in SIDES for time, _, _ in found[(0, side)]), default=None)
+    if last is None:
+        return
+    if last > need(values, "search_code5") - SEARCH_MARGIN_CLOCKS * CLOCK:
+        raise BadInput(f"the untrimmed read's last trial at {last:.4g} s runs into the search")
+
+
 # FIGURES
 def figures(values, table):
-    """Each figure stands alone, so a ramp out of reach leaves the others printed."""
+    """Each read stands alone, so a read that failed leaves the others printed."""
     lines, failures = [], []
-    offsets = {}
-    for ramp in (0, 1, 2, 3):
+    level = need(values, "supply_v") / 2
+    found = trials(table, level)
+    check_untrimmed_timing(values, found)
+    offsets, widths = {}, {}
+    for read in READS:
         try:
-            offsets[ramp] = ramp_offsets(values, table, ramp)
+            offsets[read], widths[read], edges = read_offsets(found, read)
         except BadInput as error:
             failures.append(str(error))
             continue
-        sides = offsets[ramp]
+        failures += edges
+        sides = offsets[read]
         lines += [
-            f"offset{ramp}_a_mv = {sides['a']:.4f}",
-            f"offset{ramp}_b_mv = {sides['b']:.4f}",
-            f"offset{ramp}_mv = {(sides['a'] + sides['b']) / 2:.4f}",
-            f"bias{ramp}_mv = {(sides['a'] - sides['b']) / 2:.4f}",
+            f"offset{read}_a_mv = {sides['a']:.4f}",
+            f"offset{read}_b_mv = {sides['b']:.4f}",
+            f"offset{read}_mv = {(sides['a'] + sides['b']) / 2:.4f}",
+            f"bias{read}_mv = {bias(sides):.4f}",
         ]
-    trimmed = {ramp: offsets[ramp] for ramp in (1, 2, 3) if ramp in offsets}
-    if len(trimmed) == 3:
+    trimmed = {read: offsets[read] for read in TRIMMED if read in offsets}
+    if len(trimmed) == len(TRIMMED):
         lines.append("residual_mv = {:.4f}\nresidual_signed_mv = {:.4f}".format(*residual(trimmed)))
+        lines.append(f"parity_bias_mv = {parity_bias(trimmed):.4f}")
     else:
-        failures.append("the residual needs all three trimmed ramps")
+        failures.append("the residual needs all three trimmed reads, and so does the parity bias")
     if 0 in offsets:
         lines.append(f"untrimmed_mv = {(offsets[0]['a'] + offsets[0]['b']) / 2:.4f}")
+        lines.append(f"untrimmed_step_mv = {max(widths[0].values()):.4f}")
     try:
         lines.append(f"cal_clocks = {search_clocks(values)}")
     except BadInput as error:
@@ -127,10 +196,10 @@ def main(arguments):
             raise BadInput("usage: offset.py RUN_LOG DECISIONS")
         with open(paths[0]) as log, open(paths[1]) as decisions:
             values, table = parse(log.read()), read_table(decisions.read())
+        lines, failures = figures(values, table)
     except (OSError, BadInput) as error:
         print(f"offset.py: {error}", file=sys.stderr)
         return 1
-    lines, failures = figures(values, table)
     for line in lines:
         print(line)
     for failure in failures:

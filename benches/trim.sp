@@ -13,57 +13,55 @@ xbias pd vbp vbn vdd vss bias
 xbuffer vss buf vbp pd_b vdd vss buffer
 xstore buf vss cap_cmim w=18.2u l=18.2u
 xw_buf buf vss cparasitic c=40f
-xdet ina cm vbn trk_l clamp_l sel_sh_l flag cal_done phi1 phi2 rst sel_long pd pd_b vdd vss detector
+xdet ina inb vbn trk_l clamp_l sel_sh_l flag cal_done phi1 phi2 rst sel_long pd pd_b vdd vss detector
 
-* OFFSET STIMULUS
-* Series sources lift both delay-line inputs above the buffer's own baseline and drive them apart.
-* The first ramp runs while the code still sits at mid-scale, from the bias's 2% point at slow_cold
-* to just before the search's first vote. Each branch samples only six times in it, and it spans
-* the whole trim range, so each untrimmed offset is read to about 4.3 mV either way, which adds
-* about 6 mV^2 to the variance over the seeds. The other three ramps run after the search, at the
-* baseline and 40 and 200 mV above it. rst is raised before the search ends, so the arming current
-* stays off through the ramps.
-.param span0=30m span=2.5m
-.param r0a=390n r0b=530n
-.param r1a=1150n r1b=1450n r2a=1480n r2b=1780n r3a=1810n r3b=2110n
-.param lift2=40m lift3=200m
-
-vcm cm buf pwl(0 0 {r2a-25n} 0 {r2a-20n} {lift2} {r3a-25n} {lift2} {r3a-20n} {lift3})
-vdiff ina cm pwl(0 0 {r0a-30n} 0 {r0a-20n} {-span0} {r0a} {-span0} {r0b} {span0} {r0b+5n} 0
-+ {r1a-20n} 0 {r1a} {-span} {r1b} {span} {r1b+5n} {-span}
-+ {r2a} {-span} {r2b} {span} {r2b+5n} {-span}
-+ {r3a} {-span} {r3b} {span})
 vpd pd_s 0 pwl(0 {vdd} 20n {vdd} 25n 0)
 vsel sel_s 0 0
 vrst rst_s 0 pwl(0 0 1000n 0 1005n {vdd})
 
-* MEASUREMENTS
-.csparam r0a={r0a} r0b={r0b} r1a={r1a} r1b={r1b} r2a={r2a} r2b={r2b} r3a={r3a} r3b={r3b}
+* THRESHOLD SEARCH
+* A successive approximation of our own sets the two delay-line inputs apart from the buffer's
+* baseline, one word for each branch in steps of 0.05 mV, and lifts both by 40 or 200 mV for the
+* last two reads. It reads each decision with the branch toggle, so both parities are searched at
+* once. The untrimmed read runs at mid-scale code in the bias wait, with five trials a parity over
+* 25.6 mV either way (1.6 mV steps). The three trimmed reads start from cal_done, with seven trials
+* a parity over 3.2 mV either way (0.05 mV steps). rst is raised before the search ends, so the
+* arming current stays off through the reads.
+.param lsb=0.05m lift2=40m lift3=200m
 
-* Each decision is read by offset.py together with the branch toggle and the input difference,
-* on a 0.2 ns grid, so that both branch parities are read apart.
+asearch_in [phi2 pd xdet.dec xdet.tog_l cal_done] [d_phi2 d_pd d_dec d_tog d_done] to_search
+.model to_search adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p
+asearch [d_phi2 d_pd d_dec d_tog d_done] [d_vote d_read1 d_read0 d_a11 d_a10 d_a9 d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] trim_search
+* ngspice 45 overwrites the first of two d_cosim instances that share a place in cm_irreversible()
+* and then crashes, so this one takes the place after the logic's.
+.model trim_search d_cosim simulation="$ROOT/build/trim/trim_search.so" delay=100p irreversible=2
+asearch_out [d_vote d_read1 d_read0 d_a11 d_a10 d_a9 d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] [vote read1 read0 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] from_search
+.model from_search dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
+
+* Every bridge output meets only these ideal sources, which read it as a fraction of vdd.
+bcm cm buf v={lift2/vdd}*v(read1)*(1 - v(read0)/{vdd}) + {lift3/vdd}*v(read1)*v(read0)/{vdd}
+bina ina cm v={lsb/vdd}*(1*v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4) + 32*v(a5) + 64*v(a6) + 128*v(a7) + 256*v(a8) + 512*v(a9) + 1024*v(a10) - 2048*v(a11))
+binb inb cm v={lsb/vdd}*(1*v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7) + 256*v(b8) + 512*v(b9) + 1024*v(b10) - 2048*v(b11))
+
+* MEASUREMENTS
+* offset.py reads every decision, the toggle, the search's marks and both held levels on a 0.2 ns
+* grid, and works each threshold out from the trials again.
 .control
 set num_threads=1
-save v(vdd) v(xdet.dec) v(xdet.tog_l) v(ina) v(cm) v(xdet.code5_l) v(cal_done)
-tran 0.2n 2115n
+save v(vdd) v(xdet.dec) v(xdet.tog_l) v(vote) v(read1) v(read0) v(ina) v(inb) v(cm) v(xdet.code5_l) v(cal_done)
+tran 0.2n 1785n
 meas tran supply_v avg v(vdd) from=10n to=20n
 meas tran search_code5 when v(xdet.code5_l)=0.6 rise=1
 meas tran search_done when v(cal_done)=0.6 rise=1
-let ramp0_start = r0a
-let ramp0_stop = r0b
-let ramp1_start = r1a
-let ramp1_stop = r1b
-let ramp2_start = r2a
-let ramp2_stop = r2b
-let ramp3_start = r3a
-let ramp3_stop = r3b
-print ramp0_start ramp0_stop ramp1_start ramp1_stop ramp2_start ramp2_stop ramp3_start ramp3_stop
-linearize v(xdet.dec) v(xdet.tog_l) v(ina) v(cm)
+linearize v(vdd) v(xdet.dec) v(xdet.tog_l) v(vote) v(read1) v(read0) v(ina) v(inb) v(cm)
 let decision = v(xdet.dec)
 let toggle = v(xdet.tog_l)
-let difference = v(ina) - v(cm)
+let trial = v(vote)
+let reading = (2*v(read1) + v(read0)) / v(vdd)
+let level_a = v(ina) - v(cm)
+let level_b = v(inb) - v(cm)
 set wr_singlescale
 set wr_vecnames
-wrdata decisions.txt decision toggle difference
+wrdata decisions.txt decision toggle trial reading level_a level_b
 .endc
 .end

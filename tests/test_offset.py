@@ -8,99 +8,197 @@ import offset  # noqa: E402
 
 SUPPLY = 1.2
 GRID = 0.2e-9
-RAMPS = {0: (390e-9, 530e-9, 30e-3), 1: (1150e-9, 1450e-9, 2.5e-3), 2: (1480e-9, 1780e-9, 2.5e-3), 3: (1810e-9, 2110e-9, 2.5e-3)}
+LSB = 0.05e-3
+CHANGE = 9.6e-9
 
-# A ramp's A-side samples lie 20 ns apart, so a threshold is read to half that step of the ramp.
-STEP = {ramp: 2 * span * 20e-9 / (stop - start) for ramp, (start, stop, span) in RAMPS.items()}
-
-
-def log(code5=600e-9, done=1100e-9):
-    lines = [f"supply_v = {SUPPLY}", f"search_code5 = {code5:e}", f"search_done = {done:e}"]
-    for ramp, (start, stop, _) in RAMPS.items():
-        lines += [f"ramp{ramp}_start = {start:e}", f"ramp{ramp}_stop = {stop:e}"]
-    return "\n".join(lines)
+# The bench's search: read, first clock, trials a parity, range either way
+UNTRIMMED = (0, 39, 5, 25.6e-3)
+TRIMMED = ((1, 114, 7, 3.2e-3), (2, 136, 7, 3.2e-3), (3, 158, 7, 3.2e-3))
+CODE5 = 620.7e-9
+DONE = 1100.8e-9
 
 
-def difference(time):
-    for start, stop, span in RAMPS.values():
-        if start <= time <= stop:
-            return -span + 2 * span * (time - start) / (stop - start)
-    return 0.0
+def schedule(reads):
+    """Slot and read of the sample of each clock: first trial, second trial, return."""
+    slots = {}
+    for read, first, bits, span in reads:
+        for step in range(bits):
+            clock = first + 3 * step
+            slots[clock], slots[clock + 1], slots[clock + 2] = ("first", read, span), ("second", read, span), ("return", read, span)
+    return slots
 
 
-def table(offsets_mv):
-    """offsets_mv[ramp] = (A new, B new); the toggle is high in odd clocks, when A samples."""
-    rows = ["time decision toggle difference"]
-    steps = round(2200e-9 / GRID)
-    for index in range(steps + 1):
-        time = index * GRID
-        clock = int(time // offset.CLOCK)
+def search(thresholds, reads=(UNTRIMMED, *TRIMMED)):
+    """The bench's search on a comparator whose thresholds are thresholds[read] = (A new, B new), in volts.
+
+    Branch A samples on odd clocks. Returns the sample level of every clock, the decisions and the trial marks.
+    """
+    slots = schedule(reads)
+    clocks = max(slots) + 3
+    brackets, levels, decisions, trials, reading = {}, [0.0] * clocks, [False] * clocks, [False] * clocks, [0] * clocks
+    current = 0
+    for clock in range(1, clocks):
+        slot, read, span = slots.get(clock, ("return", current, 0.0))
+        current = read
+        reading[clock] = read
         a_new = clock % 2 == 1
-        sampled = clock * offset.CLOCK + offset.SAMPLE - (0 if a_new else offset.CLOCK)
-        ramp = next((number for number, (start, stop, _) in RAMPS.items() if start <= sampled <= stop), None)
-        shift = offsets_mv.get(ramp, (0.0, 0.0))[0 if a_new else 1] * 1e-3 if ramp is not None else 0.0
-        decision = SUPPLY if difference(sampled) + shift > 0 else 0.0
-        rows.append(f"{time:.6e} {decision:g} {SUPPLY if a_new else 0.0:g} {difference(time):.9e}")
+        side = "a" if a_new else "b"
+        if slot in ("first", "second"):
+            if slot == "first" and (read, side) not in brackets:
+                brackets[(read, "a")] = [-span, span]
+                brackets[(read, "b")] = [-span, span]
+            low, high = brackets[(read, side)]
+            trial = round((low + high) / 2 / LSB) * LSB
+            levels[clock] = levels[clock - 1] + trial if a_new else levels[clock - 1] - trial
+            trials[clock] = True
+        difference = levels[clock] - levels[clock - 1] if a_new else levels[clock - 1] - levels[clock]
+        decisions[clock] = difference > thresholds.get(read, (0.0, 0.0))[0 if a_new else 1]
+        if trials[clock]:
+            brackets[(read, side)][0 if not decisions[clock] else 1] = difference
+    return levels, decisions, trials, reading
+
+
+def table(thresholds_mv, reads=(UNTRIMMED, *TRIMMED), stop=None):
+    thresholds = {read: (a * 1e-3, b * 1e-3) for read, (a, b) in thresholds_mv.items()}
+    levels, decisions, trials, reading = search(thresholds, reads)
+    clocks = len(levels)
+    rows = ["time decision toggle trial reading level_a level_b"]
+    end = stop if stop is not None else clocks * offset.CLOCK - GRID
+    for index in range(round(end / GRID) + 1):
+        time = index * GRID
+        clock = min(int(time // offset.CLOCK), clocks - 1)
+        a_new = clock % 2 == 1
+
+        # each word takes the level of its branch's next sample just after the clock before it
+        def word(branch_odd):
+            own = clock if (clock % 2 == 1) == branch_odd else clock - 1
+            if time - clock * offset.CLOCK >= CHANGE and own < clock:
+                own = clock + 1
+            return levels[own] if 0 <= own < clocks else 0.0
+
+        rows.append(
+            f"{time:.6e} {SUPPLY if decisions[clock] else 0.0:g} {SUPPLY if a_new else 0.0:g} "
+            f"{SUPPLY if trials[clock] else 0.0:g} {reading[clock]:g} {word(True):.9e} {word(False):.9e}"
+        )
     return "\n".join(rows)
 
 
-def run(offsets_mv):
-    return offset.figures(offset.parse(log()), offset.read_table(table(offsets_mv)))
+def log(code5=CODE5, done=DONE):
+    return "\n".join([f"supply_v = {SUPPLY}", f"search_code5 = {code5:e}", f"search_done = {done:e}"])
 
 
-def figures(offsets_mv):
-    lines, failures = run(offsets_mv)
+def run(thresholds_mv, **options):
+    return offset.figures(offset.parse(log()), offset.read_table(table(thresholds_mv, **options)))
+
+
+def figures(thresholds_mv):
+    lines, failures = run(thresholds_mv)
     assert not failures
     return offset.parse("\n".join(lines))
 
 
-def test_known_offsets_on_each_parity():
-    values = figures({0: (3.0, 2.0), 1: (0.6, -0.2), 2: (0.3, 0.1), 3: (-0.1, 0.5)})
-    assert values["offset0_mv"] == pytest.approx(2.5, abs=STEP[0] * 1e3 / 2 + 1e-6)
-    assert values["offset1_a_mv"] == pytest.approx(0.6, abs=STEP[1] * 1e3 / 2 + 1e-6)
-    assert values["offset1_b_mv"] == pytest.approx(-0.2, abs=STEP[1] * 1e3 / 2 + 1e-6)
-    assert values["bias1_mv"] == pytest.approx(0.4, abs=STEP[1] * 1e3 / 2 + 1e-6)
-    assert values["untrimmed_mv"] == pytest.approx(2.5, abs=STEP[0] * 1e3 / 2 + 1e-6)
+HALF = LSB * 1e3 / 2 + 1e-6
 
 
-def test_untrimmed_offset_over_the_trim_range_in_both_signs():
-    for mean in (-14.0, 4.0, 14.0):
-        values = figures({0: (mean + 0.4, mean - 0.4), 1: (0.4, -0.4), 2: (0.0, 0.0), 3: (0.0, 0.0)})
-        assert values["untrimmed_mv"] == pytest.approx(mean, abs=STEP[0] * 1e3 / 2 + 1e-6)
+def test_known_thresholds_on_each_parity():
+    values = figures({0: (3.0, -2.0), 1: (0.61, -0.23), 2: (0.33, 0.12), 3: (-0.14, 0.52)})
+    assert values["offset1_a_mv"] == pytest.approx(-0.61, abs=HALF)
+    assert values["offset1_b_mv"] == pytest.approx(0.23, abs=HALF)
+    assert values["offset1_mv"] == pytest.approx(-0.19, abs=HALF)
+    assert values["bias1_mv"] == pytest.approx(-0.42, abs=HALF)
+    assert values["offset3_a_mv"] == pytest.approx(0.14, abs=HALF)
+    assert values["offset3_b_mv"] == pytest.approx(-0.52, abs=HALF)
+    assert values["bias3_mv"] == pytest.approx(0.33, abs=HALF)
+
+
+def test_untrimmed_offset_over_the_range_in_both_signs():
+    for mean in (-14.0, 4.0, 21.0):
+        values = figures({0: (-mean + 0.7, -mean - 0.7), 1: (0.4, -0.4)})
+        assert values["untrimmed_mv"] == pytest.approx(mean, abs=0.8 + 1e-6)
+        assert values["untrimmed_step_mv"] == pytest.approx(1.6)
+
+
+def test_trimmed_reads_to_the_resolution():
+    for threshold in (0.0123, -1.4567, 2.9, -3.1):
+        values = figures({1: (threshold, -threshold), 2: (0.0, 0.0), 3: (0.0, 0.0)})
+        assert values["offset1_a_mv"] == pytest.approx(-threshold, abs=HALF)
+        assert values["offset1_b_mv"] == pytest.approx(threshold, abs=HALF)
 
 
 def test_residual_is_the_worst_parity_in_both_orders():
     for first, last in ((0.5, -0.9), (-0.9, 0.5)):
-        values = figures({0: (0, 0), 1: (first, 0.1), 2: (0.1, 0.1), 3: (0.1, last)})
-        assert values["residual_mv"] == pytest.approx(0.9, abs=STEP[1] * 1e3 / 2 + 1e-6)
-        assert values["residual_signed_mv"] == pytest.approx(-0.9, abs=STEP[1] * 1e3 / 2 + 1e-6)
+        values = figures({1: (-first, -0.1), 2: (-0.1, -0.1), 3: (-0.1, -last)})
+        assert values["residual_mv"] == pytest.approx(0.9, abs=HALF)
+        assert values["residual_signed_mv"] == pytest.approx(-0.9, abs=HALF)
+
+
+def test_parity_bias_is_the_worst_level_in_both_orders():
+    for first, last in ((0.2, -0.6), (-0.6, 0.2)):
+        values = figures({1: (-first, first), 2: (0.0, 0.0), 3: (-last, last)})
+        assert values["parity_bias_mv"] == pytest.approx(0.6, abs=HALF)
+
+
+def test_threshold_beyond_the_range_is_printed_at_its_edge():
+    lines, failures = run({1: (0.1, 0.1), 2: (4.0, 0.1), 3: (-5.0, 0.1)})
+    values = offset.parse("\n".join(lines))
+    assert values["offset2_a_mv"] == pytest.approx(-3.2)
+    assert values["offset3_a_mv"] == pytest.approx(3.2)
+    assert values["residual_mv"] == pytest.approx(3.2)
+    assert any("read 2, parity a" in failure and "above" in failure for failure in failures)
+    assert any("read 3, parity a" in failure and "below" in failure for failure in failures)
 
 
 def test_search_clocks():
     assert offset.search_clocks(offset.parse(log(code5=600e-9, done=1090e-9))) == 57
 
 
-def test_offset_beyond_the_ramp_gives_no_residual():
-    lines, failures = run({0: (0, 0), 1: (0.1, 0.1), 2: (2.5, 0.1), 3: (0.1, 0.1)})
+def test_read_cut_short_names_its_step():
+    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=1640e-9)
     values = offset.parse("\n".join(lines))
-    assert "residual_mv" not in values
+    assert "offset3_a_mv" in values
+    assert any("read 3" in failure and "read only to" in failure for failure in failures)
+
+
+def test_missing_read_gives_no_residual():
+    lines, failures = run({1: (0.1, 0.1)}, stop=1570e-9)
+    values = offset.parse("\n".join(lines))
+    assert "residual_mv" not in values and "parity_bias_mv" not in values
     assert "offset1_mv" in values
-    assert any("ramp 2" in failure for failure in failures)
+    assert any("read 3" in failure for failure in failures)
+
+
+def test_untrimmed_read_into_the_search_fails():
+    text = table({1: (0.1, 0.1)})
+    with pytest.raises(offset.BadInput):
+        offset.figures(offset.parse(log(code5=600e-9)), offset.read_table(text))
+
+
+def test_contradicting_decisions_fail():
+    parity = [(1e-9, 0.0, True), (2e-9, -1.6e-3, False), (3e-9, -0.8e-3, False), (4e-9, -1.2e-3, True)]
+    with pytest.raises(offset.BadInput):
+        offset.search_threshold(parity)
 
 
 def test_garbled_table_fails():
+    header = "time decision toggle trial reading level_a level_b"
     with pytest.raises(offset.BadInput):
-        offset.read_table("time decision toggle difference\n1e-9 0 0\n")
+        offset.read_table(f"{header}\n1e-9 0 0 0 0 0\n2e-9 0 0 0 0 0\n")
     with pytest.raises(offset.BadInput):
-        offset.read_table("time decision difference\n1e-9 0 0\n")
+        offset.read_table("time decision toggle difference\n1e-9 0 0 0\n2e-9 0 0 0\n")
     with pytest.raises(offset.BadInput):
-        offset.read_table("time decision toggle difference\n1e-9 0 0 x\n")
+        offset.read_table(f"{header}\n1e-9 0 0 0 0 0 x\n2e-9 0 0 0 0 0 0\n")
+
+
+def test_read_index_out_of_range_fails():
+    text = table({}).replace(" 3 ", " 5 ")
+    with pytest.raises(offset.BadInput):
+        offset.figures(offset.parse(log()), offset.read_table(text))
 
 
 def test_missing_supply_fails():
     text = log().replace(f"supply_v = {SUPPLY}", "")
     with pytest.raises(offset.BadInput):
-        offset.ramp_offsets(offset.parse(text), offset.read_table(table({})), 1)
+        offset.figures(offset.parse(text), offset.read_table(table({})))
 
 
 def test_missing_files_fail(tmp_path):
