@@ -14,31 +14,43 @@ module trim_search (
 
   // SCHEDULE
   // Clocks count phi2 falls from pd's release, as the logic's settle counter does. The untrimmed read
-  // has its first trial sample on the clock after UNTRIMMED_START and its last decision two clocks
-  // before the logic's search counts its first one.
+  // has its first counted decision on the second clock after UNTRIMMED_START and its last decision
+  // two clocks before the logic's search counts its first one.
   localparam int UNTRIMMED_START = 35;
   localparam int UNTRIMMED_BITS  = 5;
   localparam int UNTRIMMED_RANGE = 512;     // 25.6 mV
   localparam int TRIMMED_BITS    = 7;
   localparam int TRIMMED_RANGE   = 64;      // 3.2 mV
   localparam int DONE_SETTLE     = 2;       // clocks for the centring current
-  localparam int LIFT_SETTLE     = 1;       // both branches sample at the new level before a trial
+  // A lift moves both branches at once, and the held branch keeps 12% of each move, then 12% of
+  // that on the next clock. Five samples at the new level bring a 200 mV lift below 5 uV.
+  localparam int LIFT_SETTLE     = 4;
 
   typedef enum logic [2:0] {WAIT_UNTRIMMED, UNTRIMMED, WAIT_DONE, TRIMMED, FINISHED} phase_t;
-  typedef enum logic [1:0] {SETTLE, FIRST, SECOND, RETURN} slot_t;
+  typedef enum logic [2:0] {SETTLE, CARRY, COUNT, COUNT_AGAIN, RETURN} slot_t;
 
   phase_t     phase;
   slot_t      slot;                         // what the sample of the next clock is
   logic [1:0] read;                         // 0 untrimmed, then baseline, +40 mV, +200 mV
   logic [7:0] count;
   logic [2:0] bits_left;
+  logic       second_run;                   // the second parity of a trimmed read
   logic       vote;                         // the next clock's decision is a trial
+  logic       decide;                       // and it moves the brackets
 
   level_t level_a, level_b;
 
   // SEARCH STATE
   // One bracket for each parity, named after the branch that is new in its decisions. A decision
   // reads A minus B in both parities, and a high one puts the threshold below the trial.
+  //
+  // The held branch moves by about 12% of every change on the sampling branch and keeps that move.
+  // A trial is therefore carried by the old branch and counted only where the new branch samples
+  // the same level as on its previous clock, so that the held sample it is compared with stays as
+  // it was taken. In a trimmed read one branch holds the common point while the other carries the
+  // trials of the first parity, two clocks a trial, and then the branches swap for the other
+  // parity. The untrimmed read has no time for that: both parities see the same trial on two
+  // clocks in a row, and the second one moves both brackets.
   level_t low_a, high_a, low_b, high_b;
 
   function automatic level_t middle(level_t low, level_t high);
@@ -51,38 +63,44 @@ module trim_search (
   // through the branch's input well.
   always_ff @(negedge phi2 or posedge pd)
     if (pd) begin
-      phase     <= WAIT_UNTRIMMED;
-      slot      <= SETTLE;
-      read      <= 2'd0;
-      count     <= '0;
-      bits_left <= '0;
-      vote      <= 1'b0;
-      level_a   <= '0;
-      level_b   <= '0;
-      low_a     <= '0;
-      high_a    <= '0;
-      low_b     <= '0;
-      high_b    <= '0;
+      phase      <= WAIT_UNTRIMMED;
+      slot       <= SETTLE;
+      read       <= 2'd0;
+      count      <= '0;
+      bits_left  <= '0;
+      second_run <= 1'b0;
+      vote       <= 1'b0;
+      decide     <= 1'b0;
+      level_a    <= '0;
+      level_b    <= '0;
+      low_a      <= '0;
+      high_a     <= '0;
+      low_b      <= '0;
+      high_b     <= '0;
     end else begin
       // decision of the clock that ends here
-      if (vote) begin
-        if (tog) begin
+      if (decide) begin
+        if (tog || phase == UNTRIMMED) begin
           if (dec) high_a <= middle(low_a, high_a);
           else     low_a  <= middle(low_a, high_a);
-        end else begin
+        end
+        if (!tog || phase == UNTRIMMED) begin
           if (dec) high_b <= middle(low_b, high_b);
           else     low_b  <= middle(low_b, high_b);
         end
       end
 
       // what the next clock's sample is
-      vote <= 1'b0;
+      vote   <= 1'b0;
+      decide <= 1'b0;
       unique case (phase)
         WAIT_UNTRIMMED: begin
           count <= count + 8'd1;
+
+          // the first trial is mid-scale, where both branches already are
           if (count == 8'(UNTRIMMED_START)) begin
             phase     <= UNTRIMMED;
-            slot      <= FIRST;
+            slot      <= COUNT;
             bits_left <= 3'(UNTRIMMED_BITS);
             low_a     <= level_t'(-UNTRIMMED_RANGE);
             high_a    <= level_t'(UNTRIMMED_RANGE);
@@ -108,27 +126,50 @@ module trim_search (
             level_b <= '0;
             count   <= count - 8'd1;
             if (count == 8'd1) begin
-              slot      <= FIRST;
-              bits_left <= 3'(TRIMMED_BITS);
-              low_a     <= level_t'(-TRIMMED_RANGE);
-              high_a    <= level_t'(TRIMMED_RANGE);
-              low_b     <= level_t'(-TRIMMED_RANGE);
-              high_b    <= level_t'(TRIMMED_RANGE);
+              slot       <= CARRY;
+              bits_left  <= 3'(TRIMMED_BITS);
+              second_run <= 1'b0;
+              low_a      <= level_t'(-TRIMMED_RANGE);
+              high_a     <= level_t'(TRIMMED_RANGE);
+              low_b      <= level_t'(-TRIMMED_RANGE);
+              high_b     <= level_t'(TRIMMED_RANGE);
             end
           end
-          FIRST, SECOND: begin
-            // tog high: A sampled in the clock that ends here, so B samples next
-            if (tog) level_b <= level_t'(level_a - middle(low_b, high_b));
-            else     level_a <= level_t'(level_b + middle(low_a, high_a));
-            vote <= 1'b1;
-            slot <= slot == FIRST ? SECOND : RETURN;
+
+          // tog high: A sampled in the clock that ends here, so B carries the trial for A's parity.
+          // In the untrimmed read both brackets are the same.
+          CARRY: begin
+            if (tog) level_b <= level_t'(level_a - middle(low_a, high_a));
+            else     level_a <= level_t'(level_b + middle(low_b, high_b));
+            slot <= COUNT;
           end
-          RETURN: begin
-            level_a   <= '0;
-            level_b   <= '0;
+
+          COUNT: begin
+            vote <= 1'b1;
+            if (phase == UNTRIMMED) slot <= COUNT_AGAIN;
+            else begin
+              decide    <= 1'b1;
+              bits_left <= bits_left - 3'd1;
+              slot      <= bits_left == 3'd1 ? RETURN : CARRY;
+            end
+          end
+
+          COUNT_AGAIN: begin
+            vote      <= 1'b1;
+            decide    <= 1'b1;
             bits_left <= bits_left - 3'd1;
-            if (bits_left != 3'd1) slot <= FIRST;
-            else if (phase == UNTRIMMED) phase <= WAIT_DONE;
+            slot      <= bits_left == 3'd1 ? RETURN : CARRY;
+          end
+
+          RETURN: begin
+            level_a <= '0;
+            level_b <= '0;
+            if (phase == UNTRIMMED) phase <= WAIT_DONE;
+            else if (!second_run) begin
+              second_run <= 1'b1;
+              bits_left  <= 3'(TRIMMED_BITS);
+              slot       <= CARRY;
+            end
             else if (read == 2'd3) phase <= FINISHED;
             else begin
               read  <= read + 2'd1;
@@ -136,6 +177,8 @@ module trim_search (
               count <= 8'(LIFT_SETTLE);
             end
           end
+
+          default: ;
         endcase
       end
     end
