@@ -58,6 +58,7 @@ def trials(table, level):
         a_time = clock * CLOCK + SAMPLE - (0 if a_new else CLOCK)
         b_time = clock * CLOCK + SAMPLE - (CLOCK if a_new else 0)
         difference = value_at(table, "level_a", a_time) - value_at(table, "level_b", b_time)
+        check_new_branch(table, "level_a" if a_new else "level_b", clock * CLOCK + SAMPLE)
         reading = value_at(table, "reading", read_time)
         read = round(reading)
         if abs(reading - read) > 0.1 or read not in READS:
@@ -65,6 +66,13 @@ def trials(table, level):
         high = value_at(table, "decision", read_time) > level
         found[(read, "a" if a_new else "b")].append((read_time, difference, high))
     return found
+
+
+def check_new_branch(table, name, time):
+    """A new branch that moved since its previous sample has pushed the held one along with it."""
+    now, before = value_at(table, name, time), value_at(table, name, time - 2 * CLOCK)
+    if abs(now - before) > RESOLUTION / 4:
+        raise BadInput(f"the trial sampled at {time:.4g} s moves its new branch by {(now - before) * 1e3:.4f} mV")
 
 
 def threshold(parity):
@@ -81,11 +89,12 @@ def threshold(parity):
 
 
 def search_threshold(parity):
-    """The middle of the last bracket, or the range's edge when every trial fell on one side.
+    """The middle of the last bracket, or one final step beyond the outermost trial when every trial fell on one side.
 
-    Returns the threshold, the bracket's width and which edge it was held at (None inside the range).
+    Returns the threshold, the bracket's width and which side it was held at (None inside the trials).
     A bisection's last two trials lie one final step apart, and that step also reaches from the
-    outermost trial to the range's edge.
+    outermost trial to the range's edge. In the untrimmed read a parity that differs from the other
+    by more than the step can also end on one side.
     """
     if len(parity) < 2:
         raise BadInput(f"{len(parity)} trials, too few for a threshold")
@@ -112,8 +121,8 @@ def read_offsets(found, read):
             raise BadInput(f"read {read}, parity {side}: {error}") from None
         offsets[side], widths[side] = -value * 1e3, width * 1e3
         if edge:
-            failures.append(f"read {read}, parity {side}: the threshold lies {edge} the search's range, "
-                            f"printed at its edge ({-value * 1e3:.4f} mV offset)")
+            failures.append(f"read {read}, parity {side}: the threshold lies {edge} every trial, "
+                            f"printed one step beyond ({-value * 1e3:.4f} mV offset)")
         elif read in TRIMMED and width > RESOLUTION * 1.001:
             failures.append(f"read {read}, parity {side}: read only to {width * 1e3:.4f} mV")
     return offsets, widths, failures

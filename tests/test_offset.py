@@ -11,56 +11,84 @@ GRID = 0.2e-9
 LSB = 0.05e-3
 CHANGE = 9.6e-9
 
-# The bench's search: read, first clock, trials a parity, range either way
+# The bench's search: read, first clock, trials a parity, range either way. The untrimmed read gives
+# its first clock counted, the trimmed reads their first trial's carrying clock.
 UNTRIMMED = (0, 39, 5, 25.6e-3)
-TRIMMED = ((1, 114, 7, 3.2e-3), (2, 136, 7, 3.2e-3), (3, 158, 7, 3.2e-3))
+TRIMMED = ((1, 114, 7, 3.2e-3), (2, 148, 7, 3.2e-3), (3, 182, 7, 3.2e-3))
 CODE5 = 620.7e-9
 DONE = 1100.8e-9
 
+# share of a change on the sampling branch that the held one keeps
+COUPLING = 0.12
+
 
 def schedule(reads):
-    """Slot and read of the sample of each clock: first trial, second trial, return."""
+    """Slot and read of the sample of each clock: carry, count, count_again (moves the brackets) or return.
+
+    The untrimmed read shows one trial to both parities on two clocks in a row. A trimmed read runs
+    one parity's trials and then the other's, two clocks a trial.
+    """
     slots = {}
     for read, first, bits, span in reads:
-        for step in range(bits):
-            clock = first + 3 * step
-            slots[clock], slots[clock + 1], slots[clock + 2] = ("first", read, span), ("second", read, span), ("return", read, span)
+        if read == 0:
+            for step in range(bits):
+                clock = first + 3 * step
+                if step:
+                    slots[clock - 1] = ("carry", read, span)
+                slots[clock], slots[clock + 1] = ("count", read, span), ("count_again", read, span)
+            slots[first + 3 * bits - 1] = ("return", read, span)
+            continue
+        for run in range(2):
+            base = first + 15 * run
+            for step in range(bits):
+                slots[base + 2 * step], slots[base + 2 * step + 1] = ("carry", read, span), ("count_again", read, span)
+            slots[base + 2 * bits] = ("return", read, span)
     return slots
 
 
-def search(thresholds, reads=(UNTRIMMED, *TRIMMED)):
+def search(thresholds, reads=(UNTRIMMED, *TRIMMED), coupling=COUPLING):
     """The bench's search on a comparator whose thresholds are thresholds[read] = (A new, B new), in volts.
 
-    Branch A samples on odd clocks. Returns the sample level of every clock, the decisions and the trial marks.
+    Branch A samples on odd clocks, and the held branch keeps coupling times every change of the
+    sampling one. Returns the sample level of every clock, the decisions and the trial marks.
     """
     slots = schedule(reads)
     clocks = max(slots) + 3
     brackets, levels, decisions, trials, reading = {}, [0.0] * clocks, [False] * clocks, [False] * clocks, [0] * clocks
+    nodes = {"a": 0.0, "b": 0.0}
     current = 0
     for clock in range(1, clocks):
-        slot, read, span = slots.get(clock, ("return", current, 0.0))
+        slot, read, span = slots.get(clock, ("hold", current, 0.0))
         current = read
         reading[clock] = read
         a_new = clock % 2 == 1
-        side = "a" if a_new else "b"
-        if slot in ("first", "second"):
-            if slot == "first" and (read, side) not in brackets:
-                brackets[(read, "a")] = [-span, span]
-                brackets[(read, "b")] = [-span, span]
-            low, high = brackets[(read, side)]
+        side, other = ("a", "b") if a_new else ("b", "a")
+        if (read, side) not in brackets and slot != "hold":
+            brackets[(read, "a")] = [-span, span]
+            brackets[(read, "b")] = [-span, span]
+        levels[clock] = levels[clock - 2] if clock > 1 else 0.0
+        if slot == "carry":
+            # the other branch is new on the next clock, so the trial is for its parity
+            low, high = brackets[(read, other)]
             trial = round((low + high) / 2 / LSB) * LSB
             levels[clock] = levels[clock - 1] + trial if a_new else levels[clock - 1] - trial
-            trials[clock] = True
-        difference = levels[clock] - levels[clock - 1] if a_new else levels[clock - 1] - levels[clock]
-        decisions[clock] = difference > thresholds.get(read, (0.0, 0.0))[0 if a_new else 1]
-        if trials[clock]:
-            brackets[(read, side)][0 if not decisions[clock] else 1] = difference
+        elif slot == "return":
+            levels[clock] = 0.0
+        change = levels[clock] - nodes[side]
+        nodes[side] += change
+        nodes[other] += coupling * change
+        trials[clock] = slot in ("count", "count_again")
+        decisions[clock] = nodes["a"] - nodes["b"] > thresholds.get(read, (0.0, 0.0))[0 if a_new else 1]
+        if slot == "count_again":
+            difference = levels[clock] - levels[clock - 1] if a_new else levels[clock - 1] - levels[clock]
+            for moved in ("a", "b") if read == 0 else (side,):
+                brackets[(read, moved)][0 if not decisions[clock] else 1] = difference
     return levels, decisions, trials, reading
 
 
-def table(thresholds_mv, reads=(UNTRIMMED, *TRIMMED), stop=None):
+def table(thresholds_mv, reads=(UNTRIMMED, *TRIMMED), stop=None, coupling=COUPLING):
     thresholds = {read: (a * 1e-3, b * 1e-3) for read, (a, b) in thresholds_mv.items()}
-    levels, decisions, trials, reading = search(thresholds, reads)
+    levels, decisions, trials, reading = search(thresholds, reads, coupling)
     clocks = len(levels)
     rows = ["time decision toggle trial reading level_a level_b"]
     end = stop if stop is not None else clocks * offset.CLOCK - GRID
@@ -101,7 +129,7 @@ HALF = LSB * 1e3 / 2 + 1e-6
 
 
 def test_known_thresholds_on_each_parity():
-    values = figures({0: (3.0, -2.0), 1: (0.61, -0.23), 2: (0.33, 0.12), 3: (-0.14, 0.52)})
+    values = figures({0: (3.0, 2.2), 1: (0.61, -0.23), 2: (0.33, 0.12), 3: (-0.14, 0.52)})
     assert values["offset1_a_mv"] == pytest.approx(-0.61, abs=HALF)
     assert values["offset1_b_mv"] == pytest.approx(0.23, abs=HALF)
     assert values["offset1_mv"] == pytest.approx(-0.19, abs=HALF)
@@ -153,14 +181,14 @@ def test_search_clocks():
 
 
 def test_read_cut_short_names_its_step():
-    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=1640e-9)
+    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=2050e-9)
     values = offset.parse("\n".join(lines))
     assert "offset3_a_mv" in values
     assert any("read 3" in failure and "read only to" in failure for failure in failures)
 
 
 def test_missing_read_gives_no_residual():
-    lines, failures = run({1: (0.1, 0.1)}, stop=1570e-9)
+    lines, failures = run({1: (0.1, 0.1)}, stop=1800e-9)
     values = offset.parse("\n".join(lines))
     assert "residual_mv" not in values and "parity_bias_mv" not in values
     assert "offset1_mv" in values
@@ -203,3 +231,47 @@ def test_missing_supply_fails():
 
 def test_missing_files_fail(tmp_path):
     assert offset.main([str(tmp_path / "run.log"), str(tmp_path / "decisions.txt")]) == 1
+
+
+def test_either_parity_first():
+    for shift in (0, 1):
+        reads = (UNTRIMMED, *((read, first + shift, bits, span) for read, first, bits, span in TRIMMED))
+        lines, failures = run({1: (0.61, -0.23), 2: (-0.23, 0.61), 3: (0.0, 0.0)}, reads=reads)
+        values = offset.parse("\n".join(lines))
+        assert not failures
+        assert values["offset1_a_mv"] == pytest.approx(-0.61, abs=HALF)
+        assert values["offset1_b_mv"] == pytest.approx(0.23, abs=HALF)
+        assert values["offset2_a_mv"] == pytest.approx(0.23, abs=HALF)
+        assert values["offset2_b_mv"] == pytest.approx(-0.61, abs=HALF)
+
+
+def test_coupling_of_the_held_branch_stays_below_the_step():
+    for coupling in (0.0, 0.125):
+        lines, failures = run({0: (-9.3, -8.1), 1: (1.43, -2.87), 2: (-2.87, 1.43), 3: (0.0, 0.0)}, coupling=coupling)
+        values = offset.parse("\n".join(lines))
+        assert not failures
+        assert values["offset0_mv"] == pytest.approx(8.7, abs=0.8 + 1e-6)
+        assert values["offset1_a_mv"] == pytest.approx(-1.43, abs=HALF)
+        assert values["offset1_b_mv"] == pytest.approx(2.87, abs=HALF)
+        assert values["offset2_a_mv"] == pytest.approx(2.87, abs=HALF)
+        assert values["offset2_b_mv"] == pytest.approx(-1.43, abs=HALF)
+
+
+def test_untrimmed_parities_apart_by_more_than_the_step_are_printed_and_named():
+    lines, failures = run({0: (3.0, -2.0), 1: (0.1, 0.1)})
+    values = offset.parse("\n".join(lines))
+    assert "offset0_a_mv" in values and "offset0_b_mv" in values
+    assert values["offset0_b_mv"] == pytest.approx(2.0, abs=0.8 + 1e-6)
+    assert any("read 0, parity a" in failure and "every trial" in failure for failure in failures)
+
+
+def test_trial_whose_new_branch_moved_fails(tmp_path, capsys):
+    case = os.path.join(os.path.dirname(__file__), "cases", "trim_moved_branch.txt")
+    with open(case) as decisions:
+        table_text = decisions.read()
+    with pytest.raises(offset.BadInput, match="moves its new branch"):
+        offset.trials(offset.read_table(table_text), SUPPLY / 2)
+    log_path = tmp_path / "run.log"
+    log_path.write_text(log())
+    assert offset.main([str(log_path), case]) == 1
+    assert "moves its new branch" in capsys.readouterr().err
