@@ -36,7 +36,6 @@ module trim_search (
   logic [2:0] bits_left;
   logic       second_run;                   // the second parity of a trimmed read
   logic       vote;                         // the next clock's decision is a trial
-  logic       decide;                       // and it moves the brackets
 
   level_t level_a, level_b;
 
@@ -50,12 +49,35 @@ module trim_search (
   // it was taken. In a trimmed read one branch holds the common point while the other carries the
   // trials of the first parity, two clocks a trial, and then the branches swap for the other
   // parity. The untrimmed read has no time for that: both parities see the same trial on two
-  // clocks in a row, and the second one moves both brackets.
+  // clocks in a row. Its trial is the middle of the first parity's bracket, and the brackets stay
+  // the same until the parities part.
   level_t low_a, high_a, low_b, high_b;
 
   function automatic level_t middle(level_t low, level_t high);
     return level_t'((low + high) >>> 1);
   endfunction
+
+  // A decision moves its own parity's bracket to the trial it saw, when the trial lies inside. A
+  // trimmed read carries its next trial on the clock right after a counted decision, so the carrying
+  // level is taken from the brackets that this decision has just moved.
+  level_t trial, next_low_a, next_high_a, next_low_b, next_high_b;
+
+  always_comb begin
+    trial       = level_t'(level_a - level_b);
+    next_low_a  = low_a;
+    next_high_a = high_a;
+    next_low_b  = low_b;
+    next_high_b = high_b;
+    if (vote) begin
+      if (tog) begin
+        if (dec && trial < high_a)       next_high_a = trial;
+        else if (!dec && trial > low_a)  next_low_a  = trial;
+      end else begin
+        if (dec && trial < high_b)       next_high_b = trial;
+        else if (!dec && trial > low_b)  next_low_b  = trial;
+      end
+    end
+  end
 
   // STEP
   // Every clock the branch that sampled one clock ago takes its next level, just after the decision
@@ -70,7 +92,6 @@ module trim_search (
       bits_left  <= '0;
       second_run <= 1'b0;
       vote       <= 1'b0;
-      decide     <= 1'b0;
       level_a    <= '0;
       level_b    <= '0;
       low_a      <= '0;
@@ -79,20 +100,13 @@ module trim_search (
       high_b     <= '0;
     end else begin
       // decision of the clock that ends here
-      if (decide) begin
-        if (tog || phase == UNTRIMMED) begin
-          if (dec) high_a <= middle(low_a, high_a);
-          else     low_a  <= middle(low_a, high_a);
-        end
-        if (!tog || phase == UNTRIMMED) begin
-          if (dec) high_b <= middle(low_b, high_b);
-          else     low_b  <= middle(low_b, high_b);
-        end
-      end
+      low_a  <= next_low_a;
+      high_a <= next_high_a;
+      low_b  <= next_low_b;
+      high_b <= next_high_b;
 
       // what the next clock's sample is
       vote   <= 1'b0;
-      decide <= 1'b0;
       unique case (phase)
         WAIT_UNTRIMMED: begin
           count <= count + 8'd1;
@@ -139,8 +153,8 @@ module trim_search (
           // tog high: A sampled in the clock that ends here, so B carries the trial for A's parity.
           // In the untrimmed read both brackets are the same.
           CARRY: begin
-            if (tog) level_b <= level_t'(level_a - middle(low_a, high_a));
-            else     level_a <= level_t'(level_b + middle(low_b, high_b));
+            if (tog) level_b <= level_t'(level_a - middle(next_low_a, next_high_a));
+            else     level_a <= level_t'(level_b + middle(next_low_b, next_high_b));
             slot <= COUNT;
           end
 
@@ -148,17 +162,17 @@ module trim_search (
             vote <= 1'b1;
             if (phase == UNTRIMMED) slot <= COUNT_AGAIN;
             else begin
-              decide    <= 1'b1;
               bits_left <= bits_left - 3'd1;
-              slot      <= bits_left == 3'd1 ? RETURN : CARRY;
+              if (bits_left == 3'd1) slot <= RETURN;
+              else                   slot <= CARRY;
             end
           end
 
           COUNT_AGAIN: begin
             vote      <= 1'b1;
-            decide    <= 1'b1;
             bits_left <= bits_left - 3'd1;
-            slot      <= bits_left == 3'd1 ? RETURN : CARRY;
+            if (bits_left == 3'd1) slot <= RETURN;
+            else                   slot <= CARRY;
           end
 
           RETURN: begin

@@ -23,7 +23,7 @@ COUPLING = 0.12
 
 
 def schedule(reads):
-    """Slot and read of the sample of each clock: carry, count, count_again (moves the brackets) or return.
+    """Slot and read of the sample of each clock: carry, count, count_again or return.
 
     The untrimmed read shows one trial to both parities on two clocks in a row. A trimmed read runs
     one parity's trials and then the other's, two clocks a trial.
@@ -79,10 +79,13 @@ def search(thresholds, reads=(UNTRIMMED, *TRIMMED), coupling=COUPLING):
         nodes[other] += coupling * change
         trials[clock] = slot in ("count", "count_again")
         decisions[clock] = nodes["a"] - nodes["b"] > thresholds.get(read, (0.0, 0.0))[0 if a_new else 1]
-        if slot == "count_again":
+        if trials[clock]:
             difference = levels[clock] - levels[clock - 1] if a_new else levels[clock - 1] - levels[clock]
-            for moved in ("a", "b") if read == 0 else (side,):
-                brackets[(read, moved)][0 if not decisions[clock] else 1] = difference
+            low, high = brackets[(read, side)]
+            if decisions[clock] and difference < high:
+                brackets[(read, side)][1] = difference
+            elif not decisions[clock] and difference > low:
+                brackets[(read, side)][0] = difference
     return levels, decisions, trials, reading
 
 
@@ -257,12 +260,13 @@ def test_coupling_of_the_held_branch_stays_below_the_step():
         assert values["offset2_b_mv"] == pytest.approx(-1.43, abs=HALF)
 
 
-def test_untrimmed_parities_apart_by_more_than_the_step_are_printed_and_named():
-    lines, failures = run({0: (3.0, -2.0), 1: (0.1, 0.1)})
-    values = offset.parse("\n".join(lines))
-    assert "offset0_a_mv" in values and "offset0_b_mv" in values
-    assert values["offset0_b_mv"] == pytest.approx(2.0, abs=0.8 + 1e-6)
-    assert any("read 0, parity a" in failure and "every trial" in failure for failure in failures)
+def test_untrimmed_parities_apart_by_more_than_the_step_bracket_each_one():
+    for first, second in ((3.0, -2.0), (-2.0, 3.0), (10.0, 9.0)):
+        values = figures({0: (first, second), 1: (0.1, 0.1)})
+        half = values["untrimmed_step_mv"] / 2 + 1e-6
+        assert values["untrimmed_step_mv"] > 1.6
+        assert values["offset0_a_mv"] == pytest.approx(-first, abs=half)
+        assert values["offset0_b_mv"] == pytest.approx(-second, abs=half)
 
 
 def test_trial_whose_new_branch_moved_fails(tmp_path, capsys):
