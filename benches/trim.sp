@@ -31,7 +31,7 @@ vrst rst_s 0 pwl(0 0 1000n 0 1005n {vdd})
 * A decision counts only where its new branch samples the same level as on its previous clock, and
 * the old branch carries the trial. The untrimmed read runs at mid-scale code in the bias wait,
 * with five trials a parity over 25.6 mV either way (1.6 mV steps), both parities on each trial.
-* The three trimmed reads start from cal_done, with seven trials a parity over 3.2 mV either way
+* The three trimmed reads start from cal_done, with eight trials a parity over 6.4 mV either way
 * (0.05 mV steps), one parity after the other. rst is raised before the search ends, so the arming
 * current stays off through the reads.
 .param lsb=0.05m lift2=40m lift3=200m
@@ -56,7 +56,7 @@ binb inb cm v={lsb/vdd}*(1*v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v
 .control
 set num_threads=1
 save v(vdd) v(xdet.dec) v(xdet.tog_l) v(vote) v(read1) v(read0) v(ina) v(inb) v(cm) v(xdet.code5_l) v(cal_done)
-tran 0.2n 2115n
+tran 0.2n 2240n
 meas tran supply_v avg v(vdd) from=10n to=20n
 meas tran search_code5 when v(xdet.code5_l)=0.6 rise=1
 meas tran search_done when v(cal_done)=0.6 rise=1

@@ -19,8 +19,8 @@ module trim_search (
   localparam int UNTRIMMED_START = 35;
   localparam int UNTRIMMED_BITS  = 5;
   localparam int UNTRIMMED_RANGE = 512;     // 25.6 mV
-  localparam int TRIMMED_BITS    = 7;
-  localparam int TRIMMED_RANGE   = 64;      // 3.2 mV
+  localparam int TRIMMED_BITS    = 8;
+  localparam int TRIMMED_RANGE   = 128;     // 6.4 mV
   localparam int DONE_SETTLE     = 2;       // clocks for the centring current
   // A lift moves both branches at once, and the held branch keeps 12% of each move, then 12% of
   // that on the next clock. Five samples at the new level bring a 200 mV lift below 5 uV.
@@ -33,7 +33,7 @@ module trim_search (
   slot_t      slot;                         // what the sample of the next clock is
   logic [1:0] read;                         // 0 untrimmed, then baseline, +40 mV, +200 mV
   logic [7:0] count;
-  logic [2:0] bits_left;
+  logic [3:0] bits_left;
   logic       second_run;                   // the second parity of a trimmed read
   logic       vote;                         // the next clock's decision is a trial
 
@@ -115,7 +115,7 @@ module trim_search (
           if (count == 8'(UNTRIMMED_START)) begin
             phase     <= UNTRIMMED;
             slot      <= COUNT;
-            bits_left <= 3'(UNTRIMMED_BITS);
+            bits_left <= 4'(UNTRIMMED_BITS);
             low_a     <= level_t'(-UNTRIMMED_RANGE);
             high_a    <= level_t'(UNTRIMMED_RANGE);
             low_b     <= level_t'(-UNTRIMMED_RANGE);
@@ -141,7 +141,7 @@ module trim_search (
             count   <= count - 8'd1;
             if (count == 8'd1) begin
               slot       <= CARRY;
-              bits_left  <= 3'(TRIMMED_BITS);
+              bits_left  <= 4'(TRIMMED_BITS);
               second_run <= 1'b0;
               low_a      <= level_t'(-TRIMMED_RANGE);
               high_a     <= level_t'(TRIMMED_RANGE);
@@ -162,16 +162,16 @@ module trim_search (
             vote <= 1'b1;
             if (phase == UNTRIMMED) slot <= COUNT_AGAIN;
             else begin
-              bits_left <= bits_left - 3'd1;
-              if (bits_left == 3'd1) slot <= RETURN;
+              bits_left <= bits_left - 4'd1;
+              if (bits_left == 4'd1) slot <= RETURN;
               else                   slot <= CARRY;
             end
           end
 
           COUNT_AGAIN: begin
             vote      <= 1'b1;
-            bits_left <= bits_left - 3'd1;
-            if (bits_left == 3'd1) slot <= RETURN;
+            bits_left <= bits_left - 4'd1;
+            if (bits_left == 4'd1) slot <= RETURN;
             else                   slot <= CARRY;
           end
 
@@ -181,7 +181,7 @@ module trim_search (
             if (phase == UNTRIMMED) phase <= WAIT_DONE;
             else if (!second_run) begin
               second_run <= 1'b1;
-              bits_left  <= 3'(TRIMMED_BITS);
+              bits_left  <= 4'(TRIMMED_BITS);
               slot       <= CARRY;
             end
             else if (read == 2'd3) phase <= FINISHED;

@@ -14,7 +14,7 @@ CHANGE = 9.6e-9
 # The bench's search: read, first clock, trials a parity, range either way. The untrimmed read gives
 # its first clock counted, the trimmed reads their first trial's carrying clock.
 UNTRIMMED = (0, 39, 5, 25.6e-3)
-TRIMMED = ((1, 114, 7, 3.2e-3), (2, 148, 7, 3.2e-3), (3, 182, 7, 3.2e-3))
+TRIMMED = ((1, 114, 8, 6.4e-3), (2, 152, 8, 6.4e-3), (3, 190, 8, 6.4e-3))
 CODE5 = 620.7e-9
 DONE = 1100.8e-9
 
@@ -39,7 +39,7 @@ def schedule(reads):
             slots[first + 3 * bits - 1] = ("return", read, span)
             continue
         for run in range(2):
-            base = first + 15 * run
+            base = first + (2 * bits + 1) * run
             for step in range(bits):
                 slots[base + 2 * step], slots[base + 2 * step + 1] = ("carry", read, span), ("count_again", read, span)
             slots[base + 2 * bits] = ("return", read, span)
@@ -150,7 +150,7 @@ def test_untrimmed_offset_over_the_range_in_both_signs():
 
 
 def test_trimmed_reads_to_the_resolution():
-    for threshold in (0.0123, -1.4567, 2.9, -3.1):
+    for threshold in (0.0123, -1.4567, 2.9, -3.1, 4.4321, -6.3):
         values = figures({1: (threshold, -threshold), 2: (0.0, 0.0), 3: (0.0, 0.0)})
         assert values["offset1_a_mv"] == pytest.approx(-threshold, abs=HALF)
         assert values["offset1_b_mv"] == pytest.approx(threshold, abs=HALF)
@@ -170,11 +170,11 @@ def test_parity_bias_is_the_worst_level_in_both_orders():
 
 
 def test_threshold_beyond_the_range_is_printed_at_its_edge():
-    lines, failures = run({1: (0.1, 0.1), 2: (4.0, 0.1), 3: (-5.0, 0.1)})
+    lines, failures = run({1: (0.1, 0.1), 2: (7.0, 0.1), 3: (-8.0, 0.1)})
     values = offset.parse("\n".join(lines))
-    assert values["offset2_a_mv"] == pytest.approx(-3.2)
-    assert values["offset3_a_mv"] == pytest.approx(3.2)
-    assert values["residual_mv"] == pytest.approx(3.2)
+    assert values["offset2_a_mv"] == pytest.approx(-6.4)
+    assert values["offset3_a_mv"] == pytest.approx(6.4)
+    assert values["residual_mv"] == pytest.approx(6.4)
     assert any("read 2, parity a" in failure and "above" in failure for failure in failures)
     assert any("read 3, parity a" in failure and "below" in failure for failure in failures)
 
@@ -184,7 +184,7 @@ def test_search_clocks():
 
 
 def test_read_cut_short_names_its_step():
-    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=2050e-9)
+    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=2150e-9)
     values = offset.parse("\n".join(lines))
     assert "offset3_a_mv" in values
     assert any("read 3" in failure and "read only to" in failure for failure in failures)
