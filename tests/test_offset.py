@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import pytest
@@ -279,3 +280,38 @@ def test_trial_whose_new_branch_moved_fails(tmp_path, capsys):
     log_path.write_text(log())
     assert offset.main([str(log_path), case]) == 1
     assert "moves its new branch" in capsys.readouterr().err
+
+
+# SEARCH ON A COMPARATOR MODEL
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def search_trials(tmp_path, thresholds_mv, coupling):
+    """Trials of the search module itself, by read and parity, as offset.search_threshold takes them."""
+    binary = tmp_path / "search.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "tests", "cases", "trim_search_tb.sv"),
+                    os.path.join(ROOT, "benches", "trim_search.sv")], check=True, capture_output=True)
+    arguments = [f"+t{read}{side}={round(value / LSB * 1e-3 * 1000)}"
+                 for read, pair in thresholds_mv.items() for side, value in zip("ab", pair)]
+    output = subprocess.run(["vvp", "-n", str(binary), f"+coupling={round(coupling * 1000)}", *arguments],
+                            check=True, capture_output=True, text=True).stdout
+    found = {}
+    for line in output.splitlines():
+        if line.startswith("trial "):
+            clock, read, a_new, level_a, level_b, high = (int(word) for word in line.split()[1:])
+            found.setdefault((read, "a" if a_new else "b"), []).append((clock, (level_a - level_b) * LSB, high == 1))
+    return found
+
+
+def test_search_module_reads_known_thresholds_in_both_orders(tmp_path):
+    thresholds = {0: (-8.3, -7.9), 1: (0.61, -0.23), 2: (-0.23, 0.61), 3: (-4.42, 5.13)}
+    found = search_trials(tmp_path, thresholds, COUPLING)
+    for read, pair in thresholds.items():
+        for side, expected in zip("ab", pair):
+            trials = found[(read, side)]
+            assert len(trials) == (5 if read == 0 else 8)
+            value, width, edge = offset.search_threshold(trials)
+            assert edge is None
+            assert value * 1e3 == pytest.approx(expected, abs=(0.8 if read == 0 else HALF))
+            if read:
+                assert width == pytest.approx(LSB)
