@@ -138,7 +138,14 @@ def bias(sides):
     return (sides["a"] - sides["b"]) / 2
 
 
-def parity_bias(offsets):
+# Printed where a parity's threshold lies beyond the search's range, so that the row fails.
+UNREAD_BIAS_MV = 99.0
+
+
+def parity_bias(offsets, edged=()):
+    """Two thresholds held at one edge would give no bias at all, so a read with an edge has none."""
+    if any(read in edged for read in offsets):
+        return UNREAD_BIAS_MV
     return max(abs(bias(sides)) for sides in offsets.values())
 
 
@@ -166,7 +173,7 @@ def figures(values, table):
     level = need(values, "supply_v") / 2
     found = trials(table, level)
     check_untrimmed_timing(values, found)
-    offsets, widths = {}, {}
+    offsets, widths, edged = {}, {}, set()
     for read in READS:
         try:
             offsets[read], widths[read], edges = read_offsets(found, read)
@@ -174,6 +181,8 @@ def figures(values, table):
             failures.append(str(error))
             continue
         failures += edges
+        if any("every trial" in edge for edge in edges):
+            edged.add(read)
         sides = offsets[read]
         lines += [
             f"offset{read}_a_mv = {sides['a']:.4f}",
@@ -184,7 +193,7 @@ def figures(values, table):
     trimmed = {read: offsets[read] for read in TRIMMED if read in offsets}
     if len(trimmed) == len(TRIMMED):
         lines.append("residual_mv = {:.4f}\nresidual_signed_mv = {:.4f}".format(*residual(trimmed)))
-        lines.append(f"parity_bias_mv = {parity_bias(trimmed):.4f}")
+        lines.append(f"parity_bias_mv = {parity_bias(trimmed, edged):.4f}")
     else:
         failures.append("the residual needs all three trimmed reads, and so does the parity bias")
     if 0 in offsets:

@@ -816,3 +816,68 @@ same deck ran through with reltol 5e-4 (11.4 min on the loaded machine) and with
 method (7.6 min), and both read a pile-up error of 0.25% FS, as the last CI run did. The pile-up
 deck now sets reltol 5e-4 of its own. The tran, linearity, settings and power benches ran through
 at every corner under the configuration's setting.
+
+Core drawn for the budget
+-------------------------
+
+The core's drawing follows the new cells. The steering switches lie directly above the pair, side
+A's left of the pair's centre strip and side B's mirrored to its right, with their drains facing
+the pair and their gates and sinks facing the unit array. da and db each run on one Metal3 track
+over their own half, so they carry 8.8 and 8.2 fF of wire, against 32 and 31 fF when the switches
+sat in one row below the pair and da and db reached them through Metal4 trunks; ma and mb carry
+4.5 fF each. The script is still the former one with its channel router (1,150 lines), adapted; a
+short floorplan script has not been written yet.
+
+The extracted core then made 3, 23 and 6 wrong decisions at typical, slow_cold and fast_hot
+(decision bench on the extracted core, `signoff sim` of 2026-12-24). Two faults were found:
+
+- rst ran across the axis between the crossings of oa and ob, and its riser between theirs, so it
+  took 1.6 fF of each. rst falls just as the latch fires and pushed both outputs down at the start
+  of every decision. With no wire on rst, a scratch copy of the extracted netlist decided 0.6 ns
+  sooner at slow_cold. rst now serves each side from its own track half and Metal4 riser, which
+  takes its coupling to 0.74 fF a side and the slowest slow_cold decision from 4.05 to 3.80 ns
+  (first 24 clocks, from the waveforms).
+- Equal totals on oa and ob are not enough. rst had 0.0075 fF more of oa than of ob, which started
+  every decision with oa about 0.6 mV low. A first redraw with the rst level on one side made it
+  0.024 fF (7 and 15 wrong at typical and fast_hot). The level is now mirrored, rst's track on
+  side B runs 0.45 um further and oa's 0.2 um past its drain, so rst's coupling to oa and ob
+  matches within 0.0013 fF and the start offset is about 0.1 mV.
+
+Now the extracted core makes no wrong decision at typical and fast_hot (1.88 and 1.28 ns), and at
+slow_cold 14 decisions still come after the read. A scratch copy of the extracted netlist without
+the 1.5 fF between oa and ob decides 0.2 ns sooner, and one with an rst gate of twice the width
+only 0.03 ns sooner. The channel's benches therefore still simulate the core's schematic.
+
+Trim bench reads each parity by a search
+----------------------------------------
+
+The ramps read each parity only in 0.33 mV steps (every bias and offset of the first 60 samples
+was a multiple of 0.1667 mV), and a slower ramp would have cost about 7 us more a sample. The
+bench now runs a successive approximation of its own, in a second d_cosim instance
+(benches/trim_search.sv). It reads dec and the branch toggle at each phi2 fall and sets each
+delay-line input through an ideal source in series with the buffer's output.
+
+- The first cut changed each branch's level just before that branch sampled and counted both
+  decisions of every step. The held branch keeps 11 to 12.5% of every change on the sampling
+  branch through the pair, so the old sample of each counted decision carried part of the other
+  parity's trial history. It read offsets of 1.875 and 0.375 mV where the ramps read 1.26 and
+  0.26 mV, and a bias of 0.75 to 1.35 mV. A decision now counts only when its new branch samples
+  the same level as two clocks earlier, and the old branch carries the trial. In a trimmed read one
+  branch holds the common point while the other carries eight trials of one parity, two clocks a
+  trial, over 6.4 mV either way; then the branches swap. What is left of the coupling is about
+  1.4% of the carrying branch's last step.
+- A branch's input changes right after the decision that last reads its held sample, because a
+  change during the hold reaches that sample through the switch's well (0.84% of the step).
+- The trimmed reads start from cal_done. The untrimmed read runs in the bias wait, to 1.6 mV.
+- A threshold beyond the range is printed one step past the edge with an error line. Two parities
+  held at one edge would give a bias of zero, so a read with an edge prints a parity bias of 99 mV,
+  which fails the row.
+- Two d_cosim instances with the same `irreversible` value crash ngspice 45, so the search's
+  instance uses irreversible=2. The two Verilator libraries share class names, so the search's
+  library is linked again with only its entry point exported.
+
+The deck sets reltol 1e-4 (section on the simulator's tolerance), at about 450 CPU seconds a sample
+on the loaded machine. A first set of runs with mismatch read trimmed offsets of -2 to -6 mV that
+drifted by about 3 mV over the first microsecond after cal_done. Those runs had the trim DAC with
+its boost switch floating (the inverter on half was missing), so the unit current was still rising
+through and after the search; they are not figures of the channel.

@@ -180,6 +180,16 @@ def test_threshold_beyond_the_range_is_printed_at_its_edge():
     assert any("read 3, parity a" in failure and "below" in failure for failure in failures)
 
 
+def test_parity_bias_beyond_the_range_fails_in_both_orders():
+    for first, second in ((7.0, 7.5), (-7.5, -7.0)):
+        lines, failures = run({1: (0.1, 0.1), 2: (first, second), 3: (0.1, 0.1)})
+        values = offset.parse("\n".join(lines))
+        assert values["bias2_mv"] == pytest.approx(0.0)
+        assert values["parity_bias_mv"] == pytest.approx(offset.UNREAD_BIAS_MV)
+    values = figures({1: (0.1, 0.1), 2: (0.3, -0.1), 3: (0.1, 0.1)})
+    assert values["parity_bias_mv"] == pytest.approx(0.2, abs=HALF)
+
+
 def test_search_clocks():
     assert offset.search_clocks(offset.parse(log(code5=600e-9, done=1090e-9))) == 57
 

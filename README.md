@@ -105,7 +105,7 @@ extracts it and runs the decision bench on the extracted core at `CORNER`. `make
 logic through the stock flow and prints its slack and routing figures, and `make sta` prints the
 routed logic's timing reports at the slow and fast corners. `make records` runs the records too
 long for CI on the real-number model in Icarus (`make record-linearity`, `record-capture`,
-`record-pileup` and `record-trim` one at a time, with `MODEL_PARAMS` for another parameter file)
+`record-pileup`, `record-trim` and `record-fall` one at a time, with `MODEL_PARAMS` for another parameter file)
 and writes them with their plots into `doc/model_records.rst`. They need matplotlib in
 `build/venv` (`python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy pytest`).
 `make model` runs the model bench at `CORNER` (block decks, the fit, and the model against a
