@@ -881,3 +881,42 @@ on the loaded machine. A first set of runs with mismatch read trimmed offsets of
 drifted by about 3 mV over the first microsecond after cal_done. Those runs had the trim DAC with
 its boost switch floating (the inverter on half was missing), so the unit current was still rising
 through and after the search; they are not figures of the channel.
+
+Untrimmed offset beyond the trim range
+--------------------------------------
+
+The first 20-seed trim run on the comparator of the timing budget (`signoff sim
+signoff/morpeak.toml trim --corner fast_hot --samples 20 -j 8`, 2026-12-24, schematic core, seeds
+1 to 20) read untrimmed offsets of -25.6 to +25.6 mV in the 16 samples that finished before the
+machine stopped (samples 17 to 20 and the nominal run were lost with it). Three of the 16 lie at
+the edge of the untrimmed read (±25.6 mV), so their offsets are larger still, and the sample sigma
+of the 16 is at least 18 mV. The clean-clone CI run on 6e63e21, before this comparator, read
+sigma 4.9, 6.3 and 5.3 mV at typical, slow_cold and fast_hot, and the architecture's offset budget
+plans 2.4 mV. The two seeds a corner read before had offsets of a few mV and were not
+representative.
+
+The trim then fails where the offset passes its range. Nine of the 16 samples end within 0.75 mV
+(residuals 0.075 to 0.725 mV). Sample 12 (+23.2 mV) ends at code 0 with 1.225 mV, sample 13
+(+25.6 mV or more) with 3.225 mV, sample 9 (-25.6 mV or less) beyond the bench's read (6.4 mV, and
+its parity bias prints 99 mV), and four others end at 0.775 to 0.825 mV. The parity bias reads
+0.025 to 0.275 mV in the 15 samples with a value, nine of them within 0.1 mV.
+
+Cause, worked by hand from the kit's mismatch sections (delvto sigma 3.9 mV·um for NMOS and
+2.2 mV·um for PMOS over the root of the gate area; length, width and mobility spread left out):
+the route of the timing budget traded the preamplifier's gain for its speed. The load of two
+3u/0.75u diodes with a cross-coupled pair (gain about 2.7 from the pair's input) became two
+2u/0.25u diodes (gain about 1.1), the latch's inputs went from 2u/0.5u to 3u/0.25u, and the
+delay line's mirrors from 10u/0.25u to 7.2u/0.18u. Referred to the pair's input, the diodes now
+give about 7 mV, the latch's 0.13 um cross-coupled devices about 9 mV, its inputs about 3 mV and
+the mirrors and the pair about 2 mV, about 12 mV together, against about 5 mV before. The
+measured spread is larger again, which the left-out length spread of the short devices (2 nm on
+0.13 um) can account for. No trim of 64 LSB at 0.35 to 0.65 mV covers it: the range reaches 22 to
+37 mV at the input, and every sample of the 20 seeds must fall inside it.
+
+Fix, not made yet: the preamplifier's gain back to about 3 within the budget's pole (tau at most
+1.1 ns; the gain-bandwidth is gm of the pair over the capacitance on ma and mb, so the 0.4 ns pole
+leaves room for about 2.7 times the gain), with diodes of larger area (longer and narrower, which
+also lowers their gm), latch devices of larger area where the slow_cold decision allows it, and
+the core drawn again for those devices. The model records of the trim (doc/model_records.rst)
+draw offsets of 4.90 mV sigma, the figure before this comparator, and must be run again on the
+measured sigma once the comparator is mended.

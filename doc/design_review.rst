@@ -333,3 +333,25 @@ the cells and the block runs behind it, and ran short decks of its own (schemati
      - The table and the cell's comments now give the measured spread and read. The decision bench
        still biases the tail from an ideal 1 uA source, so no run includes the bias cell's spread.
      - the decision timing budget in the design notes
+
+Found after the core was drawn again, by the first 20-seed trim run on the comparator of the timing
+budget (fast_hot, schematic core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D16
+     - The route of D6 was not checked against the offset budget. With a preamplifier gain of
+       about 1.1 the diodes and the latch's short devices are hardly divided down, and the untrimmed
+       offset spreads at least 18 mV sigma at fast_hot (16 seeds) against the 2.4 mV planned. Three
+       of 16 samples pass the trim's range, and seven of 16 end beyond 0.75 mV.
+     - high
+     - Open. The preamplifier's gain back to about 3 within the 1.1 ns pole, loads and latch devices
+       of larger area, and the core drawn again (design notes).
+     - trim bench, 20 seeds a corner (rows offset_trimmed, parity_bias; offset_untrimmed reported)

@@ -9,11 +9,7 @@ module record_fall;
   localparam int  PHASES   = 20;   // 1 ns apart over 20 ns, both branch parities
   localparam real PHASE_NS = 1.0;
 
-  // SETTINGS
-  int  seed = 1;
-  int  draws = 300;
-  real sigma_mv = 4.9;
-  real bias_mv, boost_step_pct;
+  `include "drawn_offsets.svh"
 
   `include "old_search.svh"
 
@@ -24,14 +20,6 @@ module record_fall;
     #0.001;
     buf_at_hold_v = model.buffered;
   end
-
-  // The model's comparator once cal_done has ended the boost, as the mean of the two parities.
-  function automatic real mean_terms_mv(input real offset_mv, input int code, input bit centre);
-    real unit;
-    unit = 1.0 + boost_step_pct / 100.0;
-    return offset_mv - model.dac_lsb_mv * (real'(code) - 64.0) - (unit - 1.0) * model.dac_lsb_mv * (real'(code) - 63.5)
-           - (centre ? unit * model.centre_mv : 0.0);
-  endfunction
 
   // ONE EVENT
   // Read out 400 ns after the step, then rst with the input returned during it, as in the transistor
@@ -66,12 +54,7 @@ module record_fall;
     real offset_mv, noise_mv, phase_ns;
     int  before_code;
 
-    void'($value$plusargs("seed=%d", seed));
-    void'($value$plusargs("draws=%d", draws));
-    void'($value$plusargs("sigma_mv=%f", sigma_mv));
-    if (!$value$plusargs("bias_mv=%f", bias_mv)) $fatal(1, "no +bias_mv, the parity bias to run at");
-    if (!$value$plusargs("boost_step_pct=%f", boost_step_pct)) $fatal(1, "no +boost_step_pct, the boost's end step");
-    if (draws < 1 || sigma_mv < 0.0 || bias_mv < 0.0) $fatal(1, "draws must be positive, and sigma and bias not negative");
+    read_draw_settings();
     reference_seed = seed + 1000;
     #1;
     model.parity_bias_mv = bias_mv;

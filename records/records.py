@@ -721,6 +721,15 @@ def describe_fall(cases):
 
 
 # DRAWING
+def finish(figure, axis, path, **legend):
+    """Grid, legend and stamp, then the PNG at the records' resolution."""
+    axis.grid(alpha=0.3)
+    axis.legend(**legend)
+    stamp(figure)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
+
+
 def stamp(figure):
     figure.text(0.995, 0.005, SCRIPT, ha="right", va="bottom", fontsize=6, color="grey")
 
@@ -741,11 +750,7 @@ def draw_linearity(result, path, plt):
     axis.set_xlabel("input step (mV)")
     axis.set_ylabel("held from the 100-500 mV line (% FS)")
     axis.set_title("Held-peak linearity, real-number model", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
+    finish(figure, axis, path, fontsize=7)
 
 
 def draw_capture(result, path, plt):
@@ -762,11 +767,7 @@ def draw_capture(result, path, plt):
     axis.set_xlabel("step time within the 10 ns clock (ns)")
     axis.set_ylabel("held minus buffered peak (% FS)")
     figure.suptitle("Capture error against event phase, real-number model", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 1.08))
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
+    finish(figure, axis, path, fontsize=6, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 1.08))
 
 
 def draw_pileup(result, path, plt):
@@ -782,11 +783,7 @@ def draw_pileup(result, path, plt):
     axis.set_xlabel("time from the frame's step to the next arrival (ns), capped at 600")
     axis.set_ylabel("held against isolated (% FS)")
     axis.set_title("Pile-up on Poisson arrivals, read frames, real-number model", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
+    finish(figure, axis, path, fontsize=6)
 
 
 def draw_trim(cases, path, plt):
@@ -805,11 +802,7 @@ def draw_trim(cases, path, plt):
     axis.set_xticklabels(names, rotation=60, ha="right", fontsize=6)
     axis.set_ylabel("worse parity's residual (mV)")
     axis.set_title("Trim residual before and after the tie rule, real-number model", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
+    finish(figure, axis, path, fontsize=6)
 
 
 def draw_fall(cases, path, plt):
@@ -830,11 +823,7 @@ def draw_fall(cases, path, plt):
     axis.set_xlabel("fall the easier parity needs in one clock (mV)")
     axis.set_ylabel("trk's fall after buf's peak (ns); x lost")
     axis.set_title("100 mV long-setting event after the trim, real-number model", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Software": SCRIPT})
+    finish(figure, axis, path, fontsize=6)
 
 
 RECORDS = {

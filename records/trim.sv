@@ -12,11 +12,7 @@ module record_trim;
   localparam int  SKIP_CLOCKS = 2;
   localparam real READ_NS     = 9.4;   // into the clock, while phi2 is high and dec has settled
 
-  // SETTINGS
-  int  seed = 1;
-  int  draws = 300;
-  real sigma_mv = 4.9;
-  real bias_mv, boost_step_pct;
+  `include "drawn_offsets.svh"
 
   // RAMP ON BRANCH A
   // The model has a single input, so the bench adds the ramp's difference to branch A's sample just
@@ -37,25 +33,11 @@ module record_trim;
 
   `include "old_search.svh"
 
-  // TERMS AFTER THE SEARCH
-  // The model's comparator once cal_done has ended the boost, as the mean of the two parities.
-  function automatic real mean_terms_mv(input real offset_mv, input int code, input bit centre);
-    real unit;
-    unit = 1.0 + boost_step_pct / 100.0;
-    return offset_mv - model.dac_lsb_mv * (real'(code) - 64.0) - (unit - 1.0) * model.dac_lsb_mv * (real'(code) - 63.5)
-           - (centre ? unit * model.centre_mv : 0.0);
-  endfunction
-
   initial begin
     real offset_mv, noise_mv, terms_mv;
     int  before_code;
 
-    void'($value$plusargs("seed=%d", seed));
-    void'($value$plusargs("draws=%d", draws));
-    void'($value$plusargs("sigma_mv=%f", sigma_mv));
-    if (!$value$plusargs("bias_mv=%f", bias_mv)) $fatal(1, "no +bias_mv, the parity bias to run at");
-    if (!$value$plusargs("boost_step_pct=%f", boost_step_pct)) $fatal(1, "no +boost_step_pct, the boost's end step");
-    if (draws < 1 || sigma_mv < 0.0 || bias_mv < 0.0) $fatal(1, "draws must be positive, and sigma and bias not negative");
+    read_draw_settings();
     reference_seed = seed + 1000;
     #1;
     model.parity_bias_mv = bias_mv;
