@@ -23,7 +23,7 @@ TRIMMED = (1, 2, 3)
 SIDES = ("a", "b")
 
 # Every trimmed threshold must be read to this step or finer.
-RESOLUTION = 0.05e-3
+RESOLUTION = 0.025e-3
 
 # The logic's search counts its first decision six clocks after its first code change, and the
 # untrimmed read must leave both branches at the common point two clocks before that.

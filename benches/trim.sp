@@ -3,7 +3,7 @@ morpeak start-up trim and the residual comparator offset
 .include ../cells/channel.spice
 .include channel_tb.inc
 
-* A threshold read to 0.05 mV on nodes near 0.5 V needs a tighter tolerance than the sign-off
+* A threshold read to 0.025 mV on nodes near 0.5 V needs a tighter tolerance than the sign-off
 * default. At reltol=1e-3 the decisions near a threshold flip back and forth over about 0.4 mV, and
 * the latch's resolution can stop the run at fast_hot with too small a timestep.
 .option reltol=1e-4
@@ -26,15 +26,17 @@ vrst rst_s 0 pwl(0 0 1000n 0 1005n {vdd})
 
 * THRESHOLD SEARCH
 * A successive approximation of our own sets the two delay-line inputs apart from the buffer's
-* baseline, one word for each branch in steps of 0.05 mV, and lifts both by 40 or 200 mV for the
+* baseline, one word for each branch in steps of 0.025 mV, and lifts both by 40 or 200 mV for the
 * last two reads. It reads each decision with the branch toggle, so both parities are searched.
 * A decision counts only where its new branch samples the same level as on its previous clock, and
 * the old branch carries the trial. The untrimmed read runs at mid-scale code in the bias wait,
 * with five trials a parity over 25.6 mV either way (1.6 mV steps), both parities on each trial.
-* The three trimmed reads start from cal_done, with eight trials a parity over 6.4 mV either way
-* (0.05 mV steps), one parity after the other. rst is raised before the search ends, so the arming
-* current stays off through the reads.
-.param lsb=0.05m lift2=40m lift3=200m
+* The three trimmed reads start from cal_done, with nine trials a parity over 6.4 mV either way
+* (0.025 mV steps), the parities interleaved three clocks a trial, so that an offset still moving
+* after the search reaches both alike. The held branch keeps about 12% of each change and hands 12%
+* of that back, so a threshold reads about 1.4% larger than it is (the range about 6.3 mV). rst is
+* raised before the search ends, so the arming current stays off through the reads.
+.param lsb=0.025m lift2=40m lift3=200m
 
 asearch_in [phi2 pd xdet.dec xdet.tog_l cal_done] [d_phi2 d_pd d_dec d_tog d_done] to_search
 .model to_search adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p
@@ -56,7 +58,7 @@ binb inb cm v={lsb/vdd}*(1*v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v
 .control
 set num_threads=1
 save v(vdd) v(xdet.dec) v(xdet.tog_l) v(vote) v(read1) v(read0) v(ina) v(inb) v(cm) v(xdet.code5_l) v(cal_done)
-tran 0.2n 2240n
+tran 0.2n 2840n
 meas tran supply_v avg v(vdd) from=10n to=20n
 meas tran search_code5 when v(xdet.code5_l)=0.6 rise=1
 meas tran search_done when v(cal_done)=0.6 rise=1

@@ -9,7 +9,7 @@ module trim_search (
   logic phi2, pd, dec, tog, cal_done;
   assign {phi2, pd, dec, tog, cal_done} = din;
 
-  localparam int LEVEL_BITS = 12;           // one LSB is 0.05 mV at the inputs
+  localparam int LEVEL_BITS = 12;           // one LSB is 0.025 mV at the inputs
   typedef logic signed [LEVEL_BITS-1:0] level_t;
 
   // SCHEDULE
@@ -18,23 +18,22 @@ module trim_search (
   // two clocks before the logic's search counts its first one.
   localparam int UNTRIMMED_START = 35;
   localparam int UNTRIMMED_BITS  = 5;
-  localparam int UNTRIMMED_RANGE = 512;     // 25.6 mV
-  localparam int TRIMMED_BITS    = 8;
-  localparam int TRIMMED_RANGE   = 128;     // 6.4 mV
+  localparam int UNTRIMMED_RANGE = 1024;    // 25.6 mV
+  localparam int TRIMMED_BITS    = 9;       // 0.025 mV, so that a parity bias is read in 0.0125 mV steps
+  localparam int TRIMMED_RANGE   = 256;     // 6.4 mV
   localparam int DONE_SETTLE     = 2;       // clocks for the centring current
   // A lift moves both branches at once, and the held branch keeps 12% of each move, then 12% of
   // that on the next clock. Five samples at the new level bring a 200 mV lift below 5 uV.
   localparam int LIFT_SETTLE     = 4;
 
   typedef enum logic [2:0] {WAIT_UNTRIMMED, UNTRIMMED, WAIT_DONE, TRIMMED, FINISHED} phase_t;
-  typedef enum logic [2:0] {SETTLE, CARRY, COUNT, COUNT_AGAIN, RETURN} slot_t;
+  typedef enum logic [2:0] {SETTLE, CARRY, COUNT, COUNT_AGAIN, ZERO, RETURN} slot_t;
 
   phase_t     phase;
   slot_t      slot;                         // what the sample of the next clock is
   logic [1:0] read;                         // 0 untrimmed, then baseline, +40 mV, +200 mV
   logic [7:0] count;
-  logic [3:0] bits_left;
-  logic       second_run;                   // the second parity of a trimmed read
+  logic [4:0] trials_left;                  // bits of the untrimmed read, trials of both parities in a trimmed one
   logic       vote;                         // the next clock's decision is a trial
 
   level_t level_a, level_b;
@@ -46,9 +45,11 @@ module trim_search (
   // The held branch moves by about 12% of every change on the sampling branch and keeps that move.
   // A trial is therefore carried by the old branch and counted only where the new branch samples
   // the same level as on its previous clock, so that the held sample it is compared with stays as
-  // it was taken. In a trimmed read one branch holds the common point while the other carries the
-  // trials of the first parity, two clocks a trial, and then the branches swap for the other
-  // parity. The untrimmed read has no time for that: both parities see the same trial on two
+  // it was taken. A trimmed read interleaves the parities, three clocks a trial: the branch that is
+  // new next takes the common point (ZERO), the other carries the trial (CARRY), and the new branch
+  // samples the common point again (COUNT). The three-clock cycle swaps the branches' roles, so the
+  // trials alternate between the parities and an offset that still moves after the search reaches
+  // both alike. The untrimmed read has no time for that: both parities see the same trial on two
   // clocks in a row. Its trial is the middle of the first parity's bracket, and the brackets stay
   // the same until the parities part.
   level_t low_a, high_a, low_b, high_b;
@@ -88,10 +89,9 @@ module trim_search (
       phase      <= WAIT_UNTRIMMED;
       slot       <= SETTLE;
       read       <= 2'd0;
-      count      <= '0;
-      bits_left  <= '0;
-      second_run <= 1'b0;
-      vote       <= 1'b0;
+      count       <= '0;
+      trials_left <= '0;
+      vote        <= 1'b0;
       level_a    <= '0;
       level_b    <= '0;
       low_a      <= '0;
@@ -115,7 +115,7 @@ module trim_search (
           if (count == 8'(UNTRIMMED_START)) begin
             phase     <= UNTRIMMED;
             slot      <= COUNT;
-            bits_left <= 4'(UNTRIMMED_BITS);
+            trials_left <= 5'(UNTRIMMED_BITS);
             low_a     <= level_t'(-UNTRIMMED_RANGE);
             high_a    <= level_t'(UNTRIMMED_RANGE);
             low_b     <= level_t'(-UNTRIMMED_RANGE);
@@ -140,9 +140,8 @@ module trim_search (
             level_b <= '0;
             count   <= count - 8'd1;
             if (count == 8'd1) begin
-              slot       <= CARRY;
-              bits_left  <= 4'(TRIMMED_BITS);
-              second_run <= 1'b0;
+              slot        <= CARRY;
+              trials_left <= 5'(2 * TRIMMED_BITS);
               low_a      <= level_t'(-TRIMMED_RANGE);
               high_a     <= level_t'(TRIMMED_RANGE);
               low_b      <= level_t'(-TRIMMED_RANGE);
@@ -152,6 +151,12 @@ module trim_search (
 
           // tog high: A sampled in the clock that ends here, so B carries the trial for A's parity.
           // In the untrimmed read both brackets are the same.
+          ZERO: begin
+            if (tog) level_b <= '0;
+            else     level_a <= '0;
+            slot <= CARRY;
+          end
+
           CARRY: begin
             if (tog) level_b <= level_t'(level_a - middle(next_low_a, next_high_a));
             else     level_a <= level_t'(level_b + middle(next_low_b, next_high_b));
@@ -162,28 +167,23 @@ module trim_search (
             vote <= 1'b1;
             if (phase == UNTRIMMED) slot <= COUNT_AGAIN;
             else begin
-              bits_left <= bits_left - 4'd1;
-              if (bits_left == 4'd1) slot <= RETURN;
-              else                   slot <= CARRY;
+              trials_left <= trials_left - 5'd1;
+              if (trials_left == 5'd1) slot <= RETURN;
+              else                     slot <= ZERO;
             end
           end
 
           COUNT_AGAIN: begin
-            vote      <= 1'b1;
-            bits_left <= bits_left - 4'd1;
-            if (bits_left == 4'd1) slot <= RETURN;
-            else                   slot <= CARRY;
+            vote        <= 1'b1;
+            trials_left <= trials_left - 5'd1;
+            if (trials_left == 5'd1) slot <= RETURN;
+            else                     slot <= CARRY;
           end
 
           RETURN: begin
             level_a <= '0;
             level_b <= '0;
             if (phase == UNTRIMMED) phase <= WAIT_DONE;
-            else if (!second_run) begin
-              second_run <= 1'b1;
-              bits_left  <= 4'(TRIMMED_BITS);
-              slot       <= CARRY;
-            end
             else if (read == 2'd3) phase <= FINISHED;
             else begin
               read  <= read + 2'd1;

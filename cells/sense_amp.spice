@@ -35,5 +35,15 @@ xsense_a oa_n oa vdd vss sg13g2_inv_1
 xsense_b ob_n ob vdd vss sg13g2_inv_1
 xset dec ob_n dec_n vdd vss sg13g2_nand2_1
 xclear dec_n oa_n pd_n dec vdd vss sg13g2_nand3_1
+* LOAD TWINS
+* The NAND input that dec has armed loads its inverter differently from the other one, and while oa and ob rise
+* together through the inverters' threshold that difference reached the latch: at fast_hot its threshold moved
+* 0.18 mV of ma - mb with the last decision. Each inverter now also drives a copy of the other side's NAND, so
+* oa_n and ob_n carry one armed and one idle input whatever dec holds (at most 0.023 mV in the same block run,
+* design notes).
+* Their outputs drive nothing. Two isolating inverters a side did as well in the block run, but put one decision
+* past clk's fall at slow_cold on the schematic; the twins add about 0.08 ns there (3.35 ns).
+xmirra dum_a oa_n dec_n vdd vss sg13g2_nand2_1 $ twin of xset, on oa_n
+xmirrb dum_b ob_n pd_n dec vdd vss sg13g2_nand3_1 $ twin of xclear, on ob_n
 
 .ends sense_amp

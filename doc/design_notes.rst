@@ -716,6 +716,11 @@ value, divided by the preamplifier's gain of 1.08 from the pair's input (a DC ru
      - 2.9 ns
      - at least 0.3 ns
 
+The output latch's load twins (section "Latch remembers its last decision") came after the table
+and move the slowest slow_cold decision from 3.27 to 3.35 ns after clk on the schematic (decision
+bench, 2026-12-24), so dec valid there moves to about 9.09 ns and the spare to about 0.57 ns; the
+table's other rows were not run again.
+
 For the extracted core the same table must hold, with at most 0.3 ns less spare at slow_cold. The
 layout gets these allowances: at most about 10 fF of wire on da and on db, 5 fF on ma and on mb,
 oa and ob (and pa and pb) with the same neighbours so that their capacitances match within
@@ -795,15 +800,64 @@ Latch remembers its last decision
 
 A block run at fast_hot in which each test decision of one parity follows a forced decision of
 the other (delay line and core, schematic, reltol 1e-4, 2026-12-24) put A's threshold at 0.17 mV
-after a 0 and at 0.41 mV after a 1, while ma - mb at the firing instant was the same for both. The
-latch's first inverters drive the output latch's NANDs, and which of those switches depends on what
-dec already holds, so the inverter that follows the winning side of the latch loads it differently
-after a 0 than after a 1. In a ramp the two parities then flip about 0.24 mV apart. A copy of the
-cell with two more inverters on each side, between the first inverters and the output latch, moved
-the two thresholds to 0.30 and 0.29 mV in the same run, so the isolation removes the memory. It
-costs two gate delays on the slow_cold decision, which has little spare (design review D14), and
-the drawn sense block does not have the gates yet, so the cell is unchanged for now and the bias row
-stays open with this as its next step.
+after a 0 and at 0.41 mV after a 1, while ma - mb at the firing instant was the same for both. In
+a ramp the two parities then flip about 0.24 mV apart.
+
+Cause. Block runs of the sense amplifier alone (its ma and mb diodes fed by ideal 5 uA sources with
+a staircase of imbalance in steps of about 0.0115 mV of ma - mb, 30 fF on each of ma and mb, every
+four clocks a forced high, a test, a forced low and a test; schematic, reltol 1e-4, 2026-12-24; the
+deck was a copy outside the project and is not kept) read the memory as the threshold after a 1
+minus the threshold after a 0: 0.184 mV at fast_hot (+0.086 and -0.098 mV about the mean) and
+0.092 mV at typical. reltol 1e-6 read the same, so it is not the simulator's. With an ideal output
+stage in place of the kit gates the memory was within 0.01 mV, so it sits in the output latch. Of
+the two NAND inputs that oa_n and ob_n drive, the one that dec holds armed switches while oa and
+ob rise together through the inverters' threshold, and the other does not, so the side that last
+won sees a different load in the first nanosecond of the regeneration.
+
+Variants in the same block run at fast_hot:
+
+- two isolating inverters a side between the latch and the output latch: at most 0.012 mV;
+- a nand2 (or a nand3) as each side's first gate in place of the inverter: 0.13 (0.10) mV;
+- an inverter of our own skewed away from the latch's crossing: 0.067 mV;
+- load twins: each first inverter also drives a copy of the other side's NAND, so oa_n and ob_n each
+  carry one armed and one idle input whatever dec holds: at most 0.023 mV at fast_hot and 0.02 mV
+  at typical.
+
+The isolating inverters put one decision past clk's fall at slow_cold on the schematic (decision
+bench, `signoff sim signoff/core.toml decision --corner slow_cold --schematic`, 2026-12-24: slowest
+3.36 ns and delay 99, the row missed), against 3.27 ns and no wrong decision for the cell before.
+The load twins gave 3.35 ns and no wrong decision at slow_cold on the schematic, so the cell now
+has the twins (xmirra, xmirrb; their outputs drive nothing). At fast_hot the trim bench (`signoff
+sim signoff/morpeak.toml trim --corner fast_hot --samples 20 -j 6`, 2026-12-24, schematic core,
+the search's reads in 0.05 mV steps, one parity after the other) then read a parity bias within
+0.1 mV in 17 of the 19 samples with a value (sample 9's offset lies beyond the trim range), against
+0.025 to 0.275 mV, 9 of 15 within 0.1 mV, for the cell before. At the +40 mV and +200 mV reads
+every sample was within 0.075 mV. The two over 0.1 mV (sample 13, 0.175 mV, whose offset of
++25.6 mV or more also lies beyond the trim range, and sample 18, 0.2 mV) and the largest of the
+others came at the baseline read, the first after the search, with the sign of the untrimmed
+offset and a size that grows with it (-0.1 mV at -23.2 mV, +0.2 mV at +20 mV); the offset itself
+moved by up to 0.4 mV between the baseline read and the next. That is the trim DAC's unit current
+still settling after the boost ends with the search (dac_boost_step), read as a bias because the
+bench read one parity after the other; the bench now interleaves them (section "Trim bench reads
+each parity by a search").
+
+With the parities interleaved in 0.025 mV steps (`signoff sim signoff/morpeak.toml trim --corner
+fast_hot --samples 18 -j 6`, 2026-12-24, schematic core with the twins, the same seeds) the parity
+bias is 0.0125 to 0.05 mV in 16 of the 18 samples, sample 18 reads 0.025 mV instead of 0.2 mV, and
+13 of the 18 residuals lie within 0.75 mV. Sample 9 still prints 99, its thresholds beyond the
+trim's range. Sample 13, whose offset is also beyond the range (residual 4.19 mV), reads 0.2 mV
+at the baseline read and 0 and 0.0125 mV at the later two: its two parities' thresholds stay
+0.4 mV apart, each steady, through the whole first read and agree at the next. The cause is not
+found; it is the only sample at that read with a bias over 0.05 mV.
+
+The twins cost the extracted core at slow_cold: the decision bench there (`make pex
+CORNER=slow_cold`, 2026-12-24) read 22 wrong decisions with the twins drawn beside the inverters
+and 24 with them drawn outermost, against 14 for the drawing before. The twins' inputs add about
+one gate input to each of oa_n and ob_n, and the slow_cold decision near the threshold already came
+after the read (design review D14). Near the threshold the block run at slow_cold read a decision
+3.9 ns after clk, and decisions within about 0.1 to 0.17 mV of the threshold came after the read
+and held the previous decision: that lateness, not the latch's memory, is what biases slow_cold,
+and it needs the faster firing chain of the timing budget (section above) on the extracted core.
 
 Pile-up run stopped on the new latch
 ------------------------------------
@@ -875,6 +929,19 @@ delay-line input through an ideal source in series with the buffer's output.
 - Two d_cosim instances with the same `irreversible` value crash ngspice 45, so the search's
   instance uses irreversible=2. The two Verilator libraries share class names, so the search's
   library is linked again with only its entry point exported.
+- The trimmed reads first ran eight trials a parity in 0.05 mV steps, so a parity bias (half the
+  difference of two thresholds) was read in 0.025 mV steps, not finer than a fifth of its 0.1 mV
+  row. They now run nine trials in 0.025 mV steps (0.0125 mV of bias) over the same 6.4 mV.
+- The trimmed reads also ran one parity after the other, so an offset that still moved after the
+  search read as a parity bias (section "Latch remembers its last decision"). They now interleave
+  the parities, three clocks a trial: the branch that is new next takes the common point, the
+  other carries the trial, and the new branch samples the common point again. The carrying change
+  is now the whole trial rather than the bisection's step, and the new branch hands about 12% of
+  its own 12% share back to the carried trial, so a threshold reads about 1.4% larger than it is
+  (0.01 mV at the 0.75 mV row, on the safe side). A read takes 54 clocks instead of 34, and the
+  deck runs to 2.84 us instead of 2.24 us. The unit tests hold a case in which the offset moves by
+  0.4 mV through a read: interleaved, it reads no bias; read one parity after the other, as
+  before, it read 0.0875 mV.
 
 The deck sets reltol 1e-4 (section on the simulator's tolerance), at about 450 CPU seconds a sample
 on the loaded machine. A first set of runs with mismatch read trimmed offsets of -2 to -6 mV that

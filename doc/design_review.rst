@@ -297,10 +297,15 @@ the cells and the block runs behind it, and ran short decks of its own (schemati
        the firing instant is the same for both, so the memory sits in the latch or its output stage.
        The parities of a ramp then flip at 0.167 and 0.405 mV, a bias of about 0.12 mV.
      - high
-     - Open. The first inverters' loads must not depend on what dec holds: an isolating stage
-       between the latch and the output latch, or an output latch reset each clock.
-     - a decision-bench case with each test decision after a forced 1 and a forced 0, shift at most
-       0.05 mV; trim bench (row parity_bias)
+     - Load twins: each of the latch's first inverters also drives an idle copy of the other
+       side's NAND, so its load no longer depends on what dec holds. In block runs of the sense
+       amplifier alone the memory fell from 0.184 to at most 0.023 mV at fast_hot and from 0.092 to
+       0.02 mV at typical (design notes); isolating inverters did as well but were slower at
+       slow_cold. The twins cost the extracted core at slow_cold (22 wrong decisions against 14),
+       where the late decisions of D14 remain.
+     - trim bench (row parity_bias) at every corner over 20 seeds; the block runs' deck was not
+       kept, so the decision-bench case with each test decision after a forced 1 and a forced 0 is
+       not in the project
    * - D12
      - The parity bias had no row, so D11 passed unseen.
      - medium
@@ -355,3 +360,14 @@ budget (fast_hot, schematic core).
      - Open. The preamplifier's gain back to about 3 within the 1.1 ns pole, loads and latch devices
        of larger area, and the core drawn again (design notes).
      - trim bench, 20 seeds a corner (rows offset_trimmed, parity_bias; offset_untrimmed reported)
+   * - D17
+     - The trim bench read one parity after the other, so an offset that still moves after the
+       search read as a parity bias: at fast_hot the baseline read, the first after the search,
+       gave up to 0.2 mV with the sign of the untrimmed offset, while the +40 mV and +200 mV reads
+       gave at most 0.075 mV. The bias was also read only in 0.025 mV steps against its 0.1 mV row.
+     - medium
+     - The trimmed reads interleave the parities, three clocks a trial, nine trials a parity in
+       0.025 mV steps. The settling itself, the trim DAC's step when the boost ends, stays open
+       (dac_boost_step).
+     - unit tests of the trim bench's read (an offset moving by 0.4 mV through a read reads no
+       bias); trim bench, 20 seeds a corner (row parity_bias)

@@ -96,6 +96,8 @@ GATES = {
     "xsense.xsense_b": ("sg13g2_inv_1", {"Y": "ob_n", "A": "ob"}),
     "xsense.xset": ("sg13g2_nand2_1", {"Y": "dec", "A": "ob_n", "B": "dec_n"}),
     "xsense.xclear": ("sg13g2_nand3_1", {"Y": "dec_n", "A": "oa_n", "B": "pd_n", "C": "dec"}),
+    "xsense.xmirra": ("sg13g2_nand2_1", {"A": "oa_n", "B": "dec_n"}),
+    "xsense.xmirrb": ("sg13g2_nand3_1", {"A": "ob_n", "B": "pd_n", "C": "dec"}),
     "xtrim.xside": ("sg13g2_inv_1", {"Y": "side_n", "A": "arm_side"}),
     "xtrim.xarmn": ("sg13g2_inv_1", {"Y": "arm_n", "A": "arm"}),
     "xtrim.xarma": ("sg13g2_and2_1", {"X": "arm_a", "A": "arm", "B": "arm_side"}),
@@ -585,9 +587,11 @@ RESET_RISER, RESET_LEVEL = 2.9, -3.36  # rst risers either side of the axis, and
 GATE_BASE = -7.6
 EDGE_Y = GATE_BASE - 1.4
 VSS_X, VDD_X = 10.2, 9.6
-# Kit cells from the axis outward, each with its turn about its own vertical centre line.
-SENSE_GATES_A = [("xsense.xsense_a", True), ("xsense.xclear", False)]
-SENSE_GATES_B = [("xsense.xsense_b", False), ("xsense.xset", True), ("xsense.xrstg", False), ("sg13g2_fill_1", False)]
+# Kit cells from the axis outward, each with its turn about its own vertical centre line. The output latch's two
+# NANDs and their two load twins make the same row on both sides, the nand2 next to the inverter and the nand3 beyond.
+SENSE_GATES_A = [("xsense.xsense_a", True), ("xsense.xmirra", False), ("xsense.xclear", True)]
+SENSE_GATES_B = [("xsense.xsense_b", False), ("xsense.xset", True), ("xsense.xmirrb", False), ("xsense.xrstg", False),
+                 ("sg13g2_fill_1", False)]
 SENSE_GATE_EXPORTS = [("xsense.xrstg", "C"), ("xsense.xrstg", "B"), ("xsense.xrstg", "A"), ("xsense.xclear", "C")]
 
 

@@ -9,13 +9,13 @@ import offset  # noqa: E402
 
 SUPPLY = 1.2
 GRID = 0.2e-9
-LSB = 0.05e-3
+LSB = 0.025e-3
 CHANGE = 9.6e-9
 
 # The bench's search: read, first clock, trials a parity, range either way. The untrimmed read gives
 # its first clock counted, the trimmed reads their first trial's carrying clock.
 UNTRIMMED = (0, 39, 5, 25.6e-3)
-TRIMMED = ((1, 114, 8, 6.4e-3), (2, 152, 8, 6.4e-3), (3, 190, 8, 6.4e-3))
+TRIMMED = ((1, 114, 9, 6.4e-3), (2, 172, 9, 6.4e-3), (3, 230, 9, 6.4e-3))
 CODE5 = 620.7e-9
 DONE = 1100.8e-9
 
@@ -24,10 +24,11 @@ COUPLING = 0.12
 
 
 def schedule(reads):
-    """Slot and read of the sample of each clock: carry, count, count_again or return.
+    """Slot and read of the sample of each clock: carry, count, count_again, zero or return.
 
-    The untrimmed read shows one trial to both parities on two clocks in a row. A trimmed read runs
-    one parity's trials and then the other's, two clocks a trial.
+    The untrimmed read shows one trial to both parities on two clocks in a row. A trimmed read
+    starts from both branches at the common point and interleaves the parities, three clocks a trial:
+    carry, count and the common point.
     """
     slots = {}
     for read, first, bits, span in reads:
@@ -39,11 +40,12 @@ def schedule(reads):
                 slots[clock], slots[clock + 1] = ("count", read, span), ("count_again", read, span)
             slots[first + 3 * bits - 1] = ("return", read, span)
             continue
-        for run in range(2):
-            base = first + (2 * bits + 1) * run
-            for step in range(bits):
-                slots[base + 2 * step], slots[base + 2 * step + 1] = ("carry", read, span), ("count_again", read, span)
-            slots[base + 2 * bits] = ("return", read, span)
+        # both branches settle at the common point before the first trial
+        slots[first - 2], slots[first - 1] = ("zero", read, span), ("zero", read, span)
+        for step in range(2 * bits):
+            slots[first + 3 * step], slots[first + 3 * step + 1] = ("carry", read, span), ("count_again", read, span)
+            slots[first + 3 * step + 2] = ("zero", read, span)
+        slots[first + 6 * bits - 1] = ("return", read, span)
     return slots
 
 
@@ -73,13 +75,15 @@ def search(thresholds, reads=(UNTRIMMED, *TRIMMED), coupling=COUPLING):
             low, high = brackets[(read, other)]
             trial = round((low + high) / 2 / LSB) * LSB
             levels[clock] = levels[clock - 1] + trial if a_new else levels[clock - 1] - trial
-        elif slot == "return":
+        elif slot in ("zero", "return"):
             levels[clock] = 0.0
         change = levels[clock] - nodes[side]
         nodes[side] += change
         nodes[other] += coupling * change
         trials[clock] = slot in ("count", "count_again")
-        decisions[clock] = nodes["a"] - nodes["b"] > thresholds.get(read, (0.0, 0.0))[0 if a_new else 1]
+        pair = thresholds.get(read, (0.0, 0.0))
+        pair = pair(clock) if callable(pair) else pair
+        decisions[clock] = nodes["a"] - nodes["b"] > pair[0 if a_new else 1]
         if trials[clock]:
             difference = levels[clock] - levels[clock - 1] if a_new else levels[clock - 1] - levels[clock]
             low, high = brackets[(read, side)]
@@ -91,7 +95,12 @@ def search(thresholds, reads=(UNTRIMMED, *TRIMMED), coupling=COUPLING):
 
 
 def table(thresholds_mv, reads=(UNTRIMMED, *TRIMMED), stop=None, coupling=COUPLING):
-    thresholds = {read: (a * 1e-3, b * 1e-3) for read, (a, b) in thresholds_mv.items()}
+    def volts(pair):
+        if callable(pair):
+            return lambda clock: tuple(value * 1e-3 for value in pair(clock))
+        return tuple(value * 1e-3 for value in pair)
+
+    thresholds = {read: volts(pair) for read, pair in thresholds_mv.items()}
     levels, decisions, trials, reading = search(thresholds, reads, coupling)
     clocks = len(levels)
     rows = ["time decision toggle trial reading level_a level_b"]
@@ -130,17 +139,28 @@ def figures(thresholds_mv):
 
 
 HALF = LSB * 1e3 / 2 + 1e-6
+RANGE_MV = 6.4
+
+
+def near(expected, coupling=COUPLING):
+    """Within half a step, the coupling's square of the threshold and its cube of the range.
+
+    Each count's new branch takes back its share of the carrying branch's change and hands that share
+    of the share to the carried trial; the carrying change itself holds a share of the other parity's
+    last trial.
+    """
+    return pytest.approx(expected, abs=HALF + coupling ** 2 * abs(expected) + coupling ** 3 * RANGE_MV)
 
 
 def test_known_thresholds_on_each_parity():
     values = figures({0: (3.0, 2.2), 1: (0.61, -0.23), 2: (0.33, 0.12), 3: (-0.14, 0.52)})
-    assert values["offset1_a_mv"] == pytest.approx(-0.61, abs=HALF)
-    assert values["offset1_b_mv"] == pytest.approx(0.23, abs=HALF)
-    assert values["offset1_mv"] == pytest.approx(-0.19, abs=HALF)
-    assert values["bias1_mv"] == pytest.approx(-0.42, abs=HALF)
-    assert values["offset3_a_mv"] == pytest.approx(0.14, abs=HALF)
-    assert values["offset3_b_mv"] == pytest.approx(-0.52, abs=HALF)
-    assert values["bias3_mv"] == pytest.approx(0.33, abs=HALF)
+    assert values["offset1_a_mv"] == near(-0.61)
+    assert values["offset1_b_mv"] == near(0.23)
+    assert values["offset1_mv"] == near(-0.19)
+    assert values["bias1_mv"] == near(-0.42)
+    assert values["offset3_a_mv"] == near(0.14)
+    assert values["offset3_b_mv"] == near(-0.52)
+    assert values["bias3_mv"] == near(0.33)
 
 
 def test_untrimmed_offset_over_the_range_in_both_signs():
@@ -151,23 +171,23 @@ def test_untrimmed_offset_over_the_range_in_both_signs():
 
 
 def test_trimmed_reads_to_the_resolution():
-    for threshold in (0.0123, -1.4567, 2.9, -3.1, 4.4321, -6.3):
+    for threshold in (0.0123, -1.4567, 2.9, -3.1, 4.4321, -6.2):
         values = figures({1: (threshold, -threshold), 2: (0.0, 0.0), 3: (0.0, 0.0)})
-        assert values["offset1_a_mv"] == pytest.approx(-threshold, abs=HALF)
-        assert values["offset1_b_mv"] == pytest.approx(threshold, abs=HALF)
+        assert values["offset1_a_mv"] == near(-threshold)
+        assert values["offset1_b_mv"] == near(threshold)
 
 
 def test_residual_is_the_worst_parity_in_both_orders():
     for first, last in ((0.5, -0.9), (-0.9, 0.5)):
         values = figures({1: (-first, -0.1), 2: (-0.1, -0.1), 3: (-0.1, -last)})
-        assert values["residual_mv"] == pytest.approx(0.9, abs=HALF)
-        assert values["residual_signed_mv"] == pytest.approx(-0.9, abs=HALF)
+        assert values["residual_mv"] == near(0.9)
+        assert values["residual_signed_mv"] == near(-0.9)
 
 
 def test_parity_bias_is_the_worst_level_in_both_orders():
     for first, last in ((0.2, -0.6), (-0.6, 0.2)):
         values = figures({1: (-first, first), 2: (0.0, 0.0), 3: (-last, last)})
-        assert values["parity_bias_mv"] == pytest.approx(0.6, abs=HALF)
+        assert values["parity_bias_mv"] == near(0.6)
 
 
 def test_threshold_beyond_the_range_is_printed_at_its_edge():
@@ -187,7 +207,7 @@ def test_parity_bias_beyond_the_range_fails_in_both_orders():
         assert values["bias2_mv"] == pytest.approx(0.0)
         assert values["parity_bias_mv"] == pytest.approx(offset.UNREAD_BIAS_MV)
     values = figures({1: (0.1, 0.1), 2: (0.3, -0.1), 3: (0.1, 0.1)})
-    assert values["parity_bias_mv"] == pytest.approx(0.2, abs=HALF)
+    assert values["parity_bias_mv"] == near(0.2)
 
 
 def test_search_clocks():
@@ -195,7 +215,7 @@ def test_search_clocks():
 
 
 def test_read_cut_short_names_its_step():
-    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=2150e-9)
+    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=2700e-9)
     values = offset.parse("\n".join(lines))
     assert "offset3_a_mv" in values
     assert any("read 3" in failure and "read only to" in failure for failure in failures)
@@ -253,10 +273,25 @@ def test_either_parity_first():
         lines, failures = run({1: (0.61, -0.23), 2: (-0.23, 0.61), 3: (0.0, 0.0)}, reads=reads)
         values = offset.parse("\n".join(lines))
         assert not failures
-        assert values["offset1_a_mv"] == pytest.approx(-0.61, abs=HALF)
-        assert values["offset1_b_mv"] == pytest.approx(0.23, abs=HALF)
-        assert values["offset2_a_mv"] == pytest.approx(0.23, abs=HALF)
-        assert values["offset2_b_mv"] == pytest.approx(-0.61, abs=HALF)
+        assert values["offset1_a_mv"] == near(-0.61)
+        assert values["offset1_b_mv"] == near(0.23)
+        assert values["offset2_a_mv"] == near(0.23)
+        assert values["offset2_b_mv"] == near(-0.61)
+
+
+def test_offset_moving_through_a_read_gives_no_parity_bias():
+    """An offset that still settles after the search reaches both parities alike, whichever way it moves.
+
+    Read one parity after the other, a fall of 0.4 mV over the read would give a bias of about 0.1 mV.
+    """
+    first, clocks = TRIMMED[0][1], 6 * TRIMMED[0][2]
+    for start, end in ((0.5, 0.1), (-0.1, 0.3)):
+        def moving(clock, start=start, end=end):
+            share = min(max((clock - first) / clocks, 0.0), 1.0)
+            return (start + (end - start) * share,) * 2
+        values = figures({1: moving, 2: (0.0, 0.0), 3: (0.0, 0.0)})
+        assert abs(values["bias1_mv"]) <= HALF
+        assert -max(start, end) - HALF <= values["offset1_mv"] <= -min(start, end) + HALF
 
 
 def test_coupling_of_the_held_branch_stays_below_the_step():
@@ -265,10 +300,10 @@ def test_coupling_of_the_held_branch_stays_below_the_step():
         values = offset.parse("\n".join(lines))
         assert not failures
         assert values["offset0_mv"] == pytest.approx(8.7, abs=0.8 + 1e-6)
-        assert values["offset1_a_mv"] == pytest.approx(-1.43, abs=HALF)
-        assert values["offset1_b_mv"] == pytest.approx(2.87, abs=HALF)
-        assert values["offset2_a_mv"] == pytest.approx(2.87, abs=HALF)
-        assert values["offset2_b_mv"] == pytest.approx(-1.43, abs=HALF)
+        assert values["offset1_a_mv"] == near(-1.43, coupling)
+        assert values["offset1_b_mv"] == near(2.87, coupling)
+        assert values["offset2_a_mv"] == near(2.87, coupling)
+        assert values["offset2_b_mv"] == near(-1.43, coupling)
 
 
 def test_untrimmed_parities_apart_by_more_than_the_step_bracket_each_one():
@@ -319,9 +354,9 @@ def test_search_module_reads_known_thresholds_in_both_orders(tmp_path):
     for read, pair in thresholds.items():
         for side, expected in zip("ab", pair):
             trials = found[(read, side)]
-            assert len(trials) == (5 if read == 0 else 8)
+            assert len(trials) == (5 if read == 0 else 9)
             value, width, edge = offset.search_threshold(trials)
             assert edge is None
-            assert value * 1e3 == pytest.approx(expected, abs=(0.8 if read == 0 else HALF))
+            assert value * 1e3 == pytest.approx(expected, abs=(0.8 if read == 0 else HALF + COUPLING ** 2 * abs(expected) + COUPLING ** 3 * RANGE_MV))
             if read:
                 assert width == pytest.approx(LSB)

@@ -7,7 +7,7 @@ module trim_search_tb;
   trim_search search (.din({phi2, pd, dec, tog, cal_done}), .dout(dout));
 
   // MODEL
-  // Thresholds in LSB (0.05 mV) of the difference A minus B, for A new and B new, per read. The held
+  // Thresholds in LSB (0.025 mV) of the difference A minus B, for A new and B new, per read. The held
   // branch keeps a share of every change on the sampling branch.
   real threshold [0:3][0:1];
   real coupling, node_a, node_b, change, difference;
@@ -28,7 +28,7 @@ module trim_search_tb;
     #1 pd = 1'b0;
 
     // branch A samples on odd clocks, with the levels set at the phi2 fall before
-    for (clock = 1; clock < 240; clock++) begin
+    for (clock = 1; clock < 300; clock++) begin
       read = dout[25:24];
       if (clock % 2) begin
         change = $signed(dout[23:12]) - node_a;
