@@ -987,3 +987,73 @@ also lowers their gm), latch devices of larger area where the slow_cold decision
 the core drawn again for those devices. The model records of the trim (doc/model_records.rst)
 draw offsets of 4.90 mV sigma, the figure before this comparator, and must be run again on the
 measured sigma once the comparator is mended.
+
+Trim DAC steps when its boost ends
+----------------------------------
+
+The unit current steps when the boost ends with the search (pending row dac_boost_step). A short
+DC deck of trim_dac alone, with a 1 uA source into a 4 um NMOS diode for vbn, da and db held at
+0.6 V, every code bit high, and half swept from 0 to 1.2 V, read the current into db with the
+boost on and off (typical, the kit's mismatch libraries, seeds 1 to 20, ngspice with reltol 1e-4,
+2026-12-25; the deck was written for this study and is not kept in the project). The step, in %
+of the unit current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference and boost devices
+     - mean
+     - sigma
+     - range
+   * - as drawn
+     - +0.03
+     - 1.41
+     - -2.47 to +3.16
+   * - PMOS copies xrefd, xrefc and xboostc four times the area (1/4 um a finger)
+     - -0.25
+     - 1.17
+     - -2.16 to +2.65
+   * - those, and the NMOS diodes xunitd and xboostd four times the area (L = 10 um)
+     - -0.55
+     - 0.74
+     - -1.88 to +1.10
+   * - as drawn, mismatch off in xrefc, xboostc, xunitd and xboostd only
+     - -0.15
+     - 0.02
+     - -0.19 to -0.11
+
+The step is therefore the mismatch of the 1 uA reference path (the PMOS copy xrefc and the NMOS
+diode xunitd) against the boost bank's average, in about equal parts, and the switches play no
+part (a run with 8/0.5 um switches moved only the mean). Area alone cannot close it: the trim row
+allows about 0.1 mV of step at a trim 32 LSB from mid-scale, a sigma of about 0.25%, which needs
+some 30 times the area of both reference devices and of the boost bank with them. The route left
+is to end the boost before the search rather than after it, and to make the reference itself
+settle within the bias wait: a unit diode of four times the current and width has four times
+the gm for about 1.5 times the capacitance on vbu (hand estimate from the gate areas), so vbu's
+time constant would fall by about 2.7 and a step at the bias wait's end could settle before the
+search's first decision; the startup bench must show it. That costs 3 uA (3.6 uW) on a power row
+that is already missed, and the sinks must be made weaker by the same factor to keep the trim LSB within 0.35 to
+0.65 mV on the DAC bench. Not made yet.
+
+Trimmed offset moves with the input level
+-----------------------------------------
+
+The clean-clone CI run on 7108ed6 (trim bench, 20 seeds a corner, schematic core) reads each
+sample's threshold at the baseline, +40 mV and +200 mV after the search. The baseline and +40 mV
+reads agree within 0.1 mV in 50 of the 59 samples with a value (the others, up to 0.53 mV, are
+mostly samples beyond the trim's range), but at +200 mV the threshold moves in the direction of
+the untrimmed offset in 54 of the 59, by a median of 1.8% of that offset in the 47 samples of
+5 mV or more (-0.4 to 9%), and by up to 0.75 mV. The search centres the baseline, so a sample of 7 to 17 mV untrimmed
+can end beyond the 0.75 mV row at +200 mV alone: 0.76 mV at typical (sample 3, -7.2 mV), and 0.91
+and 1.16 mV at slow_cold (samples 7 and 19, -16.8 and +15.2 mV).
+
+Cause, not yet isolated by a run: the trim's correction is a current on da and db, fixed by vbn,
+which reaches the input through the pair's transconductance, while part of the offset does not
+scale with it. The pair is an NMOS pair in weak inversion with its bulk on vss, so when its gates
+and tail rise by 200 mV the slope factor falls with the larger source-to-bulk voltage and the gm
+rises by a few per cent; the tail's own output conductance adds to it. Whatever part of the
+offset is a threshold mismatch of the pair itself then stands against a correction that has
+shrunk. Two routes are open: a smaller untrimmed offset (design review D16), which scales this
+error down with it, and a correction that tracks the pair's gm (a DAC reference taken from the
+pair's own tail rather than from vbn). A block run of the delay line and the core at a fixed code,
+with the pair's gm read at both levels, is the next step.

@@ -364,10 +364,20 @@ budget (fast_hot, schematic core).
      - The trim bench read one parity after the other, so an offset that still moves after the
        search read as a parity bias: at fast_hot the baseline read, the first after the search,
        gave up to 0.2 mV with the sign of the untrimmed offset, while the +40 mV and +200 mV reads
-       gave at most 0.075 mV. The bias was also read only in 0.025 mV steps against its 0.1 mV row.
+       gave at most 0.075 mV. The bias was also read only in 0.05 mV steps against its 0.1 mV row.
      - medium
      - The trimmed reads interleave the parities, three clocks a trial, nine trials a parity in
        0.025 mV steps. The settling itself, the trim DAC's step when the boost ends, stays open
        (dac_boost_step).
      - unit tests of the trim bench's read (an offset moving by 0.4 mV through a read reads no
        bias); trim bench, 20 seeds a corner (row parity_bias)
+   * - D18
+     - The search centres the threshold at the baseline only. In the clean-clone CI run on 7108ed6
+       the +200 mV read lies further out, in the direction of the untrimmed offset, by a median
+       of 1.8% of that offset (up to 0.75 mV), so with the untrimmed spread of 14 to 17 mV sigma
+       samples of 7 to 17 mV miss the 0.75 mV row at that level alone.
+     - high
+     - Open. The cause is not isolated by a run yet; the pair's gm rising with the level against a
+       correction current fixed by vbn is the leading account (design notes). A smaller untrimmed
+       offset (D16) scales it down; a DAC reference taken from the pair's own tail would track it.
+     - trim bench, 20 seeds a corner (row offset_trimmed, reads at the baseline, +40 mV and +200 mV)

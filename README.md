@@ -25,47 +25,53 @@ power-up under a SystemVerilog search, which runs in ngspice through d_cosim.
 Results
 -------
 
-Every figure comes from the clean-clone CI run of 2026-12-24 on commit 6e63e21 (`.ci/run`, which
-runs `signoff run` on both configurations). The channel's benches simulate the core's schematic,
-because the drawn core does not decide correctly at every corner after extraction yet (see
-below). Only a run that ends in SIGNOFF PASS is signed off, and both configurations end in
-SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives the same figures with their margins, the
-power by block, the timing and the modes.
+Every figure comes from the clean-clone CI run of 2026-12-24 on commit 7108ed6 (`.ci/run`, which
+runs `signoff run` on both configurations; it ended on 2026-12-25). The channel's benches
+simulate the core's schematic, because the drawn core does not decide correctly at every corner
+after extraction yet (see below). Only a run that ends in SIGNOFF PASS is signed off, and both
+configurations end in SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives the same figures with
+their margins, the power by block, the timing and the modes.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|
-| Whole channel, held against buffered peak | 2% FS | 1.25 | 0.94 | 1.55 | tran, schematic | met |
-| Held-peak INL, 100 to 500 mV | 1% FS | 0.19 | 0.28 | 0.63 | linearity, schematic | met |
-| Capture error over four phases, both parities | 1% FS | 1.03 | 0.99 | 1.41 | linearity, schematic | unmet |
-| Change between settings, 300 mV | 3% | 0.02 | 0.40 | 0.47 | settings, schematic | met |
+| Whole channel, held against buffered peak | 2% FS | 1.36 | 1.10 | 1.57 | tran, schematic | met |
+| Held-peak INL, 100 to 500 mV | 1% FS | 0.29 | 0.11 | 0.65 | linearity, schematic | met |
+| Capture error over four phases, both parities | 1% FS | 1.28 | 1.05 | 1.41 | linearity, schematic | unmet |
+| Change between settings, 300 mV | 3% | 0.46 | 0.40 | 0.28 | settings, schematic | met |
 | Five events 300 ns apart | 1% FS | 0.25 | 0.16 | 0.55 | pileup, schematic | met |
-| Residual offset after trim, 20 seeds (mV) | 0.75 mV | -0.41 to 1.26 | -0.74 to 0.92 | 1.26 to 1.92 (13 read) | trim, schematic | unmet |
-| Untrimmed offset, sigma over the seeds (mV) | reported | 4.9 | 6.3 | 5.3 (17 read) | trim, schematic | read to about 4 mV a sample |
+| Residual offset after trim, worst parity over three levels, 20 seeds (mV) | 0.75 mV | 0.04 to 6.4 (13 of 20 within) | 0.19 to 5.1 (14 of 19 within, 1 with no value) | 0.16 to 6.4 (15 of 20 within) | trim, schematic | unmet |
+| Parity bias after trim, 20 seeds (own limit, mV) | 0.1 mV | 0 to 0.1 in 19, one 99 | 0 to 0.175 (15 of 19 within, 1 with no value) | 0.0125 to 0.2 (18 of 20 within, one 99) | trim, schematic | unmet |
+| Untrimmed offset, sigma over the seeds (mV) | reported | 15.8 | 14.0 | 17.0 | trim, schematic | read to ±25.6 mV, 4, 2 and 3 samples at that edge |
 | Search length | 64 clocks | 56 | 56 | 56 | trim, schematic | met |
-| Trim DAC step at the input | 0.35 to 0.65 mV | 0.472 | 0.390 | 0.586 | dac, schematic | met |
-| Trim range, smaller side | 22 mV | 30.0 | 24.7 | 37.2 | dac, schematic | met |
-| Held difference of the delay line | 0.15 mV | 0.003 | 0.052 | 0.002 | held, schematic | met |
+| Trim DAC step at the input | 0.35 to 0.65 mV | 0.469 | 0.386 | 0.582 | dac, schematic | met |
+| Trim range, smaller side | 22 mV | 29.8 | 24.5 | 37.0 | dac, schematic | met |
+| Held difference of the delay line (own limit) | 0.15 mV | 0.001 | 0.023 | 0.001 | held, schematic | met |
+| Held step of the new sample (own limit) | 0.3 mV | 0.58 | 1.07 | 0.58 | held, schematic | unmet |
 | Held-output noise (.noise plus kT/C) | 0.5 mV rms | 0.303 | 0.282 | 0.333 | noise, schematic | met, stretch 0.3 missed at typical and fast_hot |
-| Bias start-up, tail, buffer and DAC | 500 ns | 265 | 400 | 254 | startup, schematic | met |
-| Mean power at 3.3 Mevents/s | 150 uW | 183.6 | | | power, schematic with the routed logic | unmet |
-| Power-down current, clocks running | 1 uA | 0.024 | | | powerdown, schematic | met |
-| Model against transistors, held peak | 0.5% FS | 0.38 | | | model, model against schematic | met |
+| Bias start-up, tail, buffer and DAC | 500 ns | 266 | 401 | 254 | startup, schematic | met |
+| Mean power at 3.3 Mevents/s | 150 uW | 196.7 | | | power, schematic with the routed logic | unmet |
+| Power-down current, clocks running | 1 uA | 0.026 | | | powerdown, schematic | met |
+| Model against transistors, held peak | 0.5% FS | 0.19 | | | model, model against schematic | met |
 | Logic bench around the model, failures | 0 | 0 | | | logic, model and RTL | met |
 | Logic outputs unknown after reset | 0 | 0 | | | reset | met |
-| Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.036 | | | flow, routed | met |
-| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.112 | | | flow, routed | met |
+| Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.030 | | | flow, routed | met |
+| Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.124 | | | flow, routed | met |
 | Logic detailed-routing violations | 0 | 0 | | | flow, routed | met |
-| Core decisions, wrong (own limit 0) | 0 | 0 | 29 | 8 | decision, extracted | unmet |
-| Core decision delay (own limit) | 3.8 ns | 2.36 | over 4 | 1.48 | decision, extracted | unmet at slow_cold |
+| Core decisions, wrong (own limit) | 0 | 0 | 22 | 0 | decision, extracted | unmet at slow_cold |
+| Core decision delay (own limit) | 3.7 ns | 1.94 | none read | 1.33 | decision, extracted | unmet at slow_cold |
 
-Of the 20 fast_hot trim samples, seven printed no residual: four lie beyond the +2.5 mV ramps and
-three stopped with "timestep too small". The power's logic part comes from the routed netlist and
-its wire: logic 99.3 uW and transistors 84.3 uW (bias 5.0, shaper 0.1, buffer 12.9,
-sample-and-hold 0.2 and detector 66.1 uW). On the synthesised netlist with ideal clocks the logic
-took 63.1 uW and the row was met; the clock tree and the eight flip-flops clocked on every cycle
-now miss it (design notes). At slow_cold the extracted core decides up to 4.23 ns after clk,
-after the read, so the bench prints no delay there. The CI run took 69.4 minutes wall and 332 CPU
-minutes on 8 cores, with other simulations sharing the cores.
+The untrimmed offset spreads 14 to 17 mV sigma, beyond the trim's range for a few samples a
+corner, since the comparator of the timing budget traded the preamplifier's gain for its speed
+(design notes). The residual's misses are those samples, and also samples of 7 to 17 mV: at the
++200 mV read the threshold lies further out than at the baseline by about 2% of the untrimmed
+offset (up to 0.75 mV), so the trim centres the baseline only. Sample 2 at
+slow_cold printed no residual: its last read took a low decision above a high one, 0.025 mV
+apart. The two samples that print 99 for the parity bias have thresholds beyond the trim range.
+The power's logic part comes from the routed netlist and its wire: logic 106.9 uW and transistors
+89.8 uW (bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and detector 71.6 uW). At
+slow_cold the extracted core decides some inputs after the read, so the bench prints no delay
+there. The CI run took 130.5 minutes wall on 8 cores, with about a CPU minute of DC study decks
+beside it; its CPU time was not measured.
 
 The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py` and passes
 the kit's DRC and LVS.
@@ -77,8 +83,8 @@ Status
 
 Every block is a hand-written subcircuit on the kit's devices, the logic runs in ngspice through
 d_cosim, and every transistor row of the specification has its bench. The comparator core is
-drawn, DRC and LVS clean, and extracted. Its extracted latch decides correctly at typical, but not
-yet at fast_hot and slow_cold. The logic goes through the kit's stock OpenROAD flow with setup,
+drawn, DRC and LVS clean, and extracted. Its extracted latch decides correctly at typical and
+fast_hot, but not yet at slow_cold. The logic goes through the kit's stock OpenROAD flow with setup,
 hold and routing met, and `make logic-equiv` proves it equivalent to a reference commit. The
 real-number model runs the RTL itself, takes its parameters from block simulations at the corner
 (`make model`), carries the self-checking logic bench (`make logic-bench`) and the records too

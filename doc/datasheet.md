@@ -26,45 +26,52 @@ a 7-bit current DAC, in a successive-approximation search that ends within 64 cl
 Figures
 -------
 
-Every figure below comes from the clean-clone CI run of 2026-12-24 on commit 6e63e21 (`.ci/run`,
-`signoff run` on both configurations) unless its line names another run, and says whether it
-comes from the schematic, the extracted core or the model. In that run the channel's benches
-simulate the core's schematic, and the decision bench alone simulates the extracted core. Margin
-is the distance to the limit at the worst corner; a negative margin is a miss. Only a run that
-ends in SIGNOFF PASS is signed off, and that run ended in SIGNOFF OPEN.
+Every figure below comes from the clean-clone CI run of 2026-12-24 on commit 7108ed6 (`.ci/run`,
+`signoff run` on both configurations, ended on 2026-12-25) unless its line names another run, and
+says whether it comes from the schematic, the extracted core or the model. In that run the
+channel's benches simulate the core's schematic, and the decision bench alone simulates the
+extracted core. Margin is the distance to the limit at the worst corner; a negative margin is a
+miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in SIGNOFF OPEN.
 
 | Row | Limit | typical | slow_cold | fast_hot | Margin | View |
 |---|---|---|---|---|---|---|
-| Whole channel from power-up, held against buffered peak | 2% FS | 1.25 | 0.94 | 1.55 | 0.45 | schematic |
-| Held-peak INL, 100 to 500 mV, short setting | 1% FS | 0.19 | 0.28 | 0.63 | 0.37 | schematic |
-| Capture error over four event phases, both parities | 1% FS | 1.03 | 0.99 | 1.41 | -0.41 | schematic |
-| Change between the settings at 300 mV | 3% | 0.02 | 0.40 | 0.47 | 2.53 | schematic |
+| Whole channel from power-up, held against buffered peak | 2% FS | 1.36 | 1.10 | 1.57 | 0.43 | schematic |
+| Held-peak INL, 100 to 500 mV, short setting | 1% FS | 0.29 | 0.11 | 0.65 | 0.35 | schematic |
+| Capture error over four event phases, both parities | 1% FS | 1.28 | 1.05 | 1.41 | -0.41 | schematic |
+| Change between the settings at 300 mV | 3% | 0.46 | 0.40 | 0.28 | 2.54 | schematic |
 | Five 300 mV events 300 ns apart | 1% FS | 0.25 | 0.16 | 0.55 | 0.45 | schematic |
-| Residual offset after trim, 20 seeds (mV) | 0.75 mV | -0.41 to 1.26 | -0.74 to 0.92 | 1.26 to 1.92 | -1.17 | schematic core |
-| Untrimmed offset, sigma over the seeds (mV) | reported | 4.9 | 6.3 | 5.3 | | schematic core |
+| Residual offset after trim, worst parity over three levels, 20 seeds (mV) | 0.75 mV | 0.04 to 6.4 | 0.19 to 5.1 (19 read) | 0.16 to 6.4 | -5.65 | schematic core |
+| Parity bias after trim, 20 seeds, own limit (mV) | 0.1 | 0 to 0.1, one 99 | 0 to 0.175 (19 read) | 0.0125 to 0.2, one 99 | miss | schematic core |
+| Untrimmed offset, sigma over the seeds (mV) | reported | 15.8 | 14.0 | 17.0 | | schematic core |
 | Search length (clocks) | 64 | 56 | 56 | 56 | 8 | schematic |
-| Trim DAC step at the input (mV) | 0.35 to 0.65 | 0.472 | 0.390 | 0.586 | 0.040 | schematic |
-| Trim range, smaller side (mV) | 22 | 30.0 | 24.7 | 37.2 | 2.7 | schematic |
+| Trim DAC step at the input (mV) | 0.35 to 0.65 | 0.469 | 0.386 | 0.582 | 0.036 | schematic |
+| Trim range, smaller side (mV) | 22 | 29.8 | 24.5 | 37.0 | 2.5 | schematic |
+| Held difference of the delay line, own limit (mV) | 0.15 | 0.001 | 0.023 | 0.001 | 0.127 | schematic |
+| Held step of the new sample, own limit (mV) | 0.3 | 0.58 | 1.07 | 0.58 | -0.77 | schematic |
 | Held-output noise, .noise plus kT/C (mV rms) | 0.5 | 0.303 | 0.282 | 0.333 | 0.167 | schematic |
 | Held-output noise, stretch (mV rms) | 0.3 | 0.303 | 0.282 | 0.333 | -0.033 | schematic |
-| Bias start-up to 2% (ns) | 500 | 265 | 400 | 254 | 100 | schematic |
-| Mean power at 3.3 Mevents/s (uW) | 150 | 183.6 | | | -33.6 | schematic, logic from the routed netlist |
-| Power-down current, clocks running (uA) | 1 | 0.024 | | | 0.976 | schematic |
-| Core decisions, wrong | 0 | 0 | 29 | 8 | -29 | extracted core |
-| Core decision delay (ns) | 3.8 | 2.36 | over 4 | 1.48 | miss | extracted core |
-| Model against transistors, held peak | 0.5% FS | 0.38 | | | 0.12 | model against schematic |
+| Bias start-up to 2% (ns) | 500 | 266 | 401 | 254 | 99 | schematic |
+| Mean power at 3.3 Mevents/s (uW) | 150 | 196.7 | | | -46.7 | schematic, logic from the routed netlist |
+| Power-down current, clocks running (uA) | 1 | 0.026 | | | 0.974 | schematic |
+| Core decisions, wrong, own limit | 0 | 0 | 22 | 0 | -22 | extracted core |
+| Core decision delay, own limit (ns) | 3.7 | 1.94 | none read | 1.33 | miss | extracted core |
+| Model against transistors, held peak | 0.5% FS | 0.19 | | | 0.31 | model against schematic |
 | Logic bench around the model, failures | 0 | 0 | | | | model and RTL |
 | Logic outputs unknown after reset | 0 | 0 | | | | RTL in Icarus |
-| Logic setup slack, 5% derate (ns) | 0 | 0.036 | | | 0.036 | routed logic, slow and fast Liberty |
-| Logic hold slack, 5% derate (ns) | 0 | 0.112 | | | 0.112 | routed logic, slow and fast Liberty |
+| Logic setup slack, 5% derate (ns) | 0 | 0.030 | | | 0.030 | routed logic, slow and fast Liberty |
+| Logic hold slack, 5% derate (ns) | 0 | 0.124 | | | 0.124 | routed logic, slow and fast Liberty |
 | Logic routing violations | 0 | 0 | | | | routed logic |
 
 The corners are tt at 1.2 V and 27 C (typical), ss at 1.08 V and 0 C with the worst-case
 resistors and capacitors (slow_cold), and ff at 1.32 V and 85 C with the best-case ones
-(fast_hot). Seven of the 20 fast_hot trim samples printed no residual: four lie beyond the
-bench's +2.5 mV ramps and three stopped with "timestep too small" while the latch resolved a
-near-zero input. The extracted core decides after the read at slow_cold, so its delay row has no
-figure there. The design notes give the causes of every miss.
+(fast_hot). Within 0.75 mV after the trim: 13 of 20 samples at typical, 14 of 19 at slow_cold and
+15 of 20 at fast_hot. The untrimmed offset reaches the edge of the bench's ±25.6 mV read in 4, 2
+and 3 samples, beyond the trim's range, and at the +200 mV read the threshold lies about 2% of the
+untrimmed offset further out than at the baseline. Sample 2 at slow_cold printed no residual and
+no parity bias: its last read took a low decision 0.025 mV above a high one. The two samples that
+print 99 for the parity bias have thresholds beyond the trim range. The extracted core decides
+after the read at slow_cold, so its delay row has no figure there. The design notes give the
+causes of every miss.
 
 ![Held peak and INL against step](plot_linearity.png)
 
@@ -86,7 +93,7 @@ At typical the model bench fits the shaper's three time constants and gain at ea
 simulated step response of shaper and buffer (0.14 and 0.05 mV rms of fit error at the short and
 long settings), and takes the rest from short decks of the DAC, the core and the
 sample-and-hold. On five events of a short transistor run of the channel (100 to 500 mV, both
-settings) its held peaks agree within 0.38% FS, against 0.5% FS, and both search to code 63
+settings) its held peaks agree within 0.19% FS, against 0.5% FS, and both search to code 63
 (model bench, model against the schematic).
 
 | Parameter | Short | Long |
@@ -102,13 +109,13 @@ settings) its held peaks agree within 0.38% FS, against 0.5% FS, and both search
 | buffer level | 541.9 mV |
 | tracking time constant | 0.49 ns |
 | held step at the baseline | 3.09 mV, less 4.0 mV per volt above it |
-| droop | -3.8 uV/us |
-| offset, untrimmed | -0.25 mV |
-| parity bias | 0.20 mV |
-| DAC step | 0.473 mV |
+| droop | -3.3 uV/us |
+| offset, untrimmed | -0.32 mV |
+| parity bias | -0.01 mV |
+| DAC step | 0.469 mV |
 | centring current | 0.128 mV |
-| arming current | 2.24 mV |
-| decision delay | 1.91 ns |
+| arming current | 2.22 mV |
+| decision delay | 1.74 ns |
 | decision noise | 0.27 mV rms |
 
 The records too long for CI run on the model with the parameters that the model bench fitted at
@@ -121,6 +128,11 @@ doc/model_records.rst (`make records MODEL_PARAMS=model/typical_fit.params`, 202
 | Capture error, every 0.5 ns phase, both parities, 100, 300 and 500 mV | worst 1.44% FS; 46 of 120 events beyond 1% FS, the small ones held high | missed |
 | Pile-up, 10 000 Poisson arrivals at 3.3 Mevents/s | 929 missed and 561 late flags, no false flag; 8 of 2611 lone readouts beyond 1% FS, worst -1.24% FS | missed |
 | Trim residual, 300 draws at 4.9 mV sigma | 293 within 0.75 mV, worst 0.93 mV | missed |
+
+These records ran on parameters fitted before the comparator of the timing budget (`make model`
+on da72011), and have not been run again since: their offset draws (4.9 mV sigma) are far narrower than
+the 14 to 17 mV that the trim bench now reads, and the level dependence of the trimmed offset is
+not in the model.
 
 ![Capture error over every phase, model](record_capture.png)
 
@@ -142,9 +154,9 @@ part, which was 63.1 uW on the synthesised netlist with ideal clocks.
 | shaper | 0.1 |
 | buffer | 12.9 |
 | sample-and-hold | 0.2 |
-| delay line and core (detector) | 66.1 |
-| logic, routed | 99.3 |
-| all | 183.6 |
+| delay line and core (detector) | 71.6 |
+| logic, routed | 106.9 |
+| all | 196.7 |
 
 ![Power by block](plot_power.png)
 
@@ -171,7 +183,7 @@ Timing
 
 **Start-up.** pd must stay high until vdd is within its range, because the channel has no
 power-on reset of its own. After pd falls, the release passes two flip-flops on the clock, the
-bias settles (400 ns to 2% at slow_cold, startup bench), and the logic waits 50 clocks with the
+bias settles (401 ns to 2% at slow_cold, startup bench), and the logic waits 50 clocks with the
 shaper clamped. The search then sets the 7 bits in 56 clocks, and cal_done rises about 1.08 us
 after pd's fall (trim bench, typical). The shaper stays clamped through the search and a bit whose
 three votes split is decided again, so an event during the search leaves the code alone (logic
@@ -193,7 +205,7 @@ Modes
 | short setting | sel_long low | 100 ns peaking |
 | long setting | sel_long high | 200 ns peaking at the same gain; a change reaches the shaper only under the clamps (rst or calibration) |
 | calibration | pd falling | bias wait, then the trim search; the shaper is clamped and flag stays low |
-| power-down | pd high | every bias off, both clocks blocked before any gate toggles, logic reset; 0.024 uA at typical with the clocks running |
+| power-down | pd high | every bias off, both clocks blocked before any gate toggles, logic reset; 0.026 uA at typical with the clocks running |
 
 Layout
 ------
