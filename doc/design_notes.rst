@@ -1043,17 +1043,28 @@ sample's threshold at the baseline, +40 mV and +200 mV after the search. The bas
 reads agree within 0.1 mV in 50 of the 59 samples with a value (the others, up to 0.53 mV, are
 mostly samples beyond the trim's range), but at +200 mV the threshold moves in the direction of
 the untrimmed offset in 54 of the 59, by a median of 1.8% of that offset in the 47 samples of
-5 mV or more (-0.4 to 9%), and by up to 0.75 mV. The search centres the baseline, so a sample of 7 to 17 mV untrimmed
-can end beyond the 0.75 mV row at +200 mV alone: 0.76 mV at typical (sample 3, -7.2 mV), and 0.91
+5 mV or more (-0.4 to 9%), and by up to 0.75 mV. The search centres the baseline, so a sample
+of 7 to 17 mV untrimmed can end beyond the 0.75 mV row at +200 mV alone: 0.76 mV at typical (sample 3, -7.2 mV), and 0.91
 and 1.16 mV at slow_cold (samples 7 and 19, -16.8 and +15.2 mV).
 
-Cause, not yet isolated by a run: the trim's correction is a current on da and db, fixed by vbn,
-which reaches the input through the pair's transconductance, while part of the offset does not
-scale with it. The pair is an NMOS pair in weak inversion with its bulk on vss, so when its gates
-and tail rise by 200 mV the slope factor falls with the larger source-to-bulk voltage and the gm
-rises by a few per cent; the tail's own output conductance adds to it. Whatever part of the
-offset is a threshold mismatch of the pair itself then stands against a correction that has
-shrunk. Two routes are open: a smaller untrimmed offset (design review D16), which scales this
-error down with it, and a correction that tracks the pair's gm (a DAC reference taken from the
-pair's own tail rather than from vbn). A block run of the delay line and the core at a fixed code,
-with the pair's gm read at both levels, is the next step.
+Cause, from runs of the DAC bench's deck with the common level moved from the buffer's baseline
+(0.542 V) to 0.735 V, the level of the +200 mV read (2026-12-25, not kept in the project; the
+deck as CI wrote it, vcm changed, an operating point added): the trim's step at the input falls
+from 0.470 to 0.450 mV at typical (-4.2%), 0.387 to 0.369 mV at slow_cold (-4.8%) and 0.583 to
+0.563 mV at fast_hot (-3.4%), because the tail's current rises with its drain. The tail node sits
+at 0.29, 0.23 and 0.39 V at the baseline (typical, slow_cold, fast_hot) and 0.17 V higher at
+0.735 V, and the 10u/4u tail's current rises by 4.8%, 5.6% and 3.8% with it. The pair is in weak
+inversion, so its gm follows the tail, while the trim's current is fixed by vbn. The balance
+point of the pair, mirrors and DAC at mid-scale, with six mismatch seeds at typical (the same
+deck with the kit's mismatch libraries), moved by at most 0.06 mV of -5.4 to +5.3 mV between the
+two levels: the input-referred offset of the pair, its load diodes and the mirrors stays the same,
+while the correction shrinks by about 4%. The latch's own offset, a current that does not come
+from the tail, shrinks at the input as the correction does. A median of 1.8% of the untrimmed
+offset at +200 mV therefore fits a spread of which about half lies before the latch and half in
+it.
+
+Two routes are open: a smaller untrimmed offset (design review D16), which scales this error down
+with it, and a tail whose current does not follow its drain, or a correction that follows the
+tail's own current (a trim DAC referred to the pair's tail rather than to vbn). The tail has
+0.23 V at slow_cold, too little for a cascode below the pair's weak-inversion gates at the
+buffer's baseline.

@@ -377,7 +377,8 @@ budget (fast_hot, schematic core).
        of 1.8% of that offset (up to 0.75 mV), so with the untrimmed spread of 14 to 17 mV sigma
        samples of 7 to 17 mV miss the 0.75 mV row at that level alone.
      - high
-     - Open. The cause is not isolated by a run yet; the pair's gm rising with the level against a
-       correction current fixed by vbn is the leading account (design notes). A smaller untrimmed
-       offset (D16) scales it down; a DAC reference taken from the pair's own tail would track it.
+     - Open. Cause: the tail's current rises by 3.8 to 5.6% as its drain rises with the level, so
+       the pair's gm rises and the trim's correction, fixed by vbn, shrinks by 3.4 to 4.8% at the
+       input (DAC bench's deck at two levels, design notes). A smaller untrimmed offset (D16)
+       scales it down; a tail that holds its current, or a DAC referred to the tail, removes it.
      - trim bench, 20 seeds a corner (row offset_trimmed, reads at the baseline, +40 mV and +200 mV)
