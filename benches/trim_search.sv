@@ -86,18 +86,18 @@ module trim_search (
   // through the branch's input well.
   always_ff @(negedge phi2 or posedge pd)
     if (pd) begin
-      phase      <= WAIT_UNTRIMMED;
-      slot       <= SETTLE;
-      read       <= 2'd0;
+      phase       <= WAIT_UNTRIMMED;
+      slot        <= SETTLE;
+      read        <= 2'd0;
       count       <= '0;
       trials_left <= '0;
       vote        <= 1'b0;
-      level_a    <= '0;
-      level_b    <= '0;
-      low_a      <= '0;
-      high_a     <= '0;
-      low_b      <= '0;
-      high_b     <= '0;
+      level_a     <= '0;
+      level_b     <= '0;
+      low_a       <= '0;
+      high_a      <= '0;
+      low_b       <= '0;
+      high_b      <= '0;
     end else begin
       // decision of the clock that ends here
       low_a  <= next_low_a;
@@ -113,13 +113,13 @@ module trim_search (
 
           // the first trial is mid-scale, where both branches already are
           if (count == 8'(UNTRIMMED_START)) begin
-            phase     <= UNTRIMMED;
-            slot      <= COUNT;
+            phase       <= UNTRIMMED;
+            slot        <= COUNT;
             trials_left <= 5'(UNTRIMMED_BITS);
-            low_a     <= level_t'(-UNTRIMMED_RANGE);
-            high_a    <= level_t'(UNTRIMMED_RANGE);
-            low_b     <= level_t'(-UNTRIMMED_RANGE);
-            high_b    <= level_t'(UNTRIMMED_RANGE);
+            low_a       <= level_t'(-UNTRIMMED_RANGE);
+            high_a      <= level_t'(UNTRIMMED_RANGE);
+            low_b       <= level_t'(-UNTRIMMED_RANGE);
+            high_b      <= level_t'(UNTRIMMED_RANGE);
           end
         end
         WAIT_DONE:
@@ -142,21 +142,22 @@ module trim_search (
             if (count == 8'd1) begin
               slot        <= CARRY;
               trials_left <= 5'(2 * TRIMMED_BITS);
-              low_a      <= level_t'(-TRIMMED_RANGE);
-              high_a     <= level_t'(TRIMMED_RANGE);
-              low_b      <= level_t'(-TRIMMED_RANGE);
-              high_b     <= level_t'(TRIMMED_RANGE);
+              low_a       <= level_t'(-TRIMMED_RANGE);
+              high_a      <= level_t'(TRIMMED_RANGE);
+              low_b       <= level_t'(-TRIMMED_RANGE);
+              high_b      <= level_t'(TRIMMED_RANGE);
             end
           end
 
-          // tog high: A sampled in the clock that ends here, so B carries the trial for A's parity.
-          // In the untrimmed read both brackets are the same.
+          // the branch that is new next returns to the common point
           ZERO: begin
             if (tog) level_b <= '0;
             else     level_a <= '0;
             slot <= CARRY;
           end
 
+          // tog high: A sampled in the clock that ends here, so B carries the trial for A's parity.
+          // In the untrimmed read both brackets are the same.
           CARRY: begin
             if (tog) level_b <= level_t'(level_a - middle(next_low_a, next_high_a));
             else     level_a <= level_t'(level_b + middle(next_low_b, next_high_b));

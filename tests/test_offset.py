@@ -357,6 +357,6 @@ def test_search_module_reads_known_thresholds_in_both_orders(tmp_path):
             assert len(trials) == (5 if read == 0 else 9)
             value, width, edge = offset.search_threshold(trials)
             assert edge is None
-            assert value * 1e3 == pytest.approx(expected, abs=(0.8 if read == 0 else HALF + COUPLING ** 2 * abs(expected) + COUPLING ** 3 * RANGE_MV))
+            assert value * 1e3 == (pytest.approx(expected, abs=0.8) if read == 0 else near(expected))
             if read:
                 assert width == pytest.approx(LSB)
