@@ -144,10 +144,20 @@ unit:
 	cd $(ROOT) && $(PYTHON) -m pytest -q tests
 
 # Every configuration is run to its verdict before the status is taken, so one failure hides no other.
+# The others run beside the channel's, whose output streams, each into a log of its own under
+# build/test that is printed after it: the core's takes about 5 minutes on 3 to 5 cores.
+SIDE_CONFIGS := $(filter-out $(ROOT)/$(CONFIG),$(CONFIGS))
+
 test: all unit test-logic test-model-params
-	@cd $(ROOT) && status=0; \
-	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $${config#$(ROOT)/} || status=1; \
+	@cd $(ROOT) && mkdir -p build/test && status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		$(SIGNOFF) run $${config#$(ROOT)/} > build/test/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+		echo "== $${config#$(ROOT)/}"; cat build/test/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -10,9 +10,13 @@ from events import BadInput, parse
 CLOCK = 10e-9
 BIT_CLOCKS = 8
 
-# Decisions are read while phi2 is high and the latch has settled; each branch holds the input
-# it had when its sampling switch opened at phi1's fall.
+# The search's marks are read while phi2 is high; each branch holds the input it had when its
+# sampling switch opened at phi1's fall. The decision column is dec as the search module took it at
+# the phi2 fall, the logic's read edge; it changes about 0.15 ns after that fall and is read early
+# in the next clock. Read at 9.4 ns from dec itself, decisions at slow_cold that resolved after it
+# but before the read edge gave brackets that the module had not searched.
 READ = 9.4e-9
+LATCHED = 10.4e-9
 SAMPLE = 4.6e-9
 
 COLUMNS = ("decision", "toggle", "trial", "reading", "level_a", "level_b")
@@ -49,7 +53,7 @@ def value_at(table, name, time):
 def trials(table, level):
     """Each trial as (read time, A minus B held difference, high decision), by read and by the branch that was new."""
     found = {(read, side): [] for read in READS for side in SIDES}
-    last = math.floor((table["time"][-1] - READ) / CLOCK)
+    last = math.floor((table["time"][-1] - LATCHED) / CLOCK)
     for clock in range(1, last + 1):
         read_time = clock * CLOCK + READ
         if value_at(table, "trial", read_time) < level:
@@ -63,7 +67,7 @@ def trials(table, level):
         read = round(reading)
         if abs(reading - read) > 0.1 or read not in READS:
             raise BadInput(f"the read index {reading:.3g} at {read_time:.4g} s is not one of {READS}")
-        high = value_at(table, "decision", read_time) > level
+        high = value_at(table, "decision", clock * CLOCK + LATCHED) > level
         found[(read, "a" if a_new else "b")].append((read_time, difference, high))
     return found
 

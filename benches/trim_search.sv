@@ -1,11 +1,11 @@
 // Bench-side successive approximation of the comparator's two parity thresholds, for the trim bench's d_cosim instance.
 module trim_search (
   input  logic [4:0]  din,
-  output logic [26:0] dout
+  output logic [27:0] dout
 );
 
   // d_cosim hands the first node of each bracket list to the top bit, so [phi2 pd dec tog cal_done]
-  // and [vote read1 read0 a11 ... a0 b11 ... b0] enter from the top.
+  // and [seen vote read1 read0 a11 ... a0 b11 ... b0] enter from the top.
   logic phi2, pd, dec, tog, cal_done;
   assign {phi2, pd, dec, tog, cal_done} = din;
 
@@ -21,6 +21,11 @@ module trim_search (
   localparam int UNTRIMMED_RANGE = 1024;    // 25.6 mV
   localparam int TRIMMED_BITS    = 9;       // 0.025 mV, so that a parity bias is read in 0.0125 mV steps
   localparam int TRIMMED_RANGE   = 256;     // 6.4 mV
+  // The +40 mV and +200 mV reads start from the read before, within 1.6 mV of each parity's
+  // threshold there, to the same 0.025 mV; the trim runs so far moved a threshold by at most
+  // 0.75 mV between the levels.
+  localparam int LIFTED_BITS     = 7;
+  localparam level_t LIFTED_RANGE = 12'sd64;  // 1.6 mV, as wide as the levels
   localparam int DONE_SETTLE     = 2;       // clocks for the centring current
   // A lift moves both branches at once, and the held branch keeps 12% of each move, then 12% of
   // that on the next clock. Five samples at the new level bring a 200 mV lift below 5 uV.
@@ -35,6 +40,7 @@ module trim_search (
   logic [7:0] count;
   logic [4:0] trials_left;                  // bits of the untrimmed read, trials of both parities in a trimmed one
   logic       vote;                         // the next clock's decision is a trial
+  logic       seen;                         // dec as this module took it at the last phi2 fall
 
   level_t level_a, level_b;
 
@@ -92,6 +98,7 @@ module trim_search (
       count       <= '0;
       trials_left <= '0;
       vote        <= 1'b0;
+      seen        <= 1'b0;
       level_a     <= '0;
       level_b     <= '0;
       low_a       <= '0;
@@ -99,7 +106,8 @@ module trim_search (
       low_b       <= '0;
       high_b      <= '0;
     end else begin
-      // decision of the clock that ends here
+      // decision of the clock that ends here, taken at the logic's read edge
+      seen   <= dec;
       low_a  <= next_low_a;
       high_a <= next_high_a;
       low_b  <= next_low_b;
@@ -140,12 +148,21 @@ module trim_search (
             level_b <= '0;
             count   <= count - 8'd1;
             if (count == 8'd1) begin
-              slot        <= CARRY;
-              trials_left <= 5'(2 * TRIMMED_BITS);
-              low_a       <= level_t'(-TRIMMED_RANGE);
-              high_a      <= level_t'(TRIMMED_RANGE);
-              low_b       <= level_t'(-TRIMMED_RANGE);
-              high_b      <= level_t'(TRIMMED_RANGE);
+              slot <= CARRY;
+              if (read == 2'd1) begin
+                trials_left <= 5'(2 * TRIMMED_BITS);
+                low_a       <= level_t'(-TRIMMED_RANGE);
+                high_a      <= level_t'(TRIMMED_RANGE);
+                low_b       <= level_t'(-TRIMMED_RANGE);
+                high_b      <= level_t'(TRIMMED_RANGE);
+              end else begin
+                // the brackets still hold the read before, one LSB wide
+                trials_left <= 5'(2 * LIFTED_BITS);
+                low_a       <= level_t'(middle(low_a, high_a) - LIFTED_RANGE);
+                high_a      <= level_t'(middle(low_a, high_a) + LIFTED_RANGE);
+                low_b       <= level_t'(middle(low_b, high_b) - LIFTED_RANGE);
+                high_b      <= level_t'(middle(low_b, high_b) + LIFTED_RANGE);
+              end
             end
           end
 
@@ -198,6 +215,6 @@ module trim_search (
       end
     end
 
-  assign dout = {vote, read, level_a, level_b};
+  assign dout = {seen, vote, read, level_a, level_b};
 
 endmodule

@@ -1068,3 +1068,128 @@ with it, and a tail whose current does not follow its drain, or a correction tha
 tail's own current (a trim DAC referred to the pair's tail rather than to vbn). The tail has
 0.23 V at slow_cold, too little for a cascode below the pair's weak-inversion gates at the
 buffer's baseline.
+
+Trim bench over the CI's time
+-----------------------------
+
+The clean-clone CI run on 7108ed6 took 130.5 minutes, over the two hours that CI allows. Read from
+that run's folders (each run's deck and log times, under the load of eight runs at once): the trim
+bench's 63 runs (20 samples and the nominal run at each corner) took 45 569 of the 52 230 seconds
+of the spec group's ngspice runs, about 700 s each; the group itself took 7000 s, the faults 592 s
+and the core's configuration about 4 minutes. The model bench, one serial job of 11.5 minutes,
+started after the last trim runs and ended the group alone. ngspice's rusage on one trim run puts
+362 of 391 s in loading the matrix, that is in evaluating the PSP models of its 201 transistors, at
+about 3.3 iterations a time point.
+
+Counted over the 20 clocks from 1.2 us of typical sample 1 (xtrtol 3, below), a clock takes 303
+time points: 65 from 0.5 to 1.0 ns (phi1 rises, the sampling switches close and buf rings), 44
+from 4.5 to 5.0 ns (phi1 falls and the new sample's switch opens), 41 from 5.5 to 6.0 ns (phi2
+rises), 47 from 6.5 to 7.5 ns (the latch fires and regenerates) and 54 from 9.5 to 10 ns (phi2
+falls and the logic's outputs change); elsewhere about 4.5 a nanosecond, held by the 0.2 ns step
+limit. A 2 ns step limit saved under 1%.
+
+Tolerances, from copies of CI's decks run with ngspice alone (2026-12-25, not kept in the project),
+four to six at a time, typical sample 1; thresholds as offsets of parity A / B at the baseline, +40 mV and
++200 mV reads, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU s
+     - Accepted points
+     - Thresholds
+   * - reltol 1e-4, XSPICE's trtol of 1 (as CI ran)
+     - 549
+     - 120 680
+     - 0.3125/0.2375, 0.2375/0.2375, 0.3875/0.3625
+   * - the same, step limit 2 ns
+     - 545
+     - 117 881
+     - 0.2625/0.2375, 0.2375/0.2375, 0.3625/0.3875
+   * - reltol 3e-4
+     - 391
+     - 84 489
+     - 0.3125/0.2375, 0.2625/0.2375, 0.3875/0.3875
+   * - xtrtol 3
+     - 426
+     - 84 668
+     - 0.2625/0.2125, 0.2625/0.2375, 0.3625/0.3875
+   * - xtrtol 7
+     - 337
+     - 64 696
+     - 0.2125/0.2125, 0.2125/0.2125, 0.3625/0.3875
+   * - reltol 3e-4, xtrtol 3
+     - 306
+     - 59 230
+     - 0.2625/0.2125, 0.2125/0.2125, 0.3875/0.3875
+   * - reltol 3e-4, xtrtol 7
+     - 234
+     - 45 750
+     - 0.8375/-0.1125, -0.4625/0.9375, -0.0125/0.8125: a parity bias of 0.70 mV that is not there
+   * - reltol 5e-4, xtrtol 7
+     - 189
+     - 39 641
+     - bias 0.29 mV, as wrong
+
+Two runs at the same tolerance and a different step limit already differ by 0.05 mV, so a read
+carries that much of the simulator. On slow_cold sample 9, which CI read with a parity bias of
+0.175 mV, xtrtol 1, 2 and 3 and the 2 ns limit read the baseline at -0.0125 mV on both parities,
+while xtrtol 7 read -0.2125 mV and reltol 3e-4 with xtrtol 2 -0.41 and -0.31 mV.
+
+Those slow_cold runs also showed a fault of the bench's read (design review D19). The read took
+each decision from dec at 9.4 ns of its clock, but the search module takes dec at the phi2 fall,
+about 0.25 ns later, as the logic does. A decision within about 0.01 mV of its threshold resolves
+late at slow_cold (dec high at 9.0 ns, low at 9.4 ns in one trial of sample 9), so the two could
+see different decisions. Read again from CI's decision tables at 9.6 ns, the six samples whose
+reads had a bracket wider than 0.025 mV or contradicting decisions fell to two, and sample 2
+printed its residual (0.0375 mV). The search module now also outputs the decision as it took it
+(seen), and the read takes that, so the read and the search see the same decisions.
+
+Changes, each measured on copies of CI's decks with the read taken from seen:
+
+- The +40 mV and +200 mV reads take seven trials a parity over 1.6 mV either side of that parity's
+  threshold in the read before, still in 0.025 mV steps; the baseline read keeps nine over 6.4 mV.
+  The threshold has moved by at most 0.75 mV between the levels in the runs so far. The deck ends
+  at 2.6 us instead of 2.84 us. A lifted threshold beyond its range is printed one step past the
+  edge with an error line, as before (unit tests).
+- The deck sets xtrtol=3. Seven at a time, one sample a corner:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Sample
+       - xtrtol 1
+       - xtrtol 3
+       - xtrtol 5
+     * - typical 1
+       - 0.3125/0.2375, 0.3375/0.2625, 0.3875/0.3875 (516 s)
+       - 0.3125/0.2125, 0.3375/0.2375, 0.3875/0.3875 (384 s)
+       - 0.2625/0.2125, 0.2875/0.2375, 0.3375/0.3625 (333 s)
+     * - fast_hot 4
+       - -0.0125/-0.0125, 0.0625/0.0625, -0.1375/-0.1625 (530 s)
+       - -0.0125/-0.0125, 0.0625/0.0125, -0.1875/-0.1625 (385 s)
+       - -0.0375/-0.0625, 0.0125/-0.1125, -0.2625/-0.2125 (336 s)
+     * - slow_cold 9
+       - -0.0125/-0.0125, 0.0875/-0.0125, -0.3125/-0.2875 (510 s)
+       - -0.0125/-0.0125, 0.1375/0.0875, -0.2375/-0.3125 (396 s)
+       - -0.0125/-0.0125, 0.0875/0.0875, -0.3125/-0.2875 (311 s, three at a time)
+
+  xtrtol 3 stays within 0.05 mV of xtrtol 1 at typical and fast_hot and within 0.1 mV at
+  slow_cold, where xtrtol 4 and 5 read the same +40 mV threshold of parity B 0.1 mV from xtrtol 1
+  too; xtrtol 5 moves fast_hot by up to 0.175 mV. The residual and the parity bias therefore carry
+  about 0.05 mV of the simulator, up to 0.1 mV at slow_cold.
+- The benches start in the order of their list, one a core, so the model bench and the flow now
+  come first, then the pile-up and trim runs, and the short runs fill the cores at the end.
+- The core's configuration runs beside the channel's in `make test`.
+
+The trim run takes about 0.67 of its CPU time before (0.915 from the shorter deck, 1/1.35 from
+xtrtol).
+
+CI read slow_cold sample 9 with a parity bias of 0.175 mV, from its +200 mV read (parity A
++0.0125 mV, B -0.3375 mV); the new bench reads 0.0125 to 0.05 mV at every tolerance above. That
+read of parity A gave +0.0125 mV from the old wide search at xtrtol 1, 2 and 3 and with the 2 ns
+limit, read at 9.4 or 9.6 ns, but -0.24 to -0.31 mV from the narrow one, at 9.4 ns too: on that
+sample the threshold depends on the trials before it by about 0.3 mV. The cause is not found; the
+wide search's trials reach 3.2 mV from the common point, the narrow one's stay within 1.6 mV of
+the read before.

@@ -382,3 +382,23 @@ budget (fast_hot, schematic core).
        input (DAC bench's deck at two levels, design notes). A smaller untrimmed offset (D16)
        scales it down; a tail that holds its current, or a DAC referred to the tail, removes it.
      - trim bench, 20 seeds a corner (row offset_trimmed, reads at the baseline, +40 mV and +200 mV)
+   * - D19
+     - The trim bench's read took each decision from dec at 9.4 ns of its clock, while its search
+       module, like the logic, takes dec at the phi2 fall, about 0.25 ns later. At slow_cold a
+       decision close to its threshold resolves between the two, so the read and the search saw
+       different decisions: slow_cold sample 2 printed no residual (a low decision 0.025 mV above a
+       high one) and five other samples read a bracket of 0.05 or 0.1 mV, in the clean-clone CI
+       run on 7108ed6.
+     - high
+     - The search module outputs the decision as it took it, and the read takes that (design notes,
+       "Trim bench over the CI's time").
+     - unit tests of the trim bench's read (decisions read at the wrong edge fail them); trim bench,
+       20 seeds a corner (rows offset_trimmed, parity_bias)
+   * - D20
+     - The clean-clone CI run on 7108ed6 took 130.5 minutes, over CI's two hours: the trim bench's
+       63 runs took 87% of the spec's simulation time, and the model bench's serial run of about
+       11 minutes started last.
+     - high
+     - The lifted reads cover 1.6 mV around the read before, the trim deck sets xtrtol, and the
+       longest runs start first (design notes, "Trim bench over the CI's time").
+     - CI wall time on a clean clone (closing note); pending row cpu_budget

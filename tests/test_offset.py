@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -11,11 +12,14 @@ SUPPLY = 1.2
 GRID = 0.2e-9
 LSB = 0.025e-3
 CHANGE = 9.6e-9
+# the search module's decision output follows the phi2 fall
+SEEN = 9.8e-9
 
 # The bench's search: read, first clock, trials a parity, range either way. The untrimmed read gives
-# its first clock counted, the trimmed reads their first trial's carrying clock.
+# its first clock counted, the trimmed reads their first trial's carrying clock. The +40 mV and
+# +200 mV reads centre each parity's range on its threshold in the read before.
 UNTRIMMED = (0, 39, 5, 25.6e-3)
-TRIMMED = ((1, 114, 9, 6.4e-3), (2, 172, 9, 6.4e-3), (3, 230, 9, 6.4e-3))
+TRIMMED = ((1, 114, 9, 6.4e-3), (2, 172, 7, 1.6e-3), (3, 218, 7, 1.6e-3))
 CODE5 = 620.7e-9
 DONE = 1100.8e-9
 
@@ -67,8 +71,10 @@ def search(thresholds, reads=(UNTRIMMED, *TRIMMED), coupling=COUPLING):
         a_new = clock % 2 == 1
         side, other = ("a", "b") if a_new else ("b", "a")
         if (read, side) not in brackets and slot != "hold":
-            brackets[(read, "a")] = [-span, span]
-            brackets[(read, "b")] = [-span, span]
+            for parity in ("a", "b"):
+                before = brackets.get((read - 1, parity)) if read >= 2 else None
+                centre = math.floor(round((before[0] + before[1]) / 2 / LSB, 6)) * LSB if before else 0.0
+                brackets[(read, parity)] = [centre - span, centre + span]
         levels[clock] = levels[clock - 2] if clock > 1 else 0.0
         if slot == "carry":
             # the other branch is new on the next clock, so the trial is for its parity
@@ -117,8 +123,9 @@ def table(thresholds_mv, reads=(UNTRIMMED, *TRIMMED), stop=None, coupling=COUPLI
                 own = clock + 1
             return levels[own] if 0 <= own < clocks else 0.0
 
+        seen = decisions[clock] if time - clock * offset.CLOCK >= SEEN else clock > 0 and decisions[clock - 1]
         rows.append(
-            f"{time:.6e} {SUPPLY if decisions[clock] else 0.0:g} {SUPPLY if a_new else 0.0:g} "
+            f"{time:.6e} {SUPPLY if seen else 0.0:g} {SUPPLY if a_new else 0.0:g} "
             f"{SUPPLY if trials[clock] else 0.0:g} {reading[clock]:g} {word(True):.9e} {word(False):.9e}"
         )
     return "\n".join(rows)
@@ -172,7 +179,7 @@ def test_untrimmed_offset_over_the_range_in_both_signs():
 
 def test_trimmed_reads_to_the_resolution():
     for threshold in (0.0123, -1.4567, 2.9, -3.1, 4.4321, -6.2):
-        values = figures({1: (threshold, -threshold), 2: (0.0, 0.0), 3: (0.0, 0.0)})
+        values = figures({1: (threshold, -threshold), 2: (threshold, -threshold), 3: (threshold, -threshold)})
         assert values["offset1_a_mv"] == near(-threshold)
         assert values["offset1_b_mv"] == near(threshold)
 
@@ -191,13 +198,24 @@ def test_parity_bias_is_the_worst_level_in_both_orders():
 
 
 def test_threshold_beyond_the_range_is_printed_at_its_edge():
-    lines, failures = run({1: (0.1, 0.1), 2: (7.0, 0.1), 3: (-8.0, 0.1)})
+    lines, failures = run({1: (7.0, -8.0), 2: (7.0, -8.0), 3: (7.0, -8.0)})
     values = offset.parse("\n".join(lines))
-    assert values["offset2_a_mv"] == pytest.approx(-6.4)
-    assert values["offset3_a_mv"] == pytest.approx(6.4)
-    assert values["residual_mv"] == pytest.approx(6.4)
+    assert values["offset1_a_mv"] == pytest.approx(-6.4)
+    assert values["offset1_b_mv"] == pytest.approx(6.4)
+    assert any("read 1, parity a" in failure and "above" in failure for failure in failures)
+    assert any("read 1, parity b" in failure and "below" in failure for failure in failures)
+
+
+def test_lifted_read_beyond_its_range_is_printed_at_its_edge():
+    """A +40 mV or +200 mV read covers 1.6 mV either side of the read before."""
+    lines, failures = run({1: (0.1, 0.1), 2: (2.0, -1.8), 3: (1.0, -1.0)})
+    values = offset.parse("\n".join(lines))
+    assert values["offset2_a_mv"] == pytest.approx(-1.7, abs=0.05)
+    assert values["offset2_b_mv"] == pytest.approx(1.5, abs=0.05)
+    assert values["residual_mv"] == pytest.approx(1.7, abs=0.05)
     assert any("read 2, parity a" in failure and "above" in failure for failure in failures)
-    assert any("read 3, parity a" in failure and "below" in failure for failure in failures)
+    assert any("read 2, parity b" in failure and "below" in failure for failure in failures)
+    assert not any("read 1" in failure or "read 3" in failure for failure in failures)
 
 
 def test_parity_bias_beyond_the_range_fails_in_both_orders():
@@ -215,7 +233,7 @@ def test_search_clocks():
 
 
 def test_read_cut_short_names_its_step():
-    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=2700e-9)
+    lines, failures = run({1: (0.1, 0.1), 3: (0.3, 0.2)}, stop=2480e-9)
     values = offset.parse("\n".join(lines))
     assert "offset3_a_mv" in values
     assert any("read 3" in failure and "read only to" in failure for failure in failures)
@@ -296,14 +314,14 @@ def test_offset_moving_through_a_read_gives_no_parity_bias():
 
 def test_coupling_of_the_held_branch_stays_below_the_step():
     for coupling in (0.0, 0.125):
-        lines, failures = run({0: (-9.3, -8.1), 1: (1.43, -2.87), 2: (-2.87, 1.43), 3: (0.0, 0.0)}, coupling=coupling)
+        lines, failures = run({0: (-9.3, -8.1), 1: (1.43, -2.87), 2: (0.23, -1.37), 3: (0.0, 0.0)}, coupling=coupling)
         values = offset.parse("\n".join(lines))
         assert not failures
         assert values["offset0_mv"] == pytest.approx(8.7, abs=0.8 + 1e-6)
         assert values["offset1_a_mv"] == near(-1.43, coupling)
         assert values["offset1_b_mv"] == near(2.87, coupling)
-        assert values["offset2_a_mv"] == near(2.87, coupling)
-        assert values["offset2_b_mv"] == near(-1.43, coupling)
+        assert values["offset2_a_mv"] == near(-0.23, coupling)
+        assert values["offset2_b_mv"] == near(1.37, coupling)
 
 
 def test_untrimmed_parities_apart_by_more_than_the_step_bracket_each_one():
@@ -349,14 +367,26 @@ def search_trials(tmp_path, thresholds_mv, coupling):
 
 
 def test_search_module_reads_known_thresholds_in_both_orders(tmp_path):
-    thresholds = {0: (-8.3, -7.9), 1: (0.61, -0.23), 2: (-0.23, 0.61), 3: (-4.42, 5.13)}
+    thresholds = {0: (-8.3, -7.9), 1: (0.61, -0.23), 2: (-0.23, 0.61), 3: (-1.42, 1.93)}
     found = search_trials(tmp_path, thresholds, COUPLING)
     for read, pair in thresholds.items():
         for side, expected in zip("ab", pair):
             trials = found[(read, side)]
-            assert len(trials) == (5 if read == 0 else 9)
+            assert len(trials) == {0: 5, 1: 9}.get(read, 7)
             value, width, edge = offset.search_threshold(trials)
             assert edge is None
             assert value * 1e3 == (pytest.approx(expected, abs=0.8) if read == 0 else near(expected))
             if read:
                 assert width == pytest.approx(LSB)
+
+
+def test_search_module_ends_a_lifted_read_at_its_edge(tmp_path):
+    """The module's +200 mV read spans 1.6 mV either side of its +40 mV read, in 0.025 mV steps."""
+    thresholds = {0: (0.0, 0.0), 1: (0.61, -0.23), 2: (0.61, -0.23), 3: (-4.42, 5.13)}
+    found = search_trials(tmp_path, thresholds, COUPLING)
+    below, width_a, edge_a = offset.search_threshold(found[(3, "a")])
+    above, width_b, edge_b = offset.search_threshold(found[(3, "b")])
+    assert (edge_a, edge_b) == ("below", "above")
+    assert below * 1e3 == pytest.approx(0.61 - 1.6, abs=0.05)
+    assert above * 1e3 == pytest.approx(-0.23 + 1.6, abs=0.05)
+    assert width_a == pytest.approx(LSB) and width_b == pytest.approx(LSB)

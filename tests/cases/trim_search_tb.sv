@@ -2,7 +2,7 @@
 module trim_search_tb;
 
   logic phi2 = 1'b0, pd = 1'b0, dec = 1'b0, tog = 1'b0, cal_done = 1'b0;
-  logic [26:0] dout;
+  logic [27:0] dout;
 
   trim_search search (.din({phi2, pd, dec, tog, cal_done}), .dout(dout));
 
