@@ -145,7 +145,8 @@ unit:
 
 # Every configuration is run to its verdict before the status is taken, so one failure hides no other.
 # The others run beside the channel's, whose output streams, each into a log of its own under
-# build/test that is printed after it: the core's takes about 5 minutes on 3 to 5 cores.
+# build/test that is printed after it: the core's took about 7 minutes beside it in the CI run on
+# 4b063da.
 SIDE_CONFIGS := $(filter-out $(ROOT)/$(CONFIG),$(CONFIGS))
 
 test: all unit test-logic test-model-params

@@ -1179,9 +1179,12 @@ Changes, each measured on copies of CI's decks with the read taken from seen:
   slow_cold, where xtrtol 4 and 5 read the same +40 mV threshold of parity B 0.1 mV from xtrtol 1
   too; xtrtol 5 moves fast_hot by up to 0.175 mV. The residual and the parity bias therefore carry
   about 0.05 mV of the simulator, up to 0.1 mV at slow_cold.
-- The benches start in the order of their list, one a core, so the model bench and the flow now
-  come first, then the pile-up and trim runs, and the short runs fill the cores at the end.
-- The core's configuration runs beside the channel's in `make test`.
+- The core's configuration runs beside the channel's in `make test`, so its three decision runs
+  no longer hold the channel's start.
+- The runs start in the order of the rows that use them, not of the bench list: with the model
+  bench and the flow moved to the top of the list, the CI run on 4b063da still started the tran,
+  linearity and settings runs first. The model bench, whose row comes late, still starts after
+  most trim runs; the list is back in its old order.
 
 The trim run takes about 0.67 of its CPU time before (0.915 from the shorter deck, 1/1.35 from
 xtrtol).
@@ -1193,3 +1196,7 @@ limit, read at 9.4 or 9.6 ns, but -0.24 to -0.31 mV from the narrow one, at 9.4 
 sample the threshold depends on the trials before it by about 0.3 mV. The cause is not found; the
 wide search's trials reach 3.2 mV from the common point, the narrow one's stay within 1.6 mV of
 the read before.
+
+The clean-clone CI run on 4b063da took 87.7 minutes wall and 598 CPU minutes (user and system)
+on 8 cores: its spec group 4756 s (7000 s on 7108ed6), its faults 474 s, each trim run about
+470 s on the loaded cores. The model bench again started after most trim runs.

@@ -400,5 +400,6 @@ budget (fast_hot, schematic core).
        11 minutes started last.
      - high
      - The lifted reads cover 1.6 mV around the read before, the trim deck sets xtrtol, and the
-       longest runs start first (design notes, "Trim bench over the CI's time").
+       core's configuration runs beside the channel's (design notes, "Trim bench over the CI's
+       time"). The model bench's serial run still starts late.
      - CI wall time on a clean clone (closing note); pending row cpu_budget

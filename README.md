@@ -25,8 +25,8 @@ power-up under a SystemVerilog search, which runs in ngspice through d_cosim.
 Results
 -------
 
-Every figure comes from the clean-clone CI run of 2026-12-24 on commit 7108ed6 (`.ci/run`, which
-runs `signoff run` on both configurations; it ended on 2026-12-25). The channel's benches
+Every figure comes from the clean-clone CI run of 2026-12-25 on commit 4b063da (`.ci/run`, which
+runs `signoff run` on both configurations). The channel's benches
 simulate the core's schematic, because the drawn core does not decide correctly at every corner
 after extraction yet (see below). Only a run that ends in SIGNOFF PASS is signed off, and both
 configurations end in SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives the same figures with
@@ -39,9 +39,9 @@ their margins, the power by block, the timing and the modes.
 | Capture error over four phases, both parities | 1% FS | 1.28 | 1.05 | 1.41 | linearity, schematic | unmet |
 | Change between settings, 300 mV | 3% | 0.46 | 0.40 | 0.28 | settings, schematic | met |
 | Five events 300 ns apart | 1% FS | 0.25 | 0.16 | 0.55 | pileup, schematic | met |
-| Residual offset after trim, worst parity over three levels, 20 seeds (mV) | 0.75 mV | 0.04 to 6.4 (13 of 20 within) | 0.19 to 5.1 (14 of 19 within, 1 with no value) | 0.16 to 6.4 (15 of 20 within) | trim, schematic | unmet |
-| Parity bias after trim, 20 seeds (own limit, mV) | 0.1 mV | 0 to 0.1 in 19, one 99 | 0 to 0.175 (15 of 19 within, 1 with no value) | 0.0125 to 0.2 (18 of 20 within, one 99) | trim, schematic | unmet |
-| Untrimmed offset, sigma over the seeds (mV) | reported | 15.8 | 14.0 | 17.0 | trim, schematic | read to ±25.6 mV, 4, 2 and 3 samples at that edge |
+| Residual offset after trim, worst parity over three levels, 20 seeds (mV) | 0.75 mV | 0.14 to 6.5 (14 of 20 within) | 0.04 to 5.2 (15 of 20 within) | 0.14 to 9.6 (13 of 20 within) | trim, schematic | unmet |
+| Parity bias after trim, 20 seeds (own limit, mV) | 0.1 mV | 0 to 0.15 (18 of 20 within) | 0 to 0.1875 (18 of 20 within) | 0.0125 to 0.2 (18 of 20 within, one 99) | trim, schematic | unmet |
+| Untrimmed offset, sigma over the seeds (mV) | reported | 15.7 | 14.0 | 17.1 | trim, schematic | read to ±25.6 mV, 4, 2 and 3 samples at that edge |
 | Search length | 64 clocks | 56 | 56 | 56 | trim, schematic | met |
 | Trim DAC step at the input | 0.35 to 0.65 mV | 0.469 | 0.386 | 0.582 | dac, schematic | met |
 | Trim range, smaller side | 22 mV | 29.8 | 24.5 | 37.0 | dac, schematic | met |
@@ -57,21 +57,24 @@ their margins, the power by block, the timing and the modes.
 | Logic setup slack, slow and fast corners, 5% derate | 0 ns | 0.030 | | | flow, routed | met |
 | Logic hold slack, slow and fast corners, 5% derate | 0 ns | 0.124 | | | flow, routed | met |
 | Logic detailed-routing violations | 0 | 0 | | | flow, routed | met |
-| Core decisions, wrong (own limit) | 0 | 0 | 22 | 0 | decision, extracted | unmet at slow_cold |
-| Core decision delay (own limit) | 3.7 ns | 1.94 | none read | 1.33 | decision, extracted | unmet at slow_cold |
+| Core decisions, wrong (own limit) | 0 | 0 | 22 | 0 | decision, extracted (run on 7108ed6) | unmet at slow_cold |
+| Core decision delay (own limit) | 3.7 ns | 1.94 | none read | 1.33 | decision, extracted (run on 7108ed6) | unmet at slow_cold |
 
 The untrimmed offset spreads 14 to 17 mV sigma, beyond the trim's range for a few samples a
 corner, since the comparator of the timing budget traded the preamplifier's gain for its speed
-(design notes). The residual's misses are those samples, and also samples of 7 to 17 mV: at the
-+200 mV read the threshold lies further out than at the baseline by about 2% of the untrimmed
-offset (up to 0.75 mV), so the trim centres the baseline only. Sample 2 at
-slow_cold printed no residual: its last read took a low decision above a high one, 0.025 mV
-apart. The two samples that print 99 for the parity bias have thresholds beyond the trim range.
+(design notes). The residual's misses are those samples, and also samples of 2.4 to 23 mV whose
++200 mV threshold lies 0.18 to 0.68 mV further out than at the baseline, so the trim centres the
+baseline only. Every sample prints a value since the trim bench reads each decision as its search
+took it (design review D19); a threshold read carries about 0.05 mV of the simulator, up to 0.1 mV
+at slow_cold. The sample that prints 99 for the parity bias has thresholds beyond the trim range.
 The power's logic part comes from the routed netlist and its wire: logic 106.9 uW and transistors
 89.8 uW (bias 5.0, shaper 0.1, buffer 12.9, sample-and-hold 0.2 and detector 71.6 uW). At
 slow_cold the extracted core decides some inputs after the read, so the bench prints no delay
-there. The CI run took 130.5 minutes wall on 8 cores, with about a CPU minute of DC study decks
-beside it; its CPU time was not measured.
+there; this run's core configuration, on the same core and deck, again read no value at
+slow_cold, and the two rows above give the figures of the run on 7108ed6. The CI run took 87.7
+minutes wall and 598 CPU minutes on 8 cores, with only a Python package install and reads of its
+folders beside it (the run on 7108ed6 took 130.5 minutes, over CI's two hours; design review
+D20).
 
 The comparator core (gm_pair, sense_amp and trim_dac) is drawn by `layout/core.py` and passes
 the kit's DRC and LVS.

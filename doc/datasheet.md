@@ -26,8 +26,8 @@ a 7-bit current DAC, in a successive-approximation search that ends within 64 cl
 Figures
 -------
 
-Every figure below comes from the clean-clone CI run of 2026-12-24 on commit 7108ed6 (`.ci/run`,
-`signoff run` on both configurations, ended on 2026-12-25) unless its line names another run, and
+Every figure below comes from the clean-clone CI run of 2026-12-25 on commit 4b063da (`.ci/run`,
+`signoff run` on both configurations) unless its line names another run, and
 says whether it comes from the schematic, the extracted core or the model. In that run the
 channel's benches simulate the core's schematic, and the decision bench alone simulates the
 extracted core. Margin is the distance to the limit at the worst corner; a negative margin is a
@@ -40,9 +40,9 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 | Capture error over four event phases, both parities | 1% FS | 1.28 | 1.05 | 1.41 | -0.41 | schematic |
 | Change between the settings at 300 mV | 3% | 0.46 | 0.40 | 0.28 | 2.54 | schematic |
 | Five 300 mV events 300 ns apart | 1% FS | 0.25 | 0.16 | 0.55 | 0.45 | schematic |
-| Residual offset after trim, worst parity over three levels, 20 seeds (mV) | 0.75 mV | 0.04 to 6.4 | 0.19 to 5.1 (19 read) | 0.16 to 6.4 | -5.65 | schematic core |
-| Parity bias after trim, 20 seeds, own limit (mV) | 0.1 | 0 to 0.1, one 99 | 0 to 0.175 (19 read) | 0.0125 to 0.2, one 99 | miss | schematic core |
-| Untrimmed offset, sigma over the seeds (mV) | reported | 15.8 | 14.0 | 17.0 | | schematic core |
+| Residual offset after trim, worst parity over three levels, 20 seeds (mV) | 0.75 mV | 0.14 to 6.5 | 0.04 to 5.2 | 0.14 to 9.6 | -8.80 | schematic core |
+| Parity bias after trim, 20 seeds, own limit (mV) | 0.1 | 0 to 0.15 | 0 to 0.1875 | 0.0125 to 0.2, one 99 | miss | schematic core |
+| Untrimmed offset, sigma over the seeds (mV) | reported | 15.7 | 14.0 | 17.1 | | schematic core |
 | Search length (clocks) | 64 | 56 | 56 | 56 | 8 | schematic |
 | Trim DAC step at the input (mV) | 0.35 to 0.65 | 0.469 | 0.386 | 0.582 | 0.036 | schematic |
 | Trim range, smaller side (mV) | 22 | 29.8 | 24.5 | 37.0 | 2.5 | schematic |
@@ -53,8 +53,8 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 | Bias start-up to 2% (ns) | 500 | 266 | 401 | 254 | 99 | schematic |
 | Mean power at 3.3 Mevents/s (uW) | 150 | 196.7 | | | -46.7 | schematic, logic from the routed netlist |
 | Power-down current, clocks running (uA) | 1 | 0.026 | | | 0.974 | schematic |
-| Core decisions, wrong, own limit | 0 | 0 | 22 | 0 | -22 | extracted core |
-| Core decision delay, own limit (ns) | 3.7 | 1.94 | none read | 1.33 | miss | extracted core |
+| Core decisions, wrong, own limit | 0 | 0 | 22 | 0 | -22 | extracted core, run on 7108ed6 |
+| Core decision delay, own limit (ns) | 3.7 | 1.94 | none read | 1.33 | miss | extracted core, run on 7108ed6 |
 | Model against transistors, held peak | 0.5% FS | 0.19 | | | 0.31 | model against schematic |
 | Logic bench around the model, failures | 0 | 0 | | | | model and RTL |
 | Logic outputs unknown after reset | 0 | 0 | | | | RTL in Icarus |
@@ -64,14 +64,15 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 
 The corners are tt at 1.2 V and 27 C (typical), ss at 1.08 V and 0 C with the worst-case
 resistors and capacitors (slow_cold), and ff at 1.32 V and 85 C with the best-case ones
-(fast_hot). Within 0.75 mV after the trim: 13 of 20 samples at typical, 14 of 19 at slow_cold and
-15 of 20 at fast_hot. The untrimmed offset reaches the edge of the bench's ±25.6 mV read in 4, 2
-and 3 samples, beyond the trim's range, and at the +200 mV read the threshold lies about 2% of the
-untrimmed offset further out than at the baseline. Sample 2 at slow_cold printed no residual and
-no parity bias: its last read took a low decision 0.025 mV above a high one. The two samples that
-print 99 for the parity bias have thresholds beyond the trim range. The extracted core decides
-after the read at slow_cold, so its delay row has no figure there. The design notes give the
-causes of every miss.
+(fast_hot). Within 0.75 mV after the trim: 14 of 20 samples at typical, 15 of 20 at slow_cold and
+13 of 20 at fast_hot, every sample with a value. The untrimmed offset reaches the edge of the
+bench's ±25.6 mV read in 4, 2 and 3 samples, beyond the trim's range, and at the +200 mV read the
+threshold of nine other samples lies 0.18 to 0.68 mV further out than at the baseline. A
+threshold read carries about 0.05 mV of the simulator, up to 0.1 mV at slow_cold. The sample that
+prints 99 for the parity bias has thresholds beyond the trim range. The extracted core decides
+after the read at slow_cold, so its delay row has no figure there; the run on 4b063da, on the same
+core and deck, again read no value there, and the core's rows give the figures of the run on
+7108ed6. The design notes give the causes of every miss.
 
 ![Held peak and INL against step](plot_linearity.png)
 
