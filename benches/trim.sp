@@ -38,9 +38,10 @@ vrst rst_s 0 pwl(0 0 1000n 0 1005n {vdd})
 * The three trimmed reads start from cal_done, the parities interleaved three clocks a trial, so that
 * an offset still moving after the search reaches both alike. The baseline read takes nine trials a
 * parity over 6.4 mV either way (0.025 mV steps); the +40 mV and +200 mV reads take seven, over
-* 1.6 mV either side of each parity's threshold in the read before. The held branch keeps about 12% of each change and hands 12%
-* of that back, so a threshold reads about 1.4% larger than it is (the range about 6.3 mV). rst is
-* raised before the search ends, so the arming current stays off through the reads.
+* 1.6 mV either side of each parity's threshold in the read before. The held branch keeps about 12%
+* of each change and hands 12% of that back, so a threshold reads about 1.4% larger than it is (the
+* range about 6.3 mV). rst is raised before the search ends, so the arming current stays off
+* through the reads.
 .param lsb=0.025m lift2=40m lift3=200m
 
 asearch_in [phi2 pd xdet.dec xdet.tog_l cal_done] [d_phi2 d_pd d_dec d_tog d_done] to_search
