@@ -1200,3 +1200,73 @@ the read before.
 The clean-clone CI run on 4b063da took 87.7 minutes wall and 598 CPU minutes (user and system)
 on 8 cores: its spec group 4756 s (7000 s on 7108ed6), its faults 474 s, each trim run about
 470 s on the loaded cores. The model bench again started after most trim runs.
+
+Small long-setting events lost to the trim's residual
+-----------------------------------------------------
+
+A whole-channel run at slow_cold with the kit's mismatch models and the extracted core lost the
+100 mV step at the long setting in one of three samples: through the whole rise every decision of
+one parity read falling, so the logic never armed. The benches missed it because the function,
+linearity and settings benches run without mismatch, and the trim bench runs mismatch without
+events. The residual bench now shows it on the schematic without mismatch. After the trim it
+drives branch A of the delay line at buf plus a DC residual and branch B at buf, and changes the
+residual under each rst. Each 100 mV long-setting event then runs with one residual, and the row
+residual_event holds the worst held peak against the buffered peak (a missed flag counts 100).
+
+Residual bench, slow_cold, schematic core (`signoff sim` of 2026-12-25, 13.5 CPU minutes), full
+scale 203.7 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Residual (mV)
+     - Held against the peak (% FS)
+   * - +0.75
+     - -0.21
+   * - -0.75
+     - +0.11
+   * - +1.2
+     - -1.04
+   * - -1.2
+     - -0.58
+   * - +5.2 and -5.2
+     - never flagged
+
+Cause: the logic arms on two consecutive rising decisions with the arming current on (10 units,
+about 1.9 mV at slow_cold). Consecutive decisions fall on opposite branch parities, which see the
+residual with opposite signs. A 100 mV step at the long setting rises by at most about 4.4 mV in a
+clock at slow_cold, and the comparator sees about 89% of that (held_coupling), so a residual of
+more than about 1.5 mV keeps one parity from ever reading a rise. Once armed, the parity that sees
+the residual against the rise reads the first fall as soon as the rise in a clock drops below the
+residual, before the peak, and the held error grows with the square of the residual. The trim
+bench reads 0.79 to 1.19 mV at +200 mV on samples within the trim's range, and up to 5.2 mV at
+slow_cold on a sample beyond it (clean-clone CI run on 4b063da). The residuals of 0.75, 1.2 and
+5.2 mV in the bench stand for the specification's limit, the largest read within the range and the
+largest read at slow_cold.
+
+Attempts, each on a copy of the project, residual bench at slow_cold on the schematic unless
+named otherwise (2026-12-25, not kept):
+
+- A hold bias, 3 unit currents (about 0.58 mV at slow_cold) steered to the new sample from arming
+  to the hold, so that the parity that sees the residual against the rise reads its first fall
+  later. With the arming current at 10 units the residual events of ±1.2 and ±1.6 mV were held
+  within -1.08 to +0.57% FS, but ±2.0 mV never armed.
+- The same hold bias with the arming current cut to 7 units. ±2.0 mV armed and were held 2.28
+  and 1.61% FS low. With no residual or ±0.3 mV, however, the 100 mV event was never flagged at
+  slow_cold, and the tran bench at fast_hot lost both of its 100 mV events (function row 100).
+  After its peak a small event falls by less than the bias in a clock before the readout, as
+  the model's record of the slow event found for the parity bias (design review D8). The arming
+  current is off from arming to the hold, so the first attempt's bias fails the same way.
+- A larger preamplifier gain, so that the untrimmed offset would fall within the trim's range: a
+  3 uA bleed of three tail fingers on each of ma and mb takes part of the current from the load
+  diodes. The gain from the delay line's inputs to ma - mb rose from 1.09 to 1.59 (operating
+  point at slow_cold, no mismatch), but the untrimmed offset over the trim bench's 20 seeds at
+  slow_cold spread 12.5 mV (standard deviation) against 12.5 mV over 15 seeds of the present
+  circuit, read in the bias wait of a shortened trim deck.
+
+No arming or hold rule can keep the event at 5.2 mV, because one parity must read a rise and the
+rise in a clock stays below the residual. From the arming margin and the square law through the
+1.04% FS held at 1.2 mV, a residual of more than about 1.5 mV at the event's level costs small
+events at the long setting. Only a trim that leaves less, with the untrimmed offset
+within the trim's range (design review D16), keeps the event in every sample. The row stays
+pending at 100 with the residual bench's figures above.

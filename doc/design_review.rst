@@ -403,3 +403,9 @@ budget (fast_hot, schematic core).
        core's configuration runs beside the channel's (design notes, "Trim bench over the CI's
        time"). The model bench's serial run still starts late.
      - CI wall time on a clean clone (closing note); pending row cpu_budget
+   * - D21
+     - A residual beyond about 1.5 mV at the event's level loses the 100 mV long-setting step at
+       slow_cold or holds it early. The trim leaves up to 5.2 mV.
+     - high
+     - Open, needs D16.
+     - residual bench, row residual_event

@@ -34,7 +34,8 @@ their margins, the power by block, the timing and the modes.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|
-| Whole channel, held against buffered peak | 2% FS | 1.36 | 1.10 | 1.57 | tran, schematic | met |
+| Whole channel, held against buffered peak | 2% FS | 1.36 | 1.10 | 1.57 | tran, schematic | met without mismatch |
+| 100 mV long-setting events with a residual offset of ±0.75, ±1.2 and ±5.2 mV (own row) | 2% FS | | 100, lost at ±5.2 mV (1.04 at +1.2 mV) | | residual, schematic (`signoff sim` of 2026-12-25) | unmet |
 | Held-peak INL, 100 to 500 mV | 1% FS | 0.29 | 0.11 | 0.65 | linearity, schematic | met |
 | Capture error over four phases, both parities | 1% FS | 1.28 | 1.05 | 1.41 | linearity, schematic | unmet |
 | Change between settings, 300 mV | 3% | 0.46 | 0.40 | 0.28 | settings, schematic | met |
@@ -59,6 +60,11 @@ their margins, the power by block, the timing and the modes.
 | Logic detailed-routing violations | 0 | 0 | | | flow, routed | met |
 | Core decisions, wrong (own limit) | 0 | 0 | 22 | 0 | decision, extracted (run on 7108ed6) | unmet at slow_cold |
 | Core decision delay (own limit) | 3.7 ns | 1.94 | none read | 1.33 | decision, extracted (run on 7108ed6) | unmet at slow_cold |
+
+The whole channel meets its row on the nominal circuit, but a sample whose trim leaves more than
+about 1.5 mV at the event's level loses small events at the long setting, or holds them early.
+The residual bench shows it at slow_cold with an offset switched in between the delay-line inputs
+after the trim, and the trim bench reads up to 5.2 mV there on a sample beyond the trim's range.
 
 The untrimmed offset spreads 14 to 17 mV sigma, beyond the trim's range for a few samples a
 corner, since the comparator of the timing budget traded the preamplifier's gain for its speed

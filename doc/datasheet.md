@@ -35,7 +35,8 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 
 | Row | Limit | typical | slow_cold | fast_hot | Margin | View |
 |---|---|---|---|---|---|---|
-| Whole channel from power-up, held against buffered peak | 2% FS | 1.36 | 1.10 | 1.57 | 0.43 | schematic |
+| Whole channel from power-up, held against buffered peak | 2% FS | 1.36 | 1.10 | 1.57 | 0.43 | schematic, no mismatch |
+| 100 mV long-setting events with a residual offset of ±0.75, ±1.2 and ±5.2 mV, own row | 2% FS | | 100 | | miss | schematic, `signoff sim` of 2026-12-25 |
 | Held-peak INL, 100 to 500 mV, short setting | 1% FS | 0.29 | 0.11 | 0.65 | 0.35 | schematic |
 | Capture error over four event phases, both parities | 1% FS | 1.28 | 1.05 | 1.41 | -0.41 | schematic |
 | Change between the settings at 300 mV | 3% | 0.46 | 0.40 | 0.28 | 2.54 | schematic |
@@ -61,6 +62,14 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 | Logic setup slack, 5% derate (ns) | 0 | 0.030 | | | 0.030 | routed logic, slow and fast Liberty |
 | Logic hold slack, 5% derate (ns) | 0 | 0.124 | | | 0.124 | routed logic, slow and fast Liberty |
 | Logic routing violations | 0 | 0 | | | | routed logic |
+
+The whole channel meets its row without mismatch. A sample whose trim leaves more than about
+1.5 mV of offset at the event's level loses small events at the long setting, or holds them
+early, because one branch parity then never reads the slow rise. The residual bench switches an
+offset in between the delay-line inputs after the trim: at slow_cold the 100 mV long-setting event
+is held 0.21 and 0.11% FS from its peak with +0.75 and -0.75 mV, 1.04 and 0.58% FS with +1.2 and
+-1.2 mV, and never flagged with +5.2 or -5.2 mV, the largest residual that the trim bench reads at
+slow_cold, on a sample beyond the trim's range.
 
 The corners are tt at 1.2 V and 27 C (typical), ss at 1.08 V and 0 C with the worst-case
 resistors and capacitors (slow_cold), and ff at 1.32 V and 85 C with the best-case ones
