@@ -1257,16 +1257,24 @@ named otherwise (2026-12-25, not kept):
   After its peak a small event falls by less than the bias in a clock before the readout, as
   the model's record of the slow event found for the parity bias (design review D8). The arming
   current is off from arming to the hold, so the first attempt's bias fails the same way.
-- A larger preamplifier gain, so that the untrimmed offset would fall within the trim's range: a
-  3 uA bleed of three tail fingers on each of ma and mb takes part of the current from the load
+- A larger preamplifier gain, so that the untrimmed offset falls within the trim's range: a 3 uA
+  bleed of three tail fingers on each of ma and mb takes part of the current from the load
   diodes. The gain from the delay line's inputs to ma - mb rose from 1.09 to 1.59 (operating
-  point at slow_cold, no mismatch), but the untrimmed offset over the trim bench's 20 seeds at
-  slow_cold spread 12.5 mV (standard deviation) against 12.5 mV over 15 seeds of the present
-  circuit, read in the bias wait of a shortened trim deck.
+  point at slow_cold, no mismatch). The untrimmed read of the trim bench's 20 seeds at slow_cold,
+  on a trim deck stopped at 700 ns, spread 12.5 mV (standard deviation) with every sample within
+  21.6 mV, against 14.0 mV with two samples at the read's 25.6 mV edge for the present circuit on
+  the same deck. The added devices change the kit's mismatch draws, so the two runs are not the
+  same samples. The whole trim deck on the same copy at slow_cold (20 seeds) then read the worst
+  parity's +40 mV threshold within 0.86 mV in every sample, under the margin of about 1.5 mV.
+  Over the three reads, though, only 11 of 20 samples stayed within 0.75 mV (up to 1.71 mV at
+  +200 mV, where the level dependence of design review D18 grows with the larger trims now within
+  range), and the parity bias reached 0.225 mV. This was not carried further here: the other
+  corners, the parity bias with an ma - mb pole about 1.5 times slower, the decision timing and
+  the drawn sense block would all have to follow, so the row's figure is unchanged.
 
 No arming or hold rule can keep the event at 5.2 mV, because one parity must read a rise and the
 rise in a clock stays below the residual. From the arming margin and the square law through the
 1.04% FS held at 1.2 mV, a residual of more than about 1.5 mV at the event's level costs small
 events at the long setting. Only a trim that leaves less, with the untrimmed offset
-within the trim's range (design review D16), keeps the event in every sample. The row stays
-pending at 100 with the residual bench's figures above.
+within the trim's range (design review D16), keeps the event in every sample, and the bleed is the
+next step on that route. The row stays pending at 100 with the residual bench's figures above.

@@ -65,11 +65,12 @@ miss. Only a run that ends in SIGNOFF PASS is signed off, and that run ended in 
 
 The whole channel meets its row without mismatch. A sample whose trim leaves more than about
 1.5 mV of offset at the event's level loses small events at the long setting, or holds them
-early, because one branch parity then never reads the slow rise. The residual bench switches an
-offset in between the delay-line inputs after the trim: at slow_cold the 100 mV long-setting event
-is held 0.21 and 0.11% FS from its peak with +0.75 and -0.75 mV, 1.04 and 0.58% FS with +1.2 and
--1.2 mV, and never flagged with +5.2 or -5.2 mV, the largest residual that the trim bench reads at
-slow_cold, on a sample beyond the trim's range.
+early, because the branch parity that sees the offset against the slow rise never reads a rise,
+or reads a fall before the peak. The residual bench switches an offset in between the delay-line
+inputs after the trim: at slow_cold the 100 mV long-setting event is held 0.21 and 0.11% FS from
+its peak with +0.75 and -0.75 mV, 1.04 and 0.58% FS with +1.2 and -1.2 mV, and never flagged
+with +5.2 or -5.2 mV, the largest residual that the trim bench reads at slow_cold, on a sample
+beyond the trim's range.
 
 The corners are tt at 1.2 V and 27 C (typical), ss at 1.08 V and 0 C with the worst-case
 resistors and capacitors (slow_cold), and ff at 1.32 V and 85 C with the best-case ones
