@@ -1204,9 +1204,9 @@ on 8 cores: its spec group 4756 s (7000 s on 7108ed6), its faults 474 s, each tr
 Small long-setting events lost to the trim's residual
 -----------------------------------------------------
 
-A whole-channel run at slow_cold with the kit's mismatch models and the extracted core lost the
-100 mV step at the long setting in one of three samples: through the whole rise every decision of
-one parity read falling, so the logic never armed. The benches missed it because the function,
+A whole-channel run at slow_cold with the kit's mismatch models and the extracted core, not
+repeated here, lost the 100 mV step at the long setting in one of three samples: through the whole
+rise every decision of one parity read falling, so the logic never armed. The benches missed it because the function,
 linearity and settings benches run without mismatch, and the trim bench runs mismatch without
 events. The residual bench now shows it on the schematic without mismatch. After the trim it
 drives branch A of the delay line at buf plus a DC residual and branch B at buf, and changes the
@@ -1234,9 +1234,10 @@ scale 203.7 mV:
 
 Cause: the logic arms on two consecutive rising decisions with the arming current on (10 units,
 about 1.9 mV at slow_cold). Consecutive decisions fall on opposite branch parities, which see the
-residual with opposite signs. A 100 mV step at the long setting rises by at most about 4.4 mV in a
-clock at slow_cold, and the comparator sees about 89% of that (held_coupling), so a residual of
-more than about 1.5 mV keeps one parity from ever reading a rise. Once armed, the parity that sees
+residual with opposite signs. A 100 mV step at the long setting peaks 40.8 mV above its baseline
+251 ns after the step at slow_cold (residual bench), so it rises by at most about 4.4 mV in a
+clock (peak times e over the peaking time). The comparator sees about 89% of that (held_coupling),
+so a residual of more than about 1.5 mV keeps one parity from ever reading a rise. Once armed, the parity that sees
 the residual against the rise reads the first fall as soon as the rise in a clock drops below the
 residual, before the peak, and the held error grows with the square of the residual. The trim
 bench reads 0.79 to 1.19 mV at +200 mV on samples within the trim's range, and up to 5.2 mV at
